@@ -1,0 +1,68 @@
+# ============================================================================
+# Makefile   Build, simulate and check Boxtone
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+XSCHEM_CELLS    := cascode_sw drv_pre drv_final cas_bias classe_net
+XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
+SCHEDULES       := $(patsubst benches/%.codes,build/benches/%.dsrc,$(wildcard benches/*.codes))
+
+.PHONY: all netlists rtl schedules sim check pytest signoff clean
+
+all: netlists rtl schedules
+
+netlists: $(XSCHEM_NETLISTS)
+rtl: build/rtl/seg_decoder.vvp
+schedules: $(SCHEDULES)
+
+# ----------------------------------------------------------------------------
+# Leaf cells
+# ----------------------------------------------------------------------------
+
+# xschem exits 10 on an ERC error; a missing symbol is caught by the greps
+build/xschem/%.spice: cells/%.sch cells/%.sym cells/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	xschem -x -q -r --rcfile cells/xschemrc --tcl 'set undo_type memory' \
+	  -o $(@D) --command 'netlist_cell $*' < /dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@if grep -q 'IS MISSING' $@; then echo "$@: missing symbol"; rm -f $@; exit 1; fi
+
+# ----------------------------------------------------------------------------
+# Segment decoder for d_cosim
+# ----------------------------------------------------------------------------
+
+# ivlng loads ngspice's own VPI module at run time, so no -m here
+build/rtl/seg_decoder.vvp: rtl/seg_decoder.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s seg_decoder -o $@ $<
+
+build/benches/%.dsrc: benches/%.codes boxtone/stimulus.py
+	mkdir -p $(@D)
+	$(PYTHON) -m boxtone.stimulus $< $@
+
+# ----------------------------------------------------------------------------
+# Simulation and checks
+# ----------------------------------------------------------------------------
+
+sim: all
+	signoff sim signoff/boxtone.toml full --corner tt
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+# every configuration whole; SIGNOFF FAIL or ERROR stops the check
+signoff: all
+	@for config in $(CONFIGS); do \
+	  signoff run $$config || exit 1; \
+	done
+
+check: pytest signoff
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

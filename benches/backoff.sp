@@ -1,0 +1,22 @@
+boxtone back-off bench
+
+* Code 63 reaches the switches at 11.0 ns and is measured from 13.5 ns. Code
+* 127 follows under the ramp limit, reaches the switches at 23.0 ns and is the
+* reference from 25.0 ns.
+
+.include $ROOT/benches/harness.inc
+.model codes d_source(input_file="$ROOT/build/benches/backoff.dsrc")
+
+* vcas starts lifted by the charge that switching draws, so that its mean over
+* the last cycles sits at the unloaded divider voltage as in the settled part
+.param vcas_lift = {0.003*vbias}
+.ic v(xdut.vcas) = {0.65*vbias + vcas_lift}
+
+.control
+set num_threads=1
+set outfile = backoff.dat
+tran 1p 26.5n 0 5p
+.endc
+
+.include $ROOT/benches/record.inc
+.end

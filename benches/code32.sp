@@ -1,0 +1,21 @@
+boxtone code-32 stress bench
+
+* Steps from reset to code 32, which reaches the switches at 7.0 ns, and holds
+* it to 12.0 ns. Stress is the peak over the whole run.
+
+.include $ROOT/benches/harness.inc
+.model codes d_source(input_file="$ROOT/build/benches/code32.dsrc")
+
+* vcas starts lifted by the charge that switching draws, so that its mean over
+* the last cycles sits at the unloaded divider voltage as in the settled part
+.param vcas_lift = {0.0008*vbias}
+.ic v(xdut.vcas) = {0.65*vbias + vcas_lift}
+
+.control
+set num_threads=1
+set outfile = code32.dat
+tran 1p 12n 0 5p
+.endc
+
+.include $ROOT/benches/record.inc
+.end

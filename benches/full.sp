@@ -1,0 +1,21 @@
+boxtone full-code bench
+
+* Ramps from reset to code 127 under the decoder's ramp limit. Full code
+* reaches the switches at 19.0 ns and is held to 23.5 ns.
+
+.include $ROOT/benches/harness.inc
+.model codes d_source(input_file="$ROOT/build/benches/full.dsrc")
+
+* vcas starts lifted by the charge that switching draws, so that its mean over
+* the last cycles sits at the unloaded divider voltage as in the settled part
+.param vcas_lift = {0.003*vbias}
+.ic v(xdut.vcas) = {0.65*vbias + vcas_lift}
+
+.control
+set num_threads=1
+set outfile = full.dat
+tran 1p 23.5n 0 5p
+.endc
+
+.include $ROOT/benches/record.inc
+.end

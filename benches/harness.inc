@@ -1,0 +1,57 @@
+* ============================================================================
+* harness.inc   Sources, decoder and load shared by the DRAC benches
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/sw_array.spice
+.include $ROOT/spice/drac_core.spice
+.include $ROOT/spice/boxtone.spice
+.include $ROOT/benches/decoder_rtl.inc
+
+xdut  rf_clk clk_code
++     b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19
++     vdd_pa vdd vbias rf_out 0  boxtone
+
+xdec  clk_code rst_n c0 c1 c2 c3 c4 c5 c6
++     b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19
++     vdd 0  seg_decoder_rtl
+
+* code schedule, one file a bench
+acode  [c0 c1 c2 c3 c4 c5 c6]  codes
+
+* unloaded replica of the bias, the target for the mean of vcas
+xreference  vbias  vcas_reference  0  cas_bias
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+vpa  vdd_pa  0  {vdd}
+vdr  vdd     0  {vdd}
+vb   vbias   0  {vbias}
+
+* ----------------------------------------------------------------------------
+* Clocks and reset
+* ----------------------------------------------------------------------------
+
+* rf_clk 2.0 GHz, 37.5 % high at the 50 % points, through 50 ohm
+vclk   clk_source   0         pulse(0 {vdd} 0 25p 25p 162.5p 500p)
+rclk   clk_source   rf_clk    50
+
+* clk_code rises 100 ps ahead of an rf_clk falling edge, first at 0.6 ns
+vcode  code_source  0         pulse(0 {vdd} 587.5p 25p 25p 1975p 4n)
+rcode  code_source  clk_code  50
+
+vrst   rst_source   0         pwl(0 0 300p 0 325p {vdd})
+rrst   rst_source   rst_n     50
+
+* ----------------------------------------------------------------------------
+* Load
+* ----------------------------------------------------------------------------
+
+rload  rf_out  0  50
+
+.options method=gear reltol=1e-4

@@ -1,0 +1,21 @@
+boxtone code sweep bench
+
+* Visits every carry, each code held one clk_code period. A code presented at
+* t reaches the switches at t + 6.8 ns, on an rf_clk rising edge.
+
+.include $ROOT/benches/harness.inc
+.model codes d_source(input_file="$ROOT/build/benches/sweep.dsrc")
+
+* vcas starts lifted by the charge that switching draws, so that its mean over
+* the last cycles sits at the unloaded divider voltage as in the settled part
+.param vcas_lift = {0.003*vbias}
+.ic v(xdut.vcas) = {0.65*vbias + vcas_lift}
+
+.control
+set num_threads=1
+set outfile = sweep.dat
+tran 1p 67n 0 5p
+.endc
+
+.include $ROOT/benches/record.inc
+.end

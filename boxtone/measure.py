@@ -1,0 +1,181 @@
+# ============================================================================
+# measure.py   Waveform measurements for the benches
+# ============================================================================
+
+from typing import NamedTuple
+
+import numpy as np
+
+F0          = 2.0e9
+PERIOD      = 1.0 / F0
+LOAD_OHM    = 50.0
+STEP_LIMIT  = 0.25
+
+# wrdata prints time to nine digits, so a window edge may miss the record by a hair
+TIME_SLACK  = 1e-15
+
+
+# ----------------------------------------------------------------------------
+# Windows
+# ----------------------------------------------------------------------------
+
+def whole_cycles(t_start, t_stop, period):
+    # guard against 4.0 periods arriving as 3.9999999
+    cycles = int(np.floor((t_stop - t_start) / period + 1e-9))
+    if cycles < 1:
+        raise ValueError(f"window {t_start:g} to {t_stop:g} s is under one period")
+    return t_stop - cycles * period, t_stop
+
+
+def window(t, x, t_start, t_stop):
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.shape != x.shape or t.size < 2:
+        raise ValueError("time and signal differ in length or hold under two samples")
+    if not t[0] - TIME_SLACK <= t_start < t_stop <= t[-1] + TIME_SLACK:
+        raise ValueError(f"window {t_start:g} to {t_stop:g} s is outside the record "
+                         f"{t[0]:g} to {t[-1]:g} s")
+
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    return times, np.interp(times, t, x)
+
+
+# ----------------------------------------------------------------------------
+# Fundamental, average and power
+# ----------------------------------------------------------------------------
+
+def fundamental(t, v, f0, t_start, t_stop):
+    start, stop = whole_cycles(t_start, t_stop, 1.0 / f0)
+    times, values = window(t, v, start, stop)
+
+    # trapezoid error is (w h)^2 / 12, so steps up to 10 ps keep 0.1 % at 2 GHz
+    kernel = np.exp(-2j * np.pi * f0 * times)
+    return 2.0 * np.trapezoid(values * kernel, times) / (stop - start)
+
+
+def average(t, x, t_start, t_stop):
+    times, values = window(t, x, t_start, t_stop)
+    return np.trapezoid(values, times) / (t_stop - t_start)
+
+
+def power_dbm(amplitude, load=LOAD_OHM):
+    if not amplitude > 0:
+        raise ValueError(f"amplitude {amplitude} has no power in dBm")
+    return 10.0 * np.log10(amplitude**2 / (2.0 * load) / 1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Linearity
+# ----------------------------------------------------------------------------
+
+class Step(NamedTuple):
+    first:  int
+    second: int
+    change: float
+    reason: str
+
+
+def code_table(codes, amplitudes):
+    codes = [int(code) for code in codes]
+    if len(codes) != len(amplitudes):
+        raise ValueError("codes and amplitudes differ in length")
+    if len(set(codes)) != len(codes):
+        raise ValueError("repeated code")
+    return dict(zip(codes, (float(amplitude) for amplitude in amplitudes)))
+
+
+def endpoint_lsb(table):
+    missing = [code for code in (0, 127) if code not in table]
+    if missing:
+        raise ValueError(f"endpoint code {missing} missing")
+
+    lsb = (table[127] - table[0]) / 127
+    if not lsb > 0:
+        raise ValueError(f"endpoint LSB {lsb} is not positive")
+    return lsb
+
+
+def inl_endpoint(codes, amplitudes, at_codes):
+    table = code_table(codes, amplitudes)
+    lsb = endpoint_lsb(table)
+
+    missing = [code for code in at_codes if code not in table]
+    if missing:
+        raise ValueError(f"INL code {missing} missing")
+    return {code: (table[code] - table[0]) / lsb - code for code in at_codes}
+
+
+def wrong_steps(codes, amplitudes, words, lsb):
+    if not len(codes) == len(amplitudes) == len(words):
+        raise ValueError("codes, amplitudes and words differ in length")
+
+    failures = []
+    for k in range(len(codes) - 1):
+        first, second = int(codes[k]), int(codes[k + 1])
+        change = amplitudes[k + 1] - amplitudes[k]
+        same_word = tuple(words[k]) == tuple(words[k + 1])
+        reason = step_fault(change, second - first, same_word, lsb)
+        if reason:
+            failures.append(Step(first, second, change, reason))
+    return failures
+
+
+def step_fault(change, code_change, same_word, lsb):
+    if same_word:
+        return "repeated word moves" if abs(change) > STEP_LIMIT * lsb else ""
+
+    line_change = code_change * lsb
+    if change * line_change < 0:
+        return "moves the wrong way"
+    if abs(change) < STEP_LIMIT * abs(line_change):
+        return "too small"
+    return ""
+
+
+# ----------------------------------------------------------------------------
+# Gate pulses
+# ----------------------------------------------------------------------------
+
+def high_pulses(t, v, threshold):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise ValueError("time and signal differ in length or hold under two samples")
+
+    high = v > threshold
+    edges = np.flatnonzero(high[1:] != high[:-1])
+    crossings = t[edges] + (threshold - v[edges]) * (t[edges + 1] - t[edges]) \
+        / (v[edges + 1] - v[edges])
+    rising = high[edges + 1]
+
+    # a pulse cut by either end of the record has no width
+    if rising.size and not rising[0]:
+        crossings, rising = crossings[1:], rising[1:]
+    if rising.size and rising[-1]:
+        crossings, rising = crossings[:-1], rising[:-1]
+    return crossings[1::2] - crossings[0::2]
+
+
+def runt_count(widths, min_width):
+    return int(np.sum(np.asarray(widths) < min_width))
+
+
+# ----------------------------------------------------------------------------
+# Peaks
+# ----------------------------------------------------------------------------
+
+def peak_abs(t, x):
+    x = np.asarray(x, dtype=float)
+    if np.shape(t) != x.shape or x.size == 0:
+        raise ValueError("time and signal differ in length or are empty")
+    return float(np.max(np.abs(x)))
+
+
+def worst(named_values):
+    pairs = list(dict(named_values).items())
+    if not pairs:
+        raise ValueError("nothing to pick the worst of")
+    if any(not np.isfinite(value) for _, value in pairs):
+        raise ValueError("a value is not finite")
+    return max(pairs, key=lambda pair: pair[1])

@@ -1,0 +1,215 @@
+# ============================================================================
+# post.py   Figures from the bench waveforms
+# ============================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from boxtone.decode import switch_word
+from boxtone.measure import (F0, LOAD_OHM, PERIOD, TIME_SLACK, average, code_table,
+                             endpoint_lsb, fundamental, high_pulses, inl_endpoint, peak_abs,
+                             power_dbm, runt_count, whole_cycles, window, worst, wrong_steps)
+from boxtone.waveform import read_wrdata
+
+SWITCHES        = 20
+INL_CODES       = (16, 31, 48, 63, 80, 95, 112, 127)
+ON_TIME         = 0.375 * PERIOD
+RUNT_WIDTH      = 0.5 * ON_TIME
+VCAS_TOLERANCE  = 10.0
+
+MIDS   = [f"mid{i}" for i in range(SWITCHES)]
+GATES  = [f"g{i}" for i in range(SWITCHES)]
+POWER  = ["out", "vpa", "ipa"]
+FULL   = POWER + ["vdd", "idd", "vb", "ib", "vcas", "vcas_target", "drain"] + MIDS + GATES
+SWEEP  = ["out", "vdd"] + GATES
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Power figures
+# ----------------------------------------------------------------------------
+
+def amplitude(wave, start, stop):
+    return abs(fundamental(wave["time"], wave["out"], F0, start, stop))
+
+
+def dc_power(wave, voltage, current, start, stop):
+    return average(wave["time"], wave[voltage] * wave[current], start, stop)
+
+
+def drain_efficiency(wave, start, stop):
+    supply = dc_power(wave, "vpa", "ipa", start, stop)
+    if not supply > 0:
+        raise ValueError(f"VDD_PA power {supply:g} W is not positive")
+    return 100.0 * amplitude(wave, start, stop)**2 / (2.0 * LOAD_OHM) / supply
+
+
+# ----------------------------------------------------------------------------
+# Stress figures over the whole record
+# ----------------------------------------------------------------------------
+
+def lv_peaks(wave):
+    t = wave["time"]
+    peaks = {mid: peak_abs(t, wave[mid]) for mid in MIDS}
+    for gate in GATES:
+        peaks[gate] = peak_abs(t, wave[gate])
+        peaks[f"vdd-{gate}"] = peak_abs(t, wave["vdd"] - wave[gate])
+    return peaks
+
+
+def hv_peaks(wave):
+    return {f"drain-{mid}": peak_abs(wave["time"], wave["drain"] - wave[mid]) for mid in MIDS}
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def full(wave, args):
+    start, stop = whole_cycles(*args.window, PERIOD)
+    t = wave["time"]
+
+    supplies = [("vpa", "ipa"), ("vdd", "idd"), ("vb", "ib")]
+    supply = sum(dc_power(wave, voltage, current, start, stop) for voltage, current in supplies)
+
+    _, vcas = window(t, wave["vcas"], start, stop)
+    error = average(t, wave["vcas"] - wave["vcas_target"], start, stop)
+
+    lv_node, lv_peak = worst(lv_peaks(wave))
+    hv_node, hv_peak = worst(hv_peaks(wave))
+
+    figure("pout_dbm", power_dbm(amplitude(wave, start, stop)))
+    figure("drain_eff_pct", drain_efficiency(wave, start, stop))
+    figure("supply_mw", 1e3 * supply)
+    figure("vds_lv_max_v", lv_peak)
+    figure("vds_hv_max_v", hv_peak)
+    figure("vcas_ripple_mv", 1e3 * (vcas.max() - vcas.min()))
+    figure("vcas_mean_error_mv", 1e3 * error)
+    print(f"# vds_lv_max_v at {lv_node}")
+    print(f"# vds_hv_max_v at {hv_node}")
+
+    if abs(1e3 * error) > args.vcas_tolerance:
+        raise ValueError(f"vcas is {1e3 * error:.1f} mV off its target, over "
+                         f"{args.vcas_tolerance:g} mV, so the bias has not settled "
+                         "and the stress figures read low")
+
+
+def backoff(wave, args):
+    start, stop = whole_cycles(*args.window, PERIOD)
+    reference = whole_cycles(*args.reference, PERIOD)
+
+    backed_off = amplitude(wave, start, stop)
+    figure("drain_eff_pct", drain_efficiency(wave, start, stop))
+    figure("pout_dbm", power_dbm(backed_off))
+    figure("backoff_db", 20.0 * np.log10(amplitude(wave, *reference) / backed_off))
+
+
+def sweep(wave, args):
+    applied, codes = read_schedule(args.schedule)
+    effective = applied + 1e-9 * args.latency
+    ends = np.append(effective[1:], wave["time"][-1])
+
+    amplitudes = []
+    for code, begin, end in zip(codes, effective, ends):
+        start, stop = whole_cycles(end - 1e-9 * args.span, end, PERIOD)
+        if start < begin - TIME_SLACK:
+            raise ValueError(f"code {code} is held under the span of {args.span:g} ns")
+        amplitudes.append(amplitude(wave, start, stop))
+        figure(f"amp_{code}_mv", 1e3 * amplitudes[-1])
+
+    inl = inl_endpoint(codes, amplitudes, INL_CODES)
+    lsb = endpoint_lsb(code_table(codes, amplitudes))
+    failures = wrong_steps(codes, amplitudes, [switch_word(code) for code in codes], lsb)
+
+    figure("inl_peak_lsb", max(abs(value) for value in inl.values()))
+    figure("wrong_steps", len(failures))
+    figure("runt_pulses", runt_pulses(wave))
+    for step in failures:
+        print(f"# step {step.first} to {step.second} {step.reason}, "
+              f"{step.change / lsb:+.3f} LSB")
+
+
+def runt_pulses(wave):
+    t = wave["time"]
+    threshold = average(t, wave["vdd"], t[0], t[-1]) / 2.0
+    return sum(runt_count(high_pulses(t, wave[gate], threshold), RUNT_WIDTH) for gate in GATES)
+
+
+def read_schedule(path):
+    applied, codes = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+        try:
+            time, code = float(fields[0]), int(fields[1])
+            if len(fields) != 2 or not np.isfinite(time) or not 0 <= code <= 127:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise ValueError(f"{path}:{number}: cannot read {line!r}") from None
+        applied.append(time)
+        codes.append(code)
+
+    if not codes:
+        raise ValueError(f"{path}: empty schedule")
+    if len(set(codes)) != len(codes):
+        raise ValueError(f"{path}: a code is repeated")
+    if np.any(np.diff(applied) <= 0):
+        raise ValueError(f"{path}: apply times do not increase")
+    return np.array(applied) * 1e-9, codes
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+BENCHES = {
+    "full":    (full,    FULL),
+    "code32":  (full,    FULL),
+    "backoff": (backoff, POWER),
+    "sweep":   (sweep,   SWEEP),
+}
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m boxtone.post")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    for name in ("full", "code32"):
+        bench = benches.add_parser(name)
+        bench.add_argument("--window", nargs=2, type=float, required=True, metavar=("T0", "T1"))
+        bench.add_argument("--vcas-tolerance", type=float, default=VCAS_TOLERANCE, metavar="MV")
+
+    bench = benches.add_parser("backoff")
+    bench.add_argument("--window", nargs=2, type=float, required=True, metavar=("T0", "T1"))
+    bench.add_argument("--reference", nargs=2, type=float, required=True, metavar=("T0", "T1"))
+
+    bench = benches.add_parser("sweep")
+    bench.add_argument("--schedule", required=True)
+    bench.add_argument("--latency", type=float, required=True, metavar="NS")
+    bench.add_argument("--span", type=float, default=1.5, metavar="NS")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse(argv)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+
+    measure, columns = BENCHES[args.bench]
+    wave = read_wrdata(Path(folder) / f"{args.bench}.dat", columns)
+    measure(wave, args)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        sys.exit(f"post: {error}")

@@ -1,0 +1,31 @@
+v {xschem version=3.4.7 file_version=1.2
+* ============================================================================
+* cascode_sw.sym   Cascoded switch, lv under hv
+* ============================================================================
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname wlv=@wlv nglv=@nglv whv=@whv nghv=@nghv"
+template="name=x1 wlv=10u nglv=1 whv=14u nghv=1"
+}
+V {}
+S {}
+E {}
+L 4 -70 -30 70 -30 {}
+L 4 -70 30 70 30 {}
+L 4 -70 -30 -70 30 {}
+L 4 70 -30 70 30 {}
+L 7 -90 -10 -70 -10 {}
+B 5 -92.5 -12.5 -87.5 -7.5 {name=gate dir=in}
+T {gate} -65 -16 0 0 0.2 0.2 {}
+L 7 -90 10 -70 10 {}
+B 5 -92.5 7.5 -87.5 12.5 {name=vcas dir=in}
+T {vcas} -65 4 0 0 0.2 0.2 {}
+L 7 70 -10 90 -10 {}
+B 5 87.5 -12.5 92.5 -7.5 {name=drain dir=inout}
+T {drain} 65 -16 0 1 0.2 0.2 {}
+L 7 70 10 90 10 {}
+B 5 87.5 7.5 92.5 12.5 {name=vss dir=inout}
+T {vss} 65 4 0 1 0.2 0.2 {}
+T {@symname} -70 -60 0 0 0.3 0.3 {}
+T {@name} -70 35 0 0 0.2 0.2 {}

@@ -1,0 +1,231 @@
+# ============================================================================
+# test_measure.py   Known-answer tests of the waveform measurements
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from boxtone.decode import switch_word, units
+from boxtone.measure import (average, fundamental, high_pulses, inl_endpoint, peak_abs,
+                             power_dbm, runt_count, whole_cycles, worst, wrong_steps)
+from boxtone.waveform import read_wrdata
+
+CASES  = Path(__file__).parent / "cases"
+F0     = 2.0e9
+OMEGA  = 2 * np.pi * F0
+
+
+def uneven_grid(stop, seed=1):
+    steps = np.random.default_rng(seed).uniform(1e-12, 6e-12, int(stop / 1e-12))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+# ----------------------------------------------------------------------------
+# Windows, fundamental, average, power
+# ----------------------------------------------------------------------------
+
+def test_whole_cycles_end_at_stop():
+    assert whole_cycles(22e-9, 24e-9, 500e-12) == pytest.approx((22e-9, 24e-9))
+    assert whole_cycles(22.1e-9, 24e-9, 500e-12) == pytest.approx((22.5e-9, 24e-9))
+    with pytest.raises(ValueError):
+        whole_cycles(23.6e-9, 24e-9, 500e-12)
+
+
+def test_fundamental_amplitude_and_phase():
+    t = uneven_grid(10e-9)
+    v = 0.3 + 0.8 * np.cos(OMEGA * t + 0.6) + 0.2 * np.cos(2 * OMEGA * t)
+
+    # 8.2 cycles offered, 8 used
+    phasor = fundamental(t, v, F0, 3.0e-9, 7.1e-9)
+    assert abs(phasor) == pytest.approx(0.8, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(0.6, abs=2e-3)
+
+
+def test_fundamental_of_one_volt_sine():
+    t = uneven_grid(10e-9, seed=2)
+    phasor = fundamental(t, np.sin(OMEGA * t), F0, 2e-9, 9e-9)
+    assert abs(phasor) == pytest.approx(1.0, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(-np.pi / 2, abs=2e-3)
+
+
+def test_average():
+    t = uneven_grid(10e-9)
+    assert average(t, 2.0 + np.sin(OMEGA * t), 2e-9, 6e-9) == pytest.approx(2.0, rel=1e-4)
+    assert average(t, t, 1e-9, 3e-9) == pytest.approx(2e-9, rel=1e-12)
+    with pytest.raises(ValueError):
+        average(t, t, 9e-9, 11e-9)
+
+
+def test_power_dbm():
+    assert power_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+    assert power_dbm(2.0) == pytest.approx(16.0206, abs=1e-4)
+    assert power_dbm(1.0, load=25.0) == pytest.approx(13.0103, abs=1e-4)
+    with pytest.raises(ValueError):
+        power_dbm(0.0)
+
+
+# ----------------------------------------------------------------------------
+# INL and wrong steps
+# ----------------------------------------------------------------------------
+
+BOW_CODES = list(range(128))
+
+
+def bowed(code):
+    return 1.0 + 2.0 * code - 0.02 * code * (127 - code)
+
+
+def test_inl_of_bowed_table():
+    inl = inl_endpoint(BOW_CODES, [bowed(k) for k in BOW_CODES], [16, 63, 127])
+    assert inl[16] == pytest.approx(-17.76)
+    assert inl[63] == pytest.approx(-40.32)
+    assert inl[127] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_inl_of_shuffled_table():
+    codes = list(np.random.default_rng(3).permutation(BOW_CODES))
+    inl = inl_endpoint(codes, [bowed(k) for k in codes], [16, 63])
+    assert inl == pytest.approx({16: -17.76, 63: -40.32})
+
+
+def test_inl_needs_endpoints_and_codes():
+    with pytest.raises(ValueError):
+        inl_endpoint(BOW_CODES[:-1], [bowed(k) for k in BOW_CODES[:-1]], [16])
+    with pytest.raises(ValueError):
+        inl_endpoint([0, 16, 127], [bowed(k) for k in (0, 16, 127)], [63])
+
+
+STEP_CODES = [0, 15, 16, 31, 32, 47, 16]
+LSB        = 1e-3
+
+
+def step_amplitudes(**changes):
+    amplitudes = [units(code) * LSB for code in STEP_CODES]
+    for index, change in changes.items():
+        amplitudes[int(index[1:])] += change * LSB
+    return amplitudes
+
+
+def steps(amplitudes):
+    words = [switch_word(code) for code in STEP_CODES]
+    return [(step.first, step.second) for step in wrong_steps(STEP_CODES, amplitudes, words, LSB)]
+
+
+def test_clean_sweep_has_no_wrong_step():
+    assert steps(step_amplitudes()) == []
+
+
+def test_step_the_wrong_way():
+    assert steps(step_amplitudes(k2=-1.5)) == [(15, 16)]
+
+
+def test_step_too_small():
+    assert steps(step_amplitudes(k2=-0.8)) == [(15, 16)]
+    assert steps(step_amplitudes(k2=-0.7)) == []
+    assert steps(step_amplitudes(k1=-12)) == [(0, 15)]
+
+
+def test_repeated_word_that_moves():
+    assert steps(step_amplitudes(k4=0.3)) == [(31, 32)]
+    assert steps(step_amplitudes(k4=-0.2)) == []
+
+
+# ----------------------------------------------------------------------------
+# Gate pulses
+# ----------------------------------------------------------------------------
+
+# record starts high; pulses of 210 ps and a 50 ps runt; ends high
+CORNERS = [(0.0, 1.2), (80e-12, 1.2), (120e-12, 0.0), (300e-12, 0.0), (320e-12, 1.2),
+           (500e-12, 1.2), (540e-12, 0.0), (700e-12, 0.0), (710e-12, 1.2), (750e-12, 1.2),
+           (760e-12, 0.0), (900e-12, 0.0), (920e-12, 1.2), (1000e-12, 1.2)]
+
+
+def gate_record():
+    corner_times, corner_values = zip(*CORNERS)
+    t = np.union1d(uneven_grid(1000e-12, seed=4), corner_times)
+    return t, np.interp(t, corner_times, corner_values)
+
+
+def test_high_pulses_widths():
+    t, v = gate_record()
+    widths = high_pulses(t, v, 0.6)
+    assert widths == pytest.approx([210e-12, 50e-12], abs=1e-16)
+    assert runt_count(widths, 93.75e-12) == 1
+    assert runt_count([50e-12, 100e-12, 187.5e-12], 93.75e-12) == 1
+
+
+def test_low_pulses_are_not_high_pulses():
+    t, v = gate_record()
+    assert high_pulses(t, 1.2 - v, 0.6) == pytest.approx([210e-12, 185e-12, 155e-12], abs=1e-16)
+
+
+# ----------------------------------------------------------------------------
+# Switch words
+# ----------------------------------------------------------------------------
+
+def test_switch_word_fills_lower_segments():
+    assert switch_word(37) == (1, 1, 1, 1, 1,  1, 0, 1, 0, 0) + (0,) * 10
+    assert switch_word(102)[15:] == (0, 1, 1, 0, 0)
+    assert switch_word(31) == switch_word(32) != switch_word(33)
+    assert switch_word(95) == switch_word(96)
+    assert [units(code) for code in (0, 31, 32, 33, 127)] == [0, 31, 31, 32, 124]
+    with pytest.raises(ValueError):
+        switch_word(128)
+
+
+# ----------------------------------------------------------------------------
+# Peaks
+# ----------------------------------------------------------------------------
+
+def test_peak_abs_takes_negative_peak():
+    t = np.linspace(0, 1e-9, 5)
+    assert peak_abs(t, [0.5, -3.0, 2.0, 1.0, 0.0]) == 3.0
+
+
+def test_worst_in_both_orders():
+    assert worst({"mid0": 1.2, "mid1": 1.5}) == ("mid1", 1.5)
+    assert worst({"mid1": 1.5, "mid0": 1.2}) == ("mid1", 1.5)
+    assert worst([("g3", 0.9), ("vdd-g3", 0.4)]) == ("g3", 0.9)
+    with pytest.raises(ValueError):
+        worst({})
+    with pytest.raises(ValueError):
+        worst({"mid0": float("nan"), "mid1": 1.0})
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled input
+# ----------------------------------------------------------------------------
+
+def test_read_wrdata_good_file():
+    wave = read_wrdata(CASES / "wrdata_good.dat", ["out", "ipa"])
+    assert list(wave) == ["time", "out", "ipa"]
+    assert wave["time"][3] == 1.6e-15
+    assert wave["ipa"][5] == 6.39979360e-07
+
+
+@pytest.mark.parametrize("name", ["wrdata_empty.dat", "wrdata_header_only.dat",
+                                  "wrdata_short_row.dat", "wrdata_text.dat",
+                                  "wrdata_nan.dat", "wrdata_time_back.dat"])
+def test_read_wrdata_garbled_fails(name):
+    with pytest.raises(ValueError):
+        read_wrdata(CASES / name)
+
+
+def test_read_wrdata_missing_fails():
+    with pytest.raises(FileNotFoundError):
+        read_wrdata(CASES / "no_such.dat")
+    with pytest.raises(ValueError):
+        read_wrdata(CASES / "wrdata_good.dat", ["out", "vcas"])
+
+
+def test_garbled_measure_input_fails():
+    t = np.linspace(0, 4e-9, 100)
+    with pytest.raises(ValueError):
+        fundamental(t, np.ones(99), F0, 1e-9, 3e-9)
+    with pytest.raises(ValueError):
+        high_pulses(t[:2], [0.0], 0.5)
+    with pytest.raises(ValueError):
+        peak_abs(t, [])

@@ -1,0 +1,242 @@
+# ============================================================================
+# test_post.py   Bench figures from synthetic wrdata records
+# ============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from boxtone.decode import units
+
+ROOT   = Path(__file__).parent.parent
+F0     = 2.0e9
+OMEGA  = 2 * np.pi * F0
+GATES  = [f"g{i}" for i in range(20)]
+MIDS   = [f"mid{i}" for i in range(20)]
+
+
+# ----------------------------------------------------------------------------
+# Synthetic records
+# ----------------------------------------------------------------------------
+
+def write_wrdata(path, columns):
+    # header and rows exactly as ngspice wrdata writes them
+    with open(path, "w") as file:
+        file.write("".join(f" {name:<15s}" for name in columns) + "\n")
+        np.savetxt(file, np.column_stack(list(columns.values())), fmt="% .8e ", delimiter="")
+
+
+def uneven_grid(stop, corners=(), seed=5):
+    steps = np.random.default_rng(seed).uniform(0.5e-12, 2e-12, int(stop / 0.5e-12))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.union1d(t[t < stop], np.append(corners, stop))
+
+
+def at(t, moment):
+    return int(np.argmin(abs(t - moment)))
+
+
+def run_post(folder, *args):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, "-m", "boxtone.post", *args], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if not line.startswith("#"):
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    comments = [line for line in result.stdout.splitlines() if line.startswith("#")]
+    return result, figures, comments
+
+
+# ----------------------------------------------------------------------------
+# Full code
+# ----------------------------------------------------------------------------
+
+def full_record(vcas_offset=0.003, gate_dip=True):
+    t = uneven_grid(6e-9)
+    phase = OMEGA * t
+    flat = np.ones_like(t)
+    columns = {
+        "time":        t,
+        "out":         1.0 * np.cos(phase) + 0.1 * np.cos(3 * phase),
+        "vpa":         1.2 * flat,
+        "ipa":         0.020 + 0.010 * np.sin(phase),
+        "vdd":         1.2 * flat,
+        "idd":         0.010 * flat,
+        "vb":          3.3 * flat,
+        "ib":          50e-6 * flat,
+        "vcas":        2.145 + vcas_offset + 0.005 * np.sin(phase),
+        "vcas_target": 2.145 * flat,
+        "drain":       1.2 + 2.0 * np.maximum(0, np.sin(phase)),
+    }
+    columns["vcas"][t < 1e-9] = 1.9
+    columns["drain"][at(t, 1e-9)] = 3.8
+    for i in range(20):
+        columns[MIDS[i]] = (0.5 + 0.01 * i) * flat
+        columns[GATES[i]] = 1.2 * (np.sin(phase) > 0)
+    columns["mid7"][at(t, 2e-9)] = 1.45
+    if gate_dip:
+        columns["g5"][at(t, 1.5e-9)] = -0.35
+    return columns
+
+
+def test_full_figures(tmp_path):
+    write_wrdata(tmp_path / "full.dat", full_record())
+
+    # 4.2 cycles offered, 4 used
+    result, figures, comments = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9")
+
+    assert result.returncode == 0, result.stderr
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["drain_eff_pct"] == pytest.approx(100 * 10 / 24, rel=1e-3)
+    assert figures["supply_mw"] == pytest.approx(24 + 12 + 0.165, rel=1e-4)
+    assert figures["vds_lv_max_v"] == pytest.approx(1.55)
+    assert figures["vds_hv_max_v"] == pytest.approx(3.3)
+    assert figures["vcas_ripple_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["vcas_mean_error_mv"] == pytest.approx(3.0, abs=0.01)
+    assert comments == ["# vds_lv_max_v at vdd-g5", "# vds_hv_max_v at drain-mid0"]
+
+
+def test_full_lv_peak_on_middle_node(tmp_path):
+    write_wrdata(tmp_path / "code32.dat", full_record(gate_dip=False))
+    result, figures, comments = run_post(tmp_path, "code32", "--window", "4e-9", "6e-9")
+
+    assert result.returncode == 0, result.stderr
+    assert figures["vds_lv_max_v"] == pytest.approx(1.45)
+    assert comments[0] == "# vds_lv_max_v at mid7"
+
+
+def test_full_unsettled_bias_fails_after_figures(tmp_path):
+    write_wrdata(tmp_path / "full.dat", full_record(vcas_offset=-0.015))
+    result, figures, _ = run_post(tmp_path, "full", "--window", "4e-9", "6e-9")
+
+    assert result.returncode == 1
+    assert figures["vcas_mean_error_mv"] == pytest.approx(-15.0, abs=0.01)
+    assert "not settled" in result.stderr
+
+
+def test_backoff_figures(tmp_path):
+    t = uneven_grid(6e-9)
+    amplitude = np.where(t < 3.5e-9, 0.5, 1.0)
+    write_wrdata(tmp_path / "backoff.dat", {"time": t, "out": amplitude * np.cos(OMEGA * t),
+                                            "vpa": np.full_like(t, 1.0), "ipa": np.full_like(t, 0.01)})
+    result, figures, _ = run_post(tmp_path, "backoff", "--window", "1e-9", "3e-9",
+                                  "--reference", "4e-9", "6e-9")
+
+    assert result.returncode == 0, result.stderr
+    assert figures["pout_dbm"] == pytest.approx(10.0 - 6.0206, abs=1e-3)
+    assert figures["drain_eff_pct"] == pytest.approx(25.0, rel=1e-3)
+    assert figures["backoff_db"] == pytest.approx(6.0206, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Code sweep
+# ----------------------------------------------------------------------------
+
+SWEEP_CODES  = [0, 15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112, 127]
+HOLD         = 2e-9
+LATENCY      = 0.3e-9
+UNIT_V       = 2e-3
+SETTLE       = 50e-12
+
+
+def sweep_amplitude(code):
+    # bowed law, 48 planted below 47 and 32 above 31
+    amplitude = 0.01 + UNIT_V * units(code) * (1 - units(code) / 400)
+    planted = {48: -UNIT_V * 2.0, 32: UNIT_V * 0.5}
+    return amplitude + planted.get(code, 0.0)
+
+
+def sweep_record(tmp_path):
+    applied = 0.5e-9 + HOLD * np.arange(len(SWEEP_CODES))
+    schedule = "# apply_ns code\n" + "".join(f"{1e9 * time:.3f} {code}  # hold\n"
+                                             for time, code in zip(applied, SWEEP_CODES))
+    (tmp_path / "schedule.txt").write_text(schedule)
+
+    # g4 carries two runts, g9 a narrow pulse that is no runt, g1 a runt cut by the start
+    pulses = {"g4": [(3.0e-9, 60e-12), (9.0e-9, 60e-12), (12.0e-9, 187.5e-12)],
+              "g9": [(5.0e-9, 100e-12), (15.0e-9, 187.5e-12), (17.0e-9, 187.5e-12)],
+              "g1": [(-1e-9, 1.03e-9)]}
+    corners = [edge for trains in pulses.values() for start, width in trains
+               for edge in (start, start + 10e-12, start + width, start + width + 10e-12)]
+    effective = applied + LATENCY
+    stop = effective[-1] + HOLD
+    t = uneven_grid(stop, [corner for corner in corners if 0 <= corner < stop] + list(effective))
+
+    # each code settles from the last one and holds up to the next effective time
+    index = np.maximum(np.searchsorted(effective, t, side="left") - 1, 0)
+    levels = np.array([sweep_amplitude(code) for code in SWEEP_CODES])
+    previous = levels[np.maximum(index - 1, 0)]
+    decay = np.exp(-np.maximum(t - effective[index], 0) / SETTLE)
+    amplitude = levels[index] + (previous - levels[index]) * decay
+    columns = {"time": t, "out": amplitude * np.cos(OMEGA * t), "vdd": np.full_like(t, 1.2)}
+    for gate in GATES:
+        columns[gate] = np.zeros_like(t)
+        for start, width in pulses.get(gate, []):
+            columns[gate] += np.interp(t, [start, start + 10e-12, start + width,
+                                           start + width + 10e-12], [0, 1.2, 1.2, 0])
+    write_wrdata(tmp_path / "sweep.dat", columns)
+
+
+def expected_inl(code):
+    lsb = (sweep_amplitude(127) - sweep_amplitude(0)) / 127
+    return (sweep_amplitude(code) - sweep_amplitude(0)) / lsb - code
+
+
+def test_sweep_figures(tmp_path):
+    sweep_record(tmp_path)
+    result, figures, comments = run_post(tmp_path, "sweep", "--schedule",
+                                         str(tmp_path / "schedule.txt"), "--latency", "0.3")
+
+    assert result.returncode == 0, result.stderr
+    for code in SWEEP_CODES:
+        assert figures[f"amp_{code}_mv"] == pytest.approx(1e3 * sweep_amplitude(code), rel=2e-5)
+    peak = max(abs(expected_inl(code)) for code in (16, 31, 48, 63, 80, 95, 112, 127))
+    assert figures["inl_peak_lsb"] == pytest.approx(peak, abs=0.02)
+    assert figures["wrong_steps"] == 2
+    assert figures["runt_pulses"] == 2
+    assert [comment.split(",")[0] for comment in comments] == \
+        ["# step 31 to 32 repeated word moves", "# step 47 to 48 moves the wrong way"]
+
+
+def test_sweep_missing_inl_code_fails(tmp_path):
+    sweep_record(tmp_path)
+    schedule = tmp_path / "schedule.txt"
+    schedule.write_text("".join(line for line in schedule.read_text().splitlines(True)
+                                if line.split()[1] != "80"))
+    result, _, _ = run_post(tmp_path, "sweep", "--schedule", str(schedule), "--latency", "0.3")
+    assert result.returncode != 0
+    assert "80" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Missing input
+# ----------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    result, figures, _ = run_post(tmp_path, "full", "--window", "4e-9", "6e-9")
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def test_missing_column_fails(tmp_path):
+    columns = full_record()
+    del columns["vcas_target"]
+    write_wrdata(tmp_path / "full.dat", columns)
+    result, figures, _ = run_post(tmp_path, "full", "--window", "4e-9", "6e-9")
+    assert result.returncode != 0
+    assert "vcas_target" in result.stderr
+    assert figures == {}
+
+
+def test_unset_folder_fails():
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", "boxtone.post", "full", "--window", "4e-9",
+                             "6e-9"], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
