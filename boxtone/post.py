@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -116,6 +117,9 @@ def sweep(wave, args):
     effective = applied + 1e-9 * args.latency
     ends = np.append(effective[1:], wave["time"][-1])
 
+    # the first code is the state from reset, held from the start of the record
+    effective[0] = wave["time"][0]
+
     amplitudes = []
     for code, begin, end in zip(codes, effective, ends):
         start, stop = whole_cycles(end - 1e-9 * args.span, end, PERIOD)
@@ -123,6 +127,11 @@ def sweep(wave, args):
             raise ValueError(f"code {code} is held under the span of {args.span:g} ns")
         amplitudes.append(amplitude(wave, start, stop))
         figure(f"amp_{code}_mv", 1e3 * amplitudes[-1])
+
+    # table for the segment scaling script
+    table = Path(os.environ["SIGNOFF_DIR"]) / "sweep_table.csv"
+    table.write_text("code,amplitude\n" + "".join(
+        f"{code},{value:.9g}\n" for code, value in zip(codes, amplitudes)))
 
     inl = inl_endpoint(codes, amplitudes, INL_CODES)
     lsb = endpoint_lsb(code_table(codes, amplitudes))
@@ -206,6 +215,14 @@ def main(argv=None):
     measure, columns = BENCHES[args.bench]
     wave = read_wrdata(Path(folder) / f"{args.bench}.dat", columns)
     measure(wave, args)
+    figure("sim_s_per_ns", simulator_rate(Path(folder) / "run.log", wave["time"][-1]))
+
+
+def simulator_rate(log, stop):
+    match = re.search(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace"))
+    if not match:
+        raise ValueError(f"{log}: no analysis time from rusage")
+    return float(match.group(1)) / (stop * 1e9)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@
 * rf_clk edge.
 
 .subckt boxtone rf_clk clk_code bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 bit11 bit12 bit13 bit14 bit15 bit16 bit17 bit18 bit19 vdd_pa vdd vbias rf_out vss
-+ s0=1 s1=1 s2=1 s3=1
++ s0=0.3920 s1=0.6140 s2=1.1360 s3=1.8580
 
 * output inverter of drv_pre, ratios to the switch lv width
 .param wu_lv  = 10.5u

@@ -1,0 +1,85 @@
+# ============================================================================
+# linearize.py   Piecewise AM-AM linearization loop on transistors
+# ============================================================================
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from boxtone.scaling import converged, inl_peak, new_scales, read_table
+
+TOP      = Path("spice/boxtone.spice")
+CONFIG   = "signoff/boxtone.toml"
+RUNS     = Path("build/signoff/boxtone.sim.sweep/spec/sweep")
+SCALES   = re.compile(r"^\+ s0=(\S+) s1=(\S+) s2=(\S+) s3=(\S+)$", re.M)
+
+
+# ----------------------------------------------------------------------------
+# Frozen scales in the top level
+# ----------------------------------------------------------------------------
+
+def read_scales(path=TOP):
+    match = SCALES.search(path.read_text())
+    if not match:
+        raise ValueError(f"{path}: no line '+ s0=.. s1=.. s2=.. s3=..'")
+    return np.array([float(value) for value in match.groups()])
+
+
+def write_scales(scales, path=TOP):
+    text = path.read_text()
+    line = "+ " + " ".join(f"s{i}={value:.4f}" for i, value in enumerate(scales))
+    path.write_text(SCALES.sub(line, text, count=1))
+
+
+# ----------------------------------------------------------------------------
+# Sweep runs
+# ----------------------------------------------------------------------------
+
+def sweep(corner=None):
+    where = ["--corner", corner] if corner else []
+    subprocess.run(["signoff", "sim", CONFIG, "sweep", *where, "--samples", "0"],
+                   check=True, stdout=subprocess.DEVNULL)
+
+
+def linearize(passes, tolerance):
+    scales = read_scales()
+    for number in range(1, passes + 1):
+        sweep("tt")
+        table = read_table(RUNS / "tt" / "sweep_table.csv")
+        scaled = new_scales(table, scales)
+        print(f"pass {number}: scales {np.round(scales, 4)} inl_peak_lsb {inl_peak(table):.2f} "
+              f"-> {np.round(scaled, 4)}", flush=True)
+        if converged(scales, scaled, tolerance):
+            return scales
+        scales = scaled
+        write_scales(scales)
+    raise ValueError(f"scales still moving after {passes} passes")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m boxtone.linearize")
+    parser.add_argument("--passes", type=int, default=5)
+    parser.add_argument("--tolerance", type=float, default=0.01)
+    parser.add_argument("--report-only", action="store_true")
+    args = parser.parse_args(argv)
+
+    if not args.report_only:
+        scales = linearize(args.passes, args.tolerance)
+        print(f"frozen at tt: {np.round(scales, 4)}")
+
+    # every corner in one run, each corner's table beside its deck
+    sweep()
+    for corner in ("tt", "slow", "slow_cold", "fast"):
+        table = read_table(RUNS / corner / "sweep_table.csv")
+        print(f"{corner}: tt-frozen inl_peak_lsb {inl_peak(table):.2f}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, subprocess.CalledProcessError) as error:
+        sys.exit(f"linearize: {error}")
