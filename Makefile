@@ -10,7 +10,7 @@ XSCHEM_CELLS    := cascode_sw drv_pre drv_final cas_bias classe_net
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 SCHEDULES       := $(patsubst benches/%.codes,build/benches/%.dsrc,$(wildcard benches/*.codes))
 
-.PHONY: all netlists rtl schedules sim check pytest signoff clean
+.PHONY: all netlists rtl schedules sim linearize check pytest signoff clean
 
 all: netlists rtl schedules
 
@@ -50,6 +50,10 @@ build/benches/%.dsrc: benches/%.codes boxtone/stimulus.py
 
 sim: all
 	signoff sim signoff/boxtone.toml full --corner tt
+
+# segment scaling loop at tt, then the tt-frozen INL at every corner
+linearize: all
+	$(PYTHON) -m boxtone.linearize
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

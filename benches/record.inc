@@ -76,5 +76,4 @@ let g17 = v(xdut.xcore.g17)
 let g18 = v(xdut.xcore.g18)
 let g19 = v(xdut.xcore.g19)
 wrdata $outfile out vpa ipa vdd idd vb ib vcas vcas_target drain mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16 mid17 mid18 mid19 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19
-rusage totaltime
 .endc

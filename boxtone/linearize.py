@@ -40,9 +40,16 @@ def write_scales(scales, path=TOP):
 # ----------------------------------------------------------------------------
 
 def sweep(corner=None):
+    """signoff sim exits 1 on a missed row, so success is the table each post writes."""
+    corners = [corner] if corner else ["tt", "slow", "slow_cold", "fast"]
+    for name in corners:
+        (RUNS / name / "sweep_table.csv").unlink(missing_ok=True)
     where = ["--corner", corner] if corner else []
     subprocess.run(["signoff", "sim", CONFIG, "sweep", *where, "--samples", "0"],
-                   check=True, stdout=subprocess.DEVNULL)
+                   stdout=subprocess.DEVNULL)
+    for name in corners:
+        if not (RUNS / name / "sweep_table.csv").exists():
+            raise ValueError(f"sweep at {name} wrote no table; see {RUNS / name}")
 
 
 def linearize(passes, tolerance):

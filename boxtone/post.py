@@ -4,7 +4,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -215,14 +214,16 @@ def main(argv=None):
     measure, columns = BENCHES[args.bench]
     wave = read_wrdata(Path(folder) / f"{args.bench}.dat", columns)
     measure(wave, args)
-    figure("sim_s_per_ns", simulator_rate(Path(folder) / "run.log", wave["time"][-1]))
+    figure("wall_s_per_ns", wall_rate(Path(folder), args.bench, wave["time"][-1]))
 
 
-def simulator_rate(log, stop):
-    match = re.search(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace"))
-    if not match:
-        raise ValueError(f"{log}: no analysis time from rusage")
-    return float(match.group(1)) / (stop * 1e9)
+def wall_rate(folder, bench, stop):
+    """Wall time from the deck being written to the record being written, per simulated ns."""
+    started = (folder / "run.sp").stat().st_mtime
+    finished = (folder / f"{bench}.dat").stat().st_mtime
+    if finished <= started:
+        raise ValueError(f"{folder}: the record is not newer than the deck")
+    return (finished - started) / (stop * 1e9)
 
 
 if __name__ == "__main__":

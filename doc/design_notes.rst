@@ -37,3 +37,45 @@ An operating point taken before the transient, to read the unloaded cascode
 bias, stopped the transient's co-simulation ("This VVP simulation has already
 run and can not be reused"). The benches now carry an unloaded replica of
 cas_bias, whose node is the target for the mean of vcas.
+
+4 Network from the idealized equations
+--------------------------------------
+
+The class-E network solved from the idealized design set (shunt 1.0 pF with
+the stack taken as 3.8 pF, L_dc 0.91 nH, L_s 4.3 nH, C_0 2.74 pF, C_m
+1.47 pF) gave 10.7 dBm at 25 % drain efficiency in the full bench at tt. The
+stack's charge-equivalent capacitance to 3.5 V is only 2.6 pF at tt, so C_s
+was far below its design value. The network was re-solved by a search over
+the five elements with the switch array driven by an ideal gate pulse at tt,
+for drain efficiency with at least 30 mW out and a drain peak under 3.6 V:
+shunt 2.7 pF, L_dc 0.94 nH, L_s 4.22 nH, C_0 3.07 pF and C_m 1.97 pF. The
+full bench then gave 14.5 dBm at 47 % at tt.
+
+5 Stack resistance spread across corners
+----------------------------------------
+
+The stack bench, with the whole array on and carrying 0.18 A, gives 1.88 ohm
+at tt, 4.30 ohm at slow (ss, 85 C, 1.08 V, VBIAS 3.0 V), 2.14 ohm at slow_cold
+and 1.20 ohm at fast. The spread is 3.6 to 1, not the 1.6 to 1 of the plan,
+because the hv device sees both the lower gate drive of VBIAS 3.0 V and the
+mobility loss at 85 C. At slow the stack exceeds the 4 ohm at which the plan
+expected the output row to fail, and the full bench gives 11.0 dBm there.
+
+6 Each code needs a whole clk_code period
+-----------------------------------------
+
+The plan budgeted the sweep at 3 ns per code (53 ns). The decoder takes one
+code per clk_code period of 4 ns, so the sweep holds each code 4 ns and runs
+67 ns. Its fundamental is taken over the last three RF cycles before the next
+code reaches the switches.
+
+7 Driver NAND overloaded by the largest switch
+----------------------------------------------
+
+After the second scaling pass the sweep at tt reported a wrong step from code
+111 to 112 (+0.17 LSB for a one-code step). The gate pulse of the largest
+switch (bit 4 of segment 3, scaled to 1.99 units) rose 55 ps after the
+others, because the drv_pre output inverter grew with its switch while the
+NAND in front of it stayed at the size designed for a 16-unit switch. The
+output inverter is now held at that size (3 um NMOS, 7 um PMOS), and the
+drv_final stage behind it takes the larger fan-out.

@@ -40,10 +40,13 @@ def at(t, moment):
     return int(np.argmin(abs(t - moment)))
 
 
-def run_post(folder, *args, analysis_seconds=12.0):
-    log = Path(folder) / "run.log"
-    if analysis_seconds is not None and not log.exists():
-        log.write_text(f"Total analysis time (seconds) = {analysis_seconds}\n")
+def run_post(folder, *args, wall_seconds=12.0):
+    deck = Path(folder) / "run.sp"
+    if wall_seconds is not None:
+        deck.write_text("* deck\n")
+        for record in Path(folder).glob("*.dat"):
+            started = record.stat().st_mtime - wall_seconds
+            os.utime(deck, (started, started))
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run([sys.executable, "-m", "boxtone.post", *args], cwd=ROOT, env=env,
                             capture_output=True, text=True)
@@ -245,16 +248,15 @@ def test_unset_folder_fails():
     assert "SIGNOFF_DIR" in result.stderr
 
 
-def test_simulator_rate_from_log(tmp_path):
+def test_wall_rate_from_file_times(tmp_path):
     write_wrdata(tmp_path / "full.dat", full_record())
-    result, figures, _ = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9", analysis_seconds=30.0)
+    result, figures, _ = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9", wall_seconds=30.0)
     assert result.returncode == 0, result.stderr
-    assert figures["sim_s_per_ns"] == pytest.approx(30.0 / 6.0, rel=1e-3)
+    assert figures["wall_s_per_ns"] == pytest.approx(30.0 / 6.0, rel=1e-3)
 
 
-def test_missing_analysis_time_fails(tmp_path):
+def test_missing_deck_fails(tmp_path):
     write_wrdata(tmp_path / "full.dat", full_record())
-    (tmp_path / "run.log").write_text("no timing here\n")
-    result, _, _ = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9", analysis_seconds=None)
+    result, _, _ = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9", wall_seconds=None)
     assert result.returncode != 0
-    assert "analysis time" in result.stderr
+    assert "run.sp" in result.stderr

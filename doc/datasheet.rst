@@ -1,0 +1,85 @@
+Boxtone datasheet
+=================
+
+1 Description
+-------------
+
+Boxtone is a polar digital-to-RF-amplitude converter on IHP SG13G2. A 7-bit
+amplitude code sets the envelope of a 2.0 GHz class-E output into 50 ohms.
+The code gates the phase-modulated RF clock into 20 cascoded switches that
+share one class-E network, so the output amplitude follows the number of
+switch units that conduct.
+
+The switch array has four thermometer segments of five binary-weighted
+switches. Each switch is one sg13_lv_nmos (L 0.13 um) under one sg13_hv_nmos
+(L 0.45 um), with binary weights set by finger count. Piecewise AM-AM
+linearization scales the finger width of each segment so that every segment
+adds the same output amplitude at the typical corner. The scaling is frozen
+there, and no trim is applied.
+
+2 Differences from the published design
+---------------------------------------
+
+The power RF-DAC thesis builds the DRAC from an LDMOS switch die driven by a
+40 nm CMOS driver die. Boxtone puts the function on one die, which changes
+three things.
+
+* Cascoded sg13_lv/sg13_hv switches replace the LDMOS. The hv device holds
+  the drain swing, and the lv device switches at the driver's 1.2 V.
+* The driver shares the die, so no inter-die ESD loads the switch gates.
+* The push-pull pair becomes a single line-up into one class-E network.
+
+3 Pins
+------
+
+The pins of the ``boxtone`` level are listed below. The decoder
+(``seg_decoder``) sits in front of it and drives ``bit0`` to ``bit19``.
+
+=============  =========  =====================================================
+Pin            Direction  Function
+=============  =========  =====================================================
+rf_clk         input      RF clock, 2.0 GHz, 37.5 % high, 0 to VDD
+clk_code       input      code clock, 250 MHz, rf_clk divided by 8
+bit0..bit19    input      switch word from the decoder, 5 bits per segment
+vdd_pa         supply     drain supply, 1.08 to 1.32 V
+vdd            supply     driver and decoder supply, 1.08 to 1.32 V
+vbias          supply     cascode bias rail, 3.0 to 3.6 V
+rf_out         output     RF output into 50 ohms
+vss            supply     ground
+=============  =========  =====================================================
+
+4 Operation
+-----------
+
+Code k = 32 s + b turns on every segment below s and the binary value b in
+segment s. A full segment is 31 units, so codes 31 and 32, 63 and 64, and 95
+and 96 give the same switch word. These three missing codes give a DNL of
+-1 LSB at each and are inherent to four segments of five bits.
+
+The decoder registers the code on the rising edge of clk_code and moves the
+decoded code by at most 32 codes per clk_code period, so a step from 0 to
+127 takes four periods. A code presented 0.4 ns before a clk_code edge reaches
+the switch word one period after that edge. Reset clears every bit.
+
+Each switch has a latch that takes its bit only while both rf_clk and
+clk_code are low, two nanoseconds after the decoder launches, and holds it
+while the NAND gates rf_clk. A bit therefore never changes while a switch
+pulse is in progress. clk_code must change while rf_clk is high, and the
+decoder's output delay must stay under half a clk_code period.
+
+5 Electrical characteristics
+----------------------------
+
+The table below gives the results of the run named in the README at each
+corner. Figures marked S come from the schematic with junction areas and
+estimated wire loads.
+
+DATASHEET_TABLE
+
+6 Device stress
+---------------
+
+Stress rows judge the peak drain-source voltage of each device against the
+kit model's VDS_MAX (1.6 V for sg13_lv, 3.0 V for sg13_hv). The kit's model
+also lists VDB_MAX = 1.6 V for sg13_hv, which the process specification's
+12 V junction breakdown contradicts, so drain-bulk voltage is not judged.
