@@ -157,7 +157,7 @@ N 2270 -200 2390 -200 {lab=vss}
 C {devices/lab_pin.sym} 2390 -200 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {minimum, only holds the level} 2440 -208 0 0 0.2 0.2 {}
 T {Clock gate, out = clk and latched bit} 2910 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -680 0 0 {name=Mnand_p1 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -680 0 0 {name=Mnand_p1 l=0.13u w=\{1.3*wnand\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2970 -650 2970 -630 {lab=nand}
 C {devices/lab_pin.sym} 2970 -630 0 0 {name=l63 sig_type=std_logic lab=nand}
 N 2910 -680 2930 -680 {lab=clk}
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 2970 -570 0 0 {name=l69 sig_type=std_logic lab=vdd}
 N 2970 -520 3090 -520 {lab=vdd}
 C {devices/lab_pin.sym} 3090 -520 0 1 {name=l70 sig_type=std_logic lab=vdd}
 T {minimum, only holds nand high for a 0 bit} 3140 -528 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2950 -360 0 0 {name=Mnand_n1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 -360 0 0 {name=Mnand_n1 l=0.13u w=\{wnand\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2970 -410 2970 -390 {lab=nand}
 C {devices/lab_pin.sym} 2970 -410 0 0 {name=l71 sig_type=std_logic lab=nand}
 N 2910 -360 2930 -360 {lab=clk}
@@ -186,8 +186,8 @@ N 2970 -330 2970 -310 {lab=nand_mid}
 C {devices/lab_pin.sym} 2970 -310 0 0 {name=l73 sig_type=std_logic lab=nand_mid}
 N 2970 -360 3090 -360 {lab=vss}
 C {devices/lab_pin.sym} 3090 -360 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {clk next to the output, wide so pulses stay full at slow} 3140 -368 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2950 -200 0 0 {name=Mnand_n2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clk next to the output, wnand scales with the switch} 3140 -368 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 -200 0 0 {name=Mnand_n2 l=0.13u w=\{wnand\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2970 -250 2970 -230 {lab=nand_mid}
 C {devices/lab_pin.sym} 2970 -250 0 0 {name=l75 sig_type=std_logic lab=nand_mid}
 N 2910 -200 2930 -200 {lab=latch}

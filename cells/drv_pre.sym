@@ -5,8 +5,8 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wn=@wn wp=@wp"
-template="name=x1 wn=1u wp=2u"
+format="@name @pinlist @symname wn=@wn wp=@wp wnand=@wnand"
+template="name=x1 wn=1u wp=2u wnand=2u"
 }
 V {}
 S {}

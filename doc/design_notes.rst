@@ -74,8 +74,13 @@ code reaches the switches.
 
 After the second scaling pass the sweep at tt reported a wrong step from code
 111 to 112 (+0.17 LSB for a one-code step). The gate pulse of the largest
-switch (bit 4 of segment 3, scaled to 1.99 units) rose 55 ps after the
+switch (bit 4 of segment 3, 31 units after scaling) rose 55 ps after the
 others, because the drv_pre output inverter grew with its switch while the
-NAND in front of it stayed at the size designed for a 16-unit switch. The
-output inverter is now held at that size (3 um NMOS, 7 um PMOS), and the
-drv_final stage behind it takes the larger fan-out.
+NAND in front of it stayed at the size designed for a 16-unit switch.
+
+Holding the output inverter at that size moved the problem to the slow
+corners, where the same chain gave 93 ps pulses peaking at 0.73 V, 12 runt
+pulses and a step from 111 to 112 that fell by 25 LSB. The NAND now has its
+own width parameter, and above 16 units the whole chain is the 16-unit chain
+scaled with the switch. A probe of that chain at ss, 85 C and 1.08 V gave a
+174 ps pulse at full swing.
