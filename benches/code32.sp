@@ -9,7 +9,7 @@ boxtone code-32 stress bench
 * vcas starts lifted by the charge that switching draws, so that its mean over
 * the last cycles sits at the unloaded divider voltage as in the settled part
 .param vcas_lift = {0.0008*vbias}
-.ic v(xdut.vcas) = {0.65*vbias + vcas_lift}
+.ic v(xdut.vcas) = {20/31*vbias + vcas_lift}
 
 .control
 set num_threads=1

@@ -15,9 +15,12 @@ xdut  rf_clk clk_code
 +     b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19
 +     vdd_pa vdd vbias rf_out 0  boxtone
 
+* typical clock-to-Q and output buffer; a bench may set its own after this
+.param decoder_delay = 210p
+
 xdec  clk_code rst_n c0 c1 c2 c3 c4 c5 c6
 +     b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19
-+     vdd 0  seg_decoder_rtl
++     vdd 0  seg_decoder_rtl  delay={decoder_delay}
 
 * code schedule, one file a bench
 acode  [c0 c1 c2 c3 c4 c5 c6]  codes

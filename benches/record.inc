@@ -21,6 +21,7 @@
 + v(xdut.xcore.g9) v(xdut.xcore.g10) v(xdut.xcore.g11) v(xdut.xcore.g12)
 + v(xdut.xcore.g13) v(xdut.xcore.g14) v(xdut.xcore.g15) v(xdut.xcore.g16)
 + v(xdut.xcore.g17) v(xdut.xcore.g18) v(xdut.xcore.g19)
++ v(xdut.xcore.xarray.xb14b.mid) v(xdut.xcore.xarray.xb18b.mid) v(xdut.xcore.xarray.xb19b.mid) v(xdut.xcore.xarray.xb19c.mid) v(xdut.xcore.xarray.xb19d.mid)
 
 .control
 set wr_singlescale
@@ -55,6 +56,11 @@ let mid16 = v(xdut.xcore.xarray.xb16.mid)
 let mid17 = v(xdut.xcore.xarray.xb17.mid)
 let mid18 = v(xdut.xcore.xarray.xb18.mid)
 let mid19 = v(xdut.xcore.xarray.xb19.mid)
+let mid14b = v(xdut.xcore.xarray.xb14b.mid)
+let mid18b = v(xdut.xcore.xarray.xb18b.mid)
+let mid19b = v(xdut.xcore.xarray.xb19b.mid)
+let mid19c = v(xdut.xcore.xarray.xb19c.mid)
+let mid19d = v(xdut.xcore.xarray.xb19d.mid)
 let g0 = v(xdut.xcore.g0)
 let g1 = v(xdut.xcore.g1)
 let g2 = v(xdut.xcore.g2)
@@ -75,5 +81,5 @@ let g16 = v(xdut.xcore.g16)
 let g17 = v(xdut.xcore.g17)
 let g18 = v(xdut.xcore.g18)
 let g19 = v(xdut.xcore.g19)
-wrdata $outfile out vpa ipa vdd idd vb ib vcas vcas_target drain mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16 mid17 mid18 mid19 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19
+wrdata $outfile out vpa ipa vdd idd vb ib vcas vcas_target drain mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16 mid17 mid18 mid19 mid14b mid18b mid19b mid19c mid19d g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19
 .endc

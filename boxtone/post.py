@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -22,6 +23,8 @@ RUNT_WIDTH      = 0.5 * ON_TIME
 VCAS_TOLERANCE  = 10.0
 
 MIDS   = [f"mid{i}" for i in range(SWITCHES)]
+# parallel devices of a wide switch: mid19b, mid19c, ...
+EXTRA_MID = re.compile(r"mid\d+[b-z]")
 GATES  = [f"g{i}" for i in range(SWITCHES)]
 POWER  = ["out", "vpa", "ipa"]
 FULL   = POWER + ["vdd", "idd", "vb", "ib", "vcas", "vcas_target", "drain"] + MIDS + GATES
@@ -55,9 +58,13 @@ def drain_efficiency(wave, start, stop):
 # Stress figures over the whole record
 # ----------------------------------------------------------------------------
 
+def middle_nodes(wave):
+    return MIDS + sorted(name for name in wave if EXTRA_MID.fullmatch(name))
+
+
 def lv_peaks(wave):
     t = wave["time"]
-    peaks = {mid: peak_abs(t, wave[mid]) for mid in MIDS}
+    peaks = {mid: peak_abs(t, wave[mid]) for mid in middle_nodes(wave)}
     for gate in GATES:
         peaks[gate] = peak_abs(t, wave[gate])
         peaks[f"vdd-{gate}"] = peak_abs(t, wave["vdd"] - wave[gate])
@@ -65,7 +72,8 @@ def lv_peaks(wave):
 
 
 def hv_peaks(wave):
-    return {f"drain-{mid}": peak_abs(wave["time"], wave["drain"] - wave[mid]) for mid in MIDS}
+    return {f"drain-{mid}": peak_abs(wave["time"], wave["drain"] - wave[mid])
+            for mid in middle_nodes(wave)}
 
 
 # ----------------------------------------------------------------------------

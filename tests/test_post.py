@@ -108,6 +108,21 @@ def test_full_figures(tmp_path):
     assert comments == ["# vds_lv_max_v at vdd-g5", "# vds_hv_max_v at drain-mid0"]
 
 
+def test_full_parallel_device_middle_node(tmp_path):
+    record = full_record(gate_dip=False)
+    t = record["time"]
+    record["mid19b"] = 0.4 * np.ones_like(t)
+    record["mid19b"][at(t, 2.5e-9)] = 1.7
+    write_wrdata(tmp_path / "full.dat", record)
+
+    result, figures, comments = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9")
+
+    assert result.returncode == 0, result.stderr
+    assert figures["vds_lv_max_v"] == pytest.approx(1.7)
+    assert figures["vds_hv_max_v"] == pytest.approx(3.4)
+    assert comments == ["# vds_lv_max_v at mid19b", "# vds_hv_max_v at drain-mid19b"]
+
+
 def test_full_lv_peak_on_middle_node(tmp_path):
     write_wrdata(tmp_path / "code32.dat", full_record(gate_dip=False))
     result, figures, comments = run_post(tmp_path, "code32", "--window", "4e-9", "6e-9")
