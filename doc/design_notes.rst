@@ -84,3 +84,36 @@ pulses and a step from 111 to 112 that fell by 25 LSB. The NAND now has its
 own width parameter, and above 16 units the whole chain is the 16-unit chain
 scaled with the switch. A probe of that chain at ss, 85 C and 1.08 V gave a
 174 ps pulse at full swing.
+
+8 Wide switch devices over the lv rating
+----------------------------------------
+
+Once the largest switch was driven at full strength, the full bench at fast
+(VBIAS 3.6 V, -40 C) gave a peak of 2.05 V on its middle node, and 1.65 V on
+the next largest, against 1.6 V. After scaling, bit 4 of segment 3 is one
+device of 31 units (425 um of hv), and the fixed gate resistance of each hv
+instance (entry 1) lets its gate follow the drain at turn-off. Switches above
+about 8 scaled units are now built from equal devices in parallel (bit 4 of
+segment 2 as two, bits 3 and 4 of segment 3 as two and four), each with its
+own mismatch draw. The largest middle-node peak then fell to 1.58 V at
+-40 C, and the peak moved to the small devices.
+
+9 Cascode bias window
+---------------------
+
+With the split array, the full bench at fast gave 1.606 V on the middle node
+of a small switch at 85 C and VBIAS 3.6 V, and 2.93 V across an hv device at
+-40 C and VBIAS 3.0 V. The middle node of an off switch sits at vcas less the
+hv threshold, so the ratio trades one limit against the other within about
+60 mV. The divider now has 20 of 31 equal rppd units below the tap (ratio
+0.645, 49.7 uA at 3.3 V) in place of 13 of 20.
+
+10 Decoder output delay at its extremes
+---------------------------------------
+
+The sweep was run at tt with the decoder's output delay at 1 ps and at
+1.8 ns in place of its typical 210 ps, with the array of entry 7 before the
+split of entry 8. Both runs gave no runt pulse, no wrong step and the same
+peak INL (3.19 LSB), because the drv_pre latches open only in the
+clk_code-low half, 2 ns after the decoder launches. These two runs are not
+part of CI.

@@ -7,7 +7,7 @@
 * rf_clk edge.
 
 .subckt boxtone rf_clk clk_code bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 bit11 bit12 bit13 bit14 bit15 bit16 bit17 bit18 bit19 vdd_pa vdd vbias rf_out vss
-+ s0=0.5311 s1=0.5964 s2=0.9151 s3=1.9574
++ s0=0.5404 s1=0.5967 s2=0.9027 s3=1.9603
 
 * drv_pre ratios to the switch lv width W; above 168 um (16 unit fingers)
 * the NAND grows with W too, so the whole chain is the 16-unit one scaled
