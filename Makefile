@@ -10,7 +10,7 @@ XSCHEM_CELLS    := cascode_sw drv_pre drv_final cas_bias classe_net
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 SCHEDULES       := $(patsubst benches/%.codes,build/benches/%.dsrc,$(wildcard benches/*.codes))
 
-.PHONY: all netlists rtl schedules sim linearize check pytest signoff clean
+.PHONY: all netlists rtl schedules sim char linearize plots check pytest signoff clean
 
 all: netlists rtl schedules
 
@@ -50,6 +50,16 @@ build/benches/%.dsrc: benches/%.codes boxtone/stimulus.py
 
 sim: all
 	signoff sim signoff/boxtone.toml full --corner tt
+
+# stack on-resistance and drain charge, one corner a run
+char: all
+	@for corner in tt slow slow_cold fast; do \
+	  signoff sim signoff/boxtone.toml stack --corner $$corner || exit 1; \
+	done
+
+# datasheet plots from the last whole sign-off run
+plots:
+	$(PYTHON) -m boxtone.plots build/signoff/boxtone/spec --run-name "$(RUN)"
 
 # segment scaling loop at tt, then the tt-frozen INL at every corner
 linearize: all

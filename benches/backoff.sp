@@ -1,4 +1,7 @@
 boxtone back-off bench
+* ============================================================================
+* backoff.sp   Code-63 back-off bench
+* ============================================================================
 
 * Code 63 reaches the switches at 11.0 ns and is measured from 13.5 ns. Code
 * 127 follows under the ramp limit, reaches the switches at 23.0 ns and is the

@@ -1,4 +1,7 @@
 boxtone code-32 stress bench
+* ============================================================================
+* code32.sp   Code-32 stress bench from reset
+* ============================================================================
 
 * Steps from reset to code 32, which reaches the switches at 7.0 ns, and holds
 * it to 12.0 ns. Stress is the peak over the whole run.

@@ -1,4 +1,7 @@
 boxtone full-code bench
+* ============================================================================
+* full.sp   Full-code bench from reset
+* ============================================================================
 
 * Ramps from reset to code 127 under the decoder's ramp limit. Full code
 * reaches the switches at 19.0 ns and is held to 23.5 ns.

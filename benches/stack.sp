@@ -1,4 +1,7 @@
 boxtone switch stack characterization
+* ============================================================================
+* stack.sp   Switch stack characterization
+* ============================================================================
 
 * The whole array on, carrying the full-code current peak of the class-E
 * probe (0.18 A at tt, ipeak below), gives the stack's on-resistance. The whole array off,

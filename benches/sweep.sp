@@ -1,4 +1,7 @@
 boxtone code sweep bench
+* ============================================================================
+* sweep.sp   Sixteen-code sweep across every carry
+* ============================================================================
 
 * Visits every carry, each code held one clk_code period. A code presented at
 * t reaches the switches at t + 6.8 ns, on an rf_clk rising edge.

@@ -74,7 +74,29 @@ The table below gives the results of the run named in the README at each
 corner. Figures marked S come from the schematic with junction areas and
 estimated wire loads.
 
-DATASHEET_TABLE
+==========================================  =====  =====  =========  =====  ========
+Parameter                                   tt     slow   slow_cold  fast   Limit
+==========================================  =====  =====  =========  =====  ========
+Output power, code 127 (dBm)                14.6   11.1   12.2       16.1   >= 12
+Drain efficiency, code 127 (%)              48.3   36.0   41.9       54.0   >= 30
+Supply power, code 127 (mW)                 73.4                            <= 100
+Peak INL, scaling frozen at tt (LSB)        3.5    17.7   14.3       18.8   <= 5
+Peak INL, 8 mismatch samples at tt (LSB)    3.76                            <= 5
+Wrong steps in the 16-code sweep            0      0      0          0      0
+Runt pulses in the sweep                    0      0      0          0      0
+Peak sg13_lv VDS, code 127 (V)                                       1.590  <= 1.6
+Peak sg13_hv VDS, code 127 (V)                                       2.944  <= 3.0
+Peak sg13_lv VDS, code 32 (V)                                        1.522  <= 1.6
+Peak sg13_hv VDS, code 32 (V)                                        1.092  <= 3.0
+Drain efficiency at code 63 (%), stretch    24.4   12.1   15.4       35.5   >= 15
+==========================================  =====  =====  =========  =====  ========
+
+The corners are tt (1.2 V, 27 C, VBIAS 3.3 V), slow (ss, 1.08 V, 85 C,
+VBIAS 3.0 V), slow_cold (ss, 1.08 V, -40 C, VBIAS 3.0 V) and fast (ff,
+1.32 V, -40 C, VBIAS 3.6 V). Stress figures are the worst over the fast
+process at -40 and 85 C and VBIAS 3.0 and 3.6 V, taken over the whole run
+from reset. Output power at slow and the INL away from tt do not meet their
+limits yet.
 
 6 Device stress
 ---------------

@@ -117,3 +117,47 @@ split of entry 8. Both runs gave no runt pulse, no wrong step and the same
 peak INL (3.19 LSB), because the drv_pre latches open only in the
 clk_code-low half, 2 ns after the decoder launches. These two runs are not
 part of CI.
+
+11 Corner INL with the scaling frozen at tt
+-------------------------------------------
+
+With the switches working as resistors, the amplitude at each code follows
+the ratio of the array's conductance to the load's, and that ratio moves
+with the stack resistance across corners (entry 5). The scaling frozen at tt
+therefore bows the other way at slow and further the same way at fast. The
+sign-off run of the split array gave the peak INL below.
+
+The two levers of the plan were each tried on transistors, in a copy of the
+design, by repeating the linearization at tt and then sweeping every corner
+(``make linearize``). Lever A raises R_L/R_on at full code by making every
+switch 1.4 times wider (unit 14.7 um lv and 19.2 um hv, shunt capacitor
+reduced to 1.7 pF for the larger stack). Lever B raises the current-limited
+share by making the hv devices 0.6 times as wide (unit 8.2 um, shunt
+capacitor 3.5 pF), so that they saturate over more of the range.
+
+============================  ======  ======  =========  ======
+Peak INL (LSB)                tt      slow    slow_cold  fast
+============================  ======  ======  =========  ======
+Design as signed off          3.5     17.7    14.3       18.8
+Lever A, 1.4 times wider      2.7     15.7    10.6       19.3
+Lever B, hv 0.6 times         2.7     13.9    10.7       16.2
+============================  ======  ======  =========  ======
+
+Neither lever holds 5 LSB at any corner but tt. Lever B gains the most, but
+its output power at slow falls from 11.1 dBm to 10.0 dBm, deeper below the
+12 dBm row. Lever A's scaling had not settled within 1 % after three passes;
+its row uses the scales of its third pass. The next design is the regulated
+driver rail of the plan, which holds the on-resistance across corners.
+
+12 Output power at slow
+-----------------------
+
+The sign-off run gives 11.1 dBm at slow against 12 dBm, with 36 % drain
+efficiency. The 1.4 times wider array of lever A (entry 11), whose stack
+resistance is about 1.4 times lower, gave only 11.3 dBm at slow in the full
+bench, so the stack resistance is not what limits the output there. At slow
+the hv gate sits at 0.645 times VBIAS 3.0 V (1.94 V), the lowest vcas of any
+corner, while the network was solved at tt. Both remain to be examined: a
+cascode bias that does not follow VBIAS would also widen the stress window of
+entry 9, because the lv limit binds at VBIAS 3.6 V and the hv limit at
+3.0 V.

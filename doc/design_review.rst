@@ -96,8 +96,8 @@ and the run or test that covers it. A row marked pending names its entry in
    * - 12
      - Four fan-out-4 stages cannot give equal delay from 4 fF to 0.9 pF.
      - Minor
-     - Drivers scale with their switch; the spread of 17 ps at tt is not
-       yet padded out.
+     - Drivers scale with their switch, and above 16 units the whole chain
+       scales. The remaining spread of 27 ps at tt is not yet padded out.
      - pending ``driver_delay``
    * - 13
      - The model's VDB_MAX of 1.6 V for sg13_hv contradicts the 12 V
@@ -112,13 +112,15 @@ and the run or test that covers it. A row marked pending names its entry in
      - The drv_pre latch opens only while both rf_clk and clk_code are low,
        two nanoseconds after the decoder launches, and closes before the
        NAND opens. clk_code must change while rf_clk is high.
-     - ``runt_pulses`` on ``sweep``; decoder delay at its extremes pending
+     - ``runt_pulses`` on ``sweep`` at every corner; decoder delay of 1 ps
+       and 1.8 ns run once at tt (design notes, entry 10)
    * - 15
      - Code 112 misses 5 LSB even with perfect segment endpoints when the
        array works as a conductance, and a lower R_on makes it worse.
      - Serious
-     - Not fixed in the first cut. Measured stack resistance spans 1.2 to
-       4.3 ohm across corners.
+     - Not fixed. On transistors the bow within segment 3 gives 3.5 LSB at
+       tt, but the stack resistance spans 1.2 to 4.3 ohm across corners and
+       both levers of the plan leave 10 to 19 LSB away from tt.
      - ``sweep`` (``inl_peak``); pending
    * - 16
      - A 22 ns run ends long before vcas settles (1.8 us), so lv stress

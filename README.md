@@ -21,13 +21,43 @@ linearization sizes each segment at the typical corner.
 ## Results
 
 The table below gives the figures of the signed-off configuration's run,
-`signoff run signoff/boxtone.toml` (RESULTS_RUN). Every figure comes from the
+`signoff run signoff/boxtone.toml` of 2026-12-19 on commit d1e8cf2. Every figure comes from the
 schematic (S), with junction areas and estimated wire loads. Nothing is drawn or
 extracted yet, and the model is not built. Stress is the peak over the whole run
 at the fast process, the worst of temperature -40 and 85 C and VBIAS 3.0 and
 3.6 V.
 
-RESULTS_TABLE
+| Parameter                                  | tt    | slow  | slow_cold | fast  | Limit     | Source |
+|--------------------------------------------|-------|-------|-----------|-------|-----------|--------|
+| Output power, code 127 (dBm)               | 14.6  | 11.1  | 12.2      | 16.1  | >= 12     | S      |
+| Drain efficiency, code 127 (%)             | 48.3  | 36.0  | 41.9      | 54.0  | >= 30     | S      |
+| Supply power, code 127 (mW)                | 73.4  |       |           |       | <= 100    | S      |
+| Peak INL, scaling frozen at tt (LSB)       | 3.5   | 17.7  | 14.3      | 18.8  | <= 5      | S      |
+| Peak INL, 8 mismatch samples at tt (LSB)   | 3.76  |       |           |       | <= 5      | S      |
+| Wrong steps in the 16-code sweep           | 0     | 0     | 0         | 0     | 0         | S      |
+| Runt pulses in the sweep                   | 0     | 0     | 0         | 0     | 0         | S      |
+| Peak sg13_lv VDS, code 127 (V)             |       |       |           | 1.590 | <= 1.6    | S      |
+| Peak sg13_hv VDS, code 127 (V)             |       |       |           | 2.944 | <= 3.0    | S      |
+| Peak sg13_lv VDS, code 32 (V)              |       |       |           | 1.522 | <= 1.6    | S      |
+| Peak sg13_hv VDS, code 32 (V)              |       |       |           | 1.092 | <= 3.0    | S      |
+| Drain efficiency at code 63 (%), stretch   | 24.4  | 12.1  | 15.4      | 35.5  | >= 15     | S      |
+| Back-off of code 63 from code 127 (dB)     | 6.0   | 8.9   | 8.3       | 3.9   |           | S      |
+| vcas ripple at code 127 (mV)               | 39    | 26    | 27        | 56    |           | S      |
+
+The supply power is that of the transistor-level supplies (VDD_PA, VDD and
+VBIAS). The decoder runs as RTL in the benches, and its power will be added
+from the flow's report once the flow is built. The back-off row holds code 63,
+which is 6 dB below code 127 only at tt because of the INL at the other
+corners.
+
+The plots below come from the same run and were drawn by
+`make plots RUN="signoff run of 2026-12-19, d1e8cf2"` (`boxtone/plots.py`).
+The first gives the fundamental and its INL at every code of the sweep, the
+second the drain, middle-node, gate and output waveforms at full code.
+
+![Sweep at every corner](doc/sweep.png)
+
+![Full-code waveforms at tt](doc/full_code.png)
 
 Open rows and parts are listed in `signoff/pending`, which `make check` prints.
 The design notes (`doc/design_notes.rst`) record the failures met and the
@@ -42,7 +72,8 @@ On a fresh machine with the tools below, from the project root:
 | `make sim`   | builds the netlists and runs the full-code bench at tt              |
 | `make check` | builds everything, runs the unit tests and `signoff run` on every configuration, then prints `signoff/pending` |
 
-`make linearize` repeats the segment scaling at tt until it converges and then
+`make char` runs the stack characterization bench at each corner (on-resistance
+at the full-code current peak and the drain charge curve). `make linearize` repeats the segment scaling at tt until it converges and then
 reports the tt-frozen INL at every corner. It takes about half an hour.
 
 ## Tools
@@ -56,7 +87,17 @@ that failed is listed in `signoff/pending`.
 
 ## Simulation cost
 
-RATE_TEXT
+Each bench prints `wall_s_per_ns`, the wall time of its ngspice run per
+simulated nanosecond on one thread. The netlist has about 530 MOS devices
+(400 of them in the 20 drv_pre latches and gates), against the 360 of the
+plan. With eight runs sharing the 8 cores, the runs of the sign-off took 6 to
+13 s per simulated ns, against the plan's 5.8 s/ns estimate. The benches
+simulate 23.5 ns (full), 12 ns (code32), 26.5 ns (backoff) and 67 ns
+(sweep), because each code must be held a whole clk_code period of 4 ns.
+
+A whole `signoff run` took 29 minutes of wall time and 117 CPU minutes on 8
+cores, with other simulations sharing the machine. The CI run, `.ci/run` in a
+fresh clone, took CI_TIME.
 
 ## Layout of the repository
 
