@@ -4,7 +4,8 @@
 
 * The latches in drv_pre open only while both rf_clk and clk_code are low, half
 * a code period after the decoder launches, so a bit never changes near an
-* rf_clk edge.
+* rf_clk edge. The segment scales s0 to s3 on the .subckt line were frozen at
+* tt by make linearize and are passed down to drac_core and sw_array.
 
 .subckt boxtone rf_clk clk_code bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 bit11 bit12 bit13 bit14 bit15 bit16 bit17 bit18 bit19 vdd_pa vdd vbias rf_out vss
 + s0=0.5404 s1=0.5967 s2=0.9027 s3=1.9603
