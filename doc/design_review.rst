@@ -27,7 +27,7 @@ and the run or test that covers it. A row marked pending names its entry in
        two levers (R_L/R_on and the current-limited share) are compared on
        transistors in the design notes.
      - ``sweep`` at every corner (``inl_peak``), ``boxtone.scaling
-       --report``; pending while unmet
+       --report``, pending while unmet
    * - 2
      - At 1.32 V, VBIAS 3.0 V, ff, -40 C a divider ratio of 0.57 puts
        3.03 to 3.21 V across the hv.
@@ -41,7 +41,7 @@ and the run or test that covers it. A row marked pending names its entry in
      - Serious
      - The decoder moves at most 32 codes per clk_code period. Stress
        benches start from reset and take the peak over the whole run.
-     - ``full`` and ``code32`` from reset; decoder bench pending
+     - ``full`` and ``code32`` from reset, decoder bench pending
    * - 4
      - Decoder clock-to-Q plus buffer (0.45 ns slow) lands inside the
        110 to 350 ps NAND window and truncates pulses.
@@ -112,7 +112,7 @@ and the run or test that covers it. A row marked pending names its entry in
      - The drv_pre latch opens only while both rf_clk and clk_code are low,
        two nanoseconds after the decoder launches, and closes before the
        NAND opens. clk_code must change while rf_clk is high.
-     - ``runt_pulses`` on ``sweep`` at every corner; decoder delay of 1 ps
+     - ``runt_pulses`` on ``sweep`` at every corner, and a decoder delay of 1 ps
        and 1.8 ns run once at tt (design notes, entry 10)
    * - 15
      - Code 112 misses 5 LSB even with perfect segment endpoints when the
@@ -121,7 +121,7 @@ and the run or test that covers it. A row marked pending names its entry in
      - Not fixed. On transistors the bow within segment 3 gives 3.5 LSB at
        tt, but the stack resistance spans 1.2 to 4.3 ohm across corners and
        both levers of the plan leave 10 to 19 LSB away from tt.
-     - ``sweep`` (``inl_peak``); pending
+     - ``sweep`` (``inl_peak``), pending
    * - 16
      - A 22 ns run ends long before vcas settles (1.8 us), so lv stress
        reads about 30 mV low.

@@ -20,8 +20,9 @@ linearization sizes each segment at the typical corner.
 
 ## Results
 
-The table below gives the figures of the signed-off configuration's run,
-`signoff run signoff/boxtone.toml` of 2026-12-19 on commit d1e8cf2. Every figure comes from the
+The table below gives the figures of a whole run of `signoff run
+signoff/boxtone.toml` of 2026-12-19 on commit d1e8cf2, which ended SIGNOFF
+OPEN. CI gave the same figures on commit d27757a. Every figure comes from the
 schematic (S), with junction areas and estimated wire loads. Nothing is drawn or
 extracted yet, and the model is not built. Stress is the peak over the whole run
 at the fast process, the worst of temperature -40 and 85 C and VBIAS 3.0 and
