@@ -146,8 +146,9 @@ Lever B, hv 0.6 times         2.7     13.9    10.7       16.2
 Neither lever holds 5 LSB at any corner but tt. Lever B gains the most, but
 its output power at slow falls from 11.1 dBm to 10.0 dBm, deeper below the
 12 dBm row. Lever A's scaling had not settled within 1 % after three passes,
-so its row uses the scales that the third pass computed, run at every corner. The next design is the regulated
-driver rail of the plan, which holds the on-resistance across corners.
+so its row uses the scales that the third pass computed, run at every
+corner. The next design is the regulated driver rail of the plan, which
+holds the on-resistance across corners.
 
 12 Output power at slow
 -----------------------
