@@ -129,4 +129,4 @@ and the run or test that covers it. A row marked pending names its entry in
      - vcas is preset by the charge that switching draws, and the bench
        fails if its mean over the last cycles is more than 10 mV from an
        unloaded replica of the divider.
-     - ``full`` and ``code32`` (``vcas_mean_error_mv``)
+     - project rows ``vcas_settled_full`` and ``vcas_settled_code32``
