@@ -98,8 +98,8 @@ simulate 23.5 ns (full), 12 ns (code32), 26.5 ns (backoff) and 67 ns
 
 A whole `signoff run` took 29 minutes of wall time and 117 CPU minutes on 8
 cores, with other simulations sharing the machine. The CI run, `.ci/run` in a
-fresh clone with an empty HOME, took 1404 s (23.4 minutes) on 8 cores on
-commit c5cdf12, against the 25 minutes the plan budgets. On a 2-core machine
+fresh clone with an empty HOME, took 1512 s (25.2 minutes) on 8 cores on
+commit e66c9d1, against the 25 minutes the plan budgets. On a 2-core machine
 the same run is expected to take about four times as long.
 
 ## Layout of the repository
