@@ -16,6 +16,7 @@ TOP      = Path("spice/boxtone.spice")
 CONFIG   = "signoff/boxtone.toml"
 RUNS     = Path("build/signoff/boxtone.sim.sweep/spec/sweep")
 SCALES   = re.compile(r"^\+ s0=(\S+) s1=(\S+) s2=(\S+) s3=(\S+)$", re.M)
+CORNERS  = ("tt", "slow", "slow_cold", "fast")
 
 
 # ----------------------------------------------------------------------------
@@ -41,7 +42,7 @@ def write_scales(scales, path=TOP):
 
 def sweep(corner=None):
     """signoff sim exits 1 on a missed row, so success is the table each post writes."""
-    corners = [corner] if corner else ["tt", "slow", "slow_cold", "fast"]
+    corners = [corner] if corner else CORNERS
     for name in corners:
         (RUNS / name / "sweep_table.csv").unlink(missing_ok=True)
     where = ["--corner", corner] if corner else []
@@ -80,7 +81,7 @@ def main(argv=None):
 
     # every corner in one run, each corner's table beside its deck
     sweep()
-    for corner in ("tt", "slow", "slow_cold", "fast"):
+    for corner in CORNERS:
         table = read_table(RUNS / corner / "sweep_table.csv")
         print(f"{corner}: tt-frozen inl_peak_lsb {inl_peak(table):.2f}", flush=True)
 
@@ -88,5 +89,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, subprocess.CalledProcessError) as error:
+    except (OSError, ValueError) as error:
         sys.exit(f"linearize: {error}")

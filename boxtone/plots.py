@@ -9,13 +9,13 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
+from boxtone.linearize import CORNERS
+from boxtone.measure import inl_endpoint
 from boxtone.scaling import read_table
 from boxtone.waveform import read_wrdata
 
-CORNERS = ("tt", "slow", "slow_cold", "fast")
-NOTE    = "schematic, {run}"
+NOTE = "schematic, {run}"
 
 
 # ----------------------------------------------------------------------------
@@ -26,12 +26,10 @@ def amplitude_plot(runs, out, run_name):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     for corner in CORNERS:
         table = read_table(runs / "sweep" / corner / "sweep_table.csv")
-        codes = np.array(sorted(table))
-        amplitude = np.array([table[code] for code in codes])
-        lsb = (amplitude[-1] - amplitude[0]) / 127
-        line = amplitude[0] + codes * lsb
-        upper.plot(codes, 1e3 * amplitude, "o-", markersize=3, label=corner)
-        lower.plot(codes, (amplitude - line) / lsb, "o-", markersize=3, label=corner)
+        codes = sorted(table)
+        inl = inl_endpoint(codes, [table[code] for code in codes], codes)
+        upper.plot(codes, [1e3 * table[code] for code in codes], "o-", markersize=3, label=corner)
+        lower.plot(codes, [inl[code] for code in codes], "o-", markersize=3, label=corner)
 
     upper.set_ylabel("fundamental at rf_out (mV)")
     lower.set_ylabel("INL (LSB)")

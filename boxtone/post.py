@@ -136,7 +136,7 @@ def sweep(wave, args):
         figure(f"amp_{code}_mv", 1e3 * amplitudes[-1])
 
     # table for the segment scaling script
-    table = Path(os.environ["SIGNOFF_DIR"]) / "sweep_table.csv"
+    table = args.folder / "sweep_table.csv"
     table.write_text("code,amplitude\n" + "".join(
         f"{code},{value:.9g}\n" for code, value in zip(codes, amplitudes)))
 
@@ -219,10 +219,11 @@ def main(argv=None):
     if not folder:
         raise ValueError("SIGNOFF_DIR is not set")
 
+    args.folder = Path(folder)
     measure, columns = BENCHES[args.bench]
-    wave = read_wrdata(Path(folder) / f"{args.bench}.dat", columns)
+    wave = read_wrdata(args.folder / f"{args.bench}.dat", columns)
     measure(wave, args)
-    figure("wall_s_per_ns", wall_rate(Path(folder), args.bench, wave["time"][-1]))
+    figure("wall_s_per_ns", wall_rate(args.folder, args.bench, wave["time"][-1]))
 
 
 def wall_rate(folder, bench, stop):
