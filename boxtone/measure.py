@@ -137,7 +137,8 @@ def step_fault(change, code_change, same_word, lsb):
 # Gate pulses
 # ----------------------------------------------------------------------------
 
-def high_pulses(t, v, threshold):
+def crossings(t, v, threshold):
+    """Interpolated times where v crosses threshold, and whether each crossing rises."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.size < 2:
@@ -145,16 +146,48 @@ def high_pulses(t, v, threshold):
 
     high = v > threshold
     edges = np.flatnonzero(high[1:] != high[:-1])
-    crossings = t[edges] + (threshold - v[edges]) * (t[edges + 1] - t[edges]) \
+    times = t[edges] + (threshold - v[edges]) * (t[edges + 1] - t[edges]) \
         / (v[edges + 1] - v[edges])
-    rising = high[edges + 1]
+    return times, high[edges + 1]
+
+
+def high_pulses(t, v, threshold):
+    times, rising = crossings(t, v, threshold)
 
     # a pulse cut by either end of the record has no width
     if rising.size and not rising[0]:
-        crossings, rising = crossings[1:], rising[1:]
+        times, rising = times[1:], rising[1:]
     if rising.size and rising[-1]:
-        crossings, rising = crossings[:-1], rising[:-1]
-    return crossings[1::2] - crossings[0::2]
+        times, rising = times[:-1], rising[:-1]
+    return times[1::2] - times[0::2]
+
+
+def pulse_timing(t, v, threshold, t_start, t_stop, period):
+    """Mean width of the high pulses rising in the window, and the mean phase of their rising edges."""
+    times, rising = crossings(t, v, threshold)
+    rises = times[rising & (times >= t_start) & (times < t_stop)]
+    falls = times[~rising]
+
+    # a pulse cut by the end of the record has no width
+    rises = rises[rises < falls.max(initial=-np.inf)]
+    if rises.size == 0:
+        raise ValueError(f"no whole pulse rising between {t_start:g} and {t_stop:g} s")
+
+    after = np.searchsorted(falls, rises)
+    width = float(np.mean(falls[after] - rises))
+
+    # circular mean, so edges near a period boundary do not split
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (rises - t_start) / period)))
+    return width, t_start + period * angle / (2 * np.pi)
+
+
+def edge_spread(edges, period):
+    """Spread of edge times that lie within half a period of each other, modulo the period."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise ValueError("no edges, or an edge that is not finite")
+    offsets = (edges - edges[0] + period / 2) % period - period / 2
+    return float(offsets.max() - offsets.min())
 
 
 def runt_count(widths, min_width):

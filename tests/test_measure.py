@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 from boxtone.decode import switch_word, units
-from boxtone.measure import (average, fundamental, high_pulses, inl_endpoint, peak_abs,
-                             power_dbm, runt_count, whole_cycles, worst, wrong_steps)
+from boxtone.measure import (average, edge_spread, fundamental, high_pulses, inl_endpoint,
+                             peak_abs, power_dbm, pulse_timing, runt_count, whole_cycles, worst,
+                             wrong_steps)
 from boxtone.waveform import read_wrdata
 
 CASES  = Path(__file__).parent / "cases"
@@ -160,6 +161,33 @@ def test_high_pulses_widths():
 def test_low_pulses_are_not_high_pulses():
     t, v = gate_record()
     assert high_pulses(t, 1.2 - v, 0.6) == pytest.approx([210e-12, 185e-12, 155e-12], abs=1e-16)
+
+
+def test_pulse_timing_of_gate_record():
+    # the 210 ps pulse rises at 310 ps, the runt at 705 ps; the window holds both
+    t, v = gate_record()
+    width, edge = pulse_timing(t, v, 0.6, 200e-12, 800e-12, 500e-12)
+    assert width == pytest.approx((210e-12 + 50e-12) / 2, abs=1e-16)
+    assert edge == pytest.approx(200e-12 + (110e-12 + 5e-12) / 2, abs=1e-15)
+
+
+def test_pulse_timing_drops_pulse_cut_by_record_end():
+    t, v = gate_record()
+    width, edge = pulse_timing(t, v, 0.6, 600e-12, 1000e-12, 500e-12)
+    assert width == pytest.approx(50e-12, abs=1e-16)
+    assert edge == pytest.approx(705e-12, abs=1e-15)
+    with pytest.raises(ValueError):
+        pulse_timing(t, v, 0.6, 850e-12, 1000e-12, 500e-12)
+
+
+def test_edge_spread_in_both_orders_and_across_the_period():
+    assert edge_spread([10e-12, 25e-12, 18e-12], 500e-12) == pytest.approx(15e-12)
+    assert edge_spread([25e-12, 18e-12, 10e-12], 500e-12) == pytest.approx(15e-12)
+    assert edge_spread([495e-12, 3e-12, 1e-9 + 497e-12], 500e-12) == pytest.approx(8e-12)
+    with pytest.raises(ValueError):
+        edge_spread([], 500e-12)
+    with pytest.raises(ValueError):
+        edge_spread([1e-12, float("nan")], 500e-12)
 
 
 # ----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -63,7 +64,19 @@ def run_post(folder, *args, wall_seconds=12.0):
 # Full code
 # ----------------------------------------------------------------------------
 
-def full_record(vcas_offset=0.003, gate_dip=True):
+RAIL_V = 0.8
+
+
+def pulse_train(t, first_rise, width, period=1 / F0, edge=10e-12, high=RAIL_V):
+    """Trapezoid pulses whose 50 % points rise at first_rise + k period and last width."""
+    rises = first_rise + period * np.arange(-2, int(t[-1] / period) + 2)
+    corners = np.ravel([[rise - edge / 2, rise + edge / 2, rise + width - edge / 2,
+                         rise + width + edge / 2] for rise in rises])
+    levels = np.tile([0.0, high, high, 0.0], rises.size)
+    return np.interp(t, corners, levels)
+
+
+def full_record(vcas_offset=0.003, gate_dip=True, rail_offset=0.004):
     t = uneven_grid(6e-9)
     phase = OMEGA * t
     flat = np.ones_like(t)
@@ -79,12 +92,19 @@ def full_record(vcas_offset=0.003, gate_dip=True):
         "vcas":        2.145 + vcas_offset + 0.005 * np.sin(phase),
         "vcas_target": 2.145 * flat,
         "drain":       1.2 + 2.0 * np.maximum(0, np.sin(phase)),
+        "vrail":           RAIL_V + rail_offset + 0.02 * np.sin(phase),
+        "vrail_reference": RAIL_V * flat,
     }
     columns["vcas"][t < 1e-9] = 1.9
     columns["drain"][at(t, 1e-9)] = 3.8
     for i in range(20):
         columns[MIDS[i]] = (0.5 + 0.01 * i) * flat
-        columns[GATES[i]] = 1.2 * (np.sin(phase) > 0)
+        columns[GATES[i]] = pulse_train(t, 20e-12, 187.5e-12)
+
+    # g3 12 ps narrow, g7 rising 7 ps late, g11 rising 5 ps early
+    columns["g3"] = pulse_train(t, 20e-12, 175.5e-12)
+    columns["g7"] = pulse_train(t, 27e-12, 187.5e-12)
+    columns["g11"] = pulse_train(t, 15e-12, 187.5e-12)
     columns["mid7"][at(t, 2e-9)] = 1.45
     if gate_dip:
         columns["g5"][at(t, 1.5e-9)] = -0.35
@@ -105,7 +125,48 @@ def test_full_figures(tmp_path):
     assert figures["vds_hv_max_v"] == pytest.approx(3.3)
     assert figures["vcas_ripple_mv"] == pytest.approx(10.0, abs=0.01)
     assert figures["vcas_mean_error_mv"] == pytest.approx(3.0, abs=0.01)
-    assert comments == ["# vds_lv_max_v at vdd-g5", "# vds_hv_max_v at drain-mid0"]
+    assert figures["vrail_mean_v"] == pytest.approx(RAIL_V + 0.004, abs=1e-5)
+    assert figures["vrail_mean_error_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["gate_width_spread_ps"] == pytest.approx(12.0, abs=0.05)
+    assert figures["gate_edge_spread_ps"] == pytest.approx(12.0, abs=0.05)
+    assert comments[:2] == ["# vds_lv_max_v at vdd-g5", "# vds_hv_max_v at drain-mid0"]
+    assert re.fullmatch(r"# gate pulse 175\.\d ps at g3, 187\.\d ps at g\d+", comments[2])
+
+
+def test_full_gate_edges_across_period_boundary(tmp_path):
+    # every edge near the end of a period, g2 just past it: the spread stays 8 ps
+    record = full_record(gate_dip=False)
+    t = record["time"]
+    for gate in GATES:
+        record[gate] = pulse_train(t, 497e-12, 187.5e-12)
+    record["g2"] = pulse_train(t, 505e-12, 187.5e-12)
+    write_wrdata(tmp_path / "full.dat", record)
+
+    result, figures, _ = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9")
+
+    assert result.returncode == 0, result.stderr
+    assert figures["gate_edge_spread_ps"] == pytest.approx(8.0, abs=0.05)
+    assert figures["gate_width_spread_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_full_gate_without_pulse_fails(tmp_path):
+    record = full_record(gate_dip=False)
+    record["g13"] = np.zeros_like(record["time"])
+    write_wrdata(tmp_path / "full.dat", record)
+
+    result, _, _ = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9")
+
+    assert result.returncode == 1
+    assert "no whole pulse" in result.stderr
+
+
+def test_full_unsettled_rail_fails_after_figures(tmp_path):
+    write_wrdata(tmp_path / "full.dat", full_record(rail_offset=-0.012))
+    result, figures, _ = run_post(tmp_path, "full", "--window", "4e-9", "6e-9")
+
+    assert result.returncode == 1
+    assert figures["vrail_mean_error_mv"] == pytest.approx(-12.0, abs=0.01)
+    assert "rail has not settled" in result.stderr
 
 
 def test_full_parallel_device_middle_node(tmp_path):
@@ -120,7 +181,7 @@ def test_full_parallel_device_middle_node(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["vds_lv_max_v"] == pytest.approx(1.7)
     assert figures["vds_hv_max_v"] == pytest.approx(3.4)
-    assert comments == ["# vds_lv_max_v at mid19b", "# vds_hv_max_v at drain-mid19b"]
+    assert comments[:2] == ["# vds_lv_max_v at mid19b", "# vds_hv_max_v at drain-mid19b"]
 
 
 def test_full_lv_peak_on_middle_node(tmp_path):
@@ -173,10 +234,10 @@ def sweep_amplitude(code):
     return amplitude + planted.get(code, 0.0)
 
 
-def sweep_record(tmp_path):
-    applied = 0.5e-9 + HOLD * np.arange(len(SWEEP_CODES))
+def sweep_record(tmp_path, bench="sweep", codes=SWEEP_CODES, rail_step=0.006):
+    applied = 0.5e-9 + HOLD * np.arange(len(codes))
     schedule = "# apply_ns code\n" + "".join(f"{1e9 * time:.3f} {code}  # hold\n"
-                                             for time, code in zip(applied, SWEEP_CODES))
+                                             for time, code in zip(applied, codes))
     (tmp_path / "schedule.txt").write_text(schedule)
 
     # g4 carries two runts, g9 a narrow pulse that is no runt, g1 a runt cut by the start
@@ -191,17 +252,22 @@ def sweep_record(tmp_path):
 
     # each code settles from the last one and holds up to the next effective time
     index = np.maximum(np.searchsorted(effective, t, side="left") - 1, 0)
-    levels = np.array([sweep_amplitude(code) for code in SWEEP_CODES])
+    levels = np.array([sweep_amplitude(code) for code in codes])
     previous = levels[np.maximum(index - 1, 0)]
     decay = np.exp(-np.maximum(t - effective[index], 0) / SETTLE)
     amplitude = levels[index] + (previous - levels[index]) * decay
-    columns = {"time": t, "out": amplitude * np.cos(OMEGA * t), "vdd": np.full_like(t, 1.2)}
+
+    # the rail sits rail_step below its reference while the fourth code is held
+    rail = np.full_like(t, RAIL_V)
+    rail[index == 3] -= rail_step
+    columns = {"time": t, "out": amplitude * np.cos(OMEGA * t), "vdd": np.full_like(t, 1.2),
+               "vrail": rail, "vrail_reference": np.full_like(t, RAIL_V)}
     for gate in GATES:
         columns[gate] = np.zeros_like(t)
         for start, width in pulses.get(gate, []):
             columns[gate] += np.interp(t, [start, start + 10e-12, start + width,
-                                           start + width + 10e-12], [0, 1.2, 1.2, 0])
-    write_wrdata(tmp_path / "sweep.dat", columns)
+                                           start + width + 10e-12], [0, RAIL_V, RAIL_V, 0])
+    write_wrdata(tmp_path / f"{bench}.dat", columns)
 
 
 def expected_inl(code):
@@ -221,8 +287,60 @@ def test_sweep_figures(tmp_path):
     assert figures["inl_peak_lsb"] == pytest.approx(peak, abs=0.02)
     assert figures["wrong_steps"] == 2
     assert figures["runt_pulses"] == 2
+    assert figures["vrail_code_error_mv"] == pytest.approx(6.0, abs=0.01)
     assert [comment.split(",")[0] for comment in comments] == \
         ["# step 31 to 32 repeated word moves", "# step 47 to 48 moves the wrong way"]
+    table = (tmp_path / "sweep_table.csv").read_text().splitlines()
+    assert table[0] == "code,amplitude"
+    assert [int(row.split(",")[0]) for row in table[1:]] == SWEEP_CODES
+
+
+def test_sweep_rail_error_takes_either_sign(tmp_path):
+    sweep_record(tmp_path, rail_step=-0.011)
+    result, figures, _ = run_post(tmp_path, "sweep", "--schedule",
+                                  str(tmp_path / "schedule.txt"), "--latency", "0.3")
+    assert result.returncode == 0, result.stderr
+    assert figures["vrail_code_error_mv"] == pytest.approx(11.0, abs=0.01)
+
+
+INL_BENCH_CODES = [0, 16, 31, 48, 63, 80, 95, 112, 127]
+
+
+def test_inl_bench_figures(tmp_path):
+    sweep_record(tmp_path, "inl", INL_BENCH_CODES)
+    result, figures, comments = run_post(tmp_path, "inl", "--schedule",
+                                         str(tmp_path / "schedule.txt"), "--latency", "0.3")
+
+    assert result.returncode == 0, result.stderr
+    peak = max(abs(expected_inl(code)) for code in INL_BENCH_CODES)
+    assert figures["inl_peak_lsb"] == pytest.approx(peak, abs=0.02)
+    assert (tmp_path / "inl_table.csv").exists()
+    assert figures["wrong_steps"] == 0
+    assert comments == []
+
+
+DELAY_CODES = [0, 31, 32, 64, 127]
+
+
+def test_delay_bench_counts_steps_without_inl(tmp_path):
+    sweep_record(tmp_path, "delay", DELAY_CODES)
+    result, figures, comments = run_post(tmp_path, "delay", "--schedule",
+                                         str(tmp_path / "schedule.txt"), "--latency", "0.3")
+
+    assert result.returncode == 0, result.stderr
+    assert "inl_peak_lsb" not in figures
+    assert figures["runt_pulses"] == 2
+    assert figures["wrong_steps"] == 1
+    assert [comment.split(",")[0] for comment in comments] == \
+        ["# step 31 to 32 repeated word moves"]
+
+
+def test_delay_bench_needs_endpoints(tmp_path):
+    sweep_record(tmp_path, "delay", [0, 32, 64, 96])
+    result, figures, _ = run_post(tmp_path, "delay", "--schedule",
+                                  str(tmp_path / "schedule.txt"), "--latency", "0.3")
+    assert result.returncode != 0
+    assert "127" in result.stderr
 
 
 def test_sweep_missing_inl_code_fails(tmp_path):
