@@ -57,10 +57,4 @@ rrst   rst_source   rst_n     50
 
 rload  rf_out  0  50
 
-* ----------------------------------------------------------------------------
-* Settled driver rail
-* ----------------------------------------------------------------------------
-
-.include $ROOT/benches/rail_preset.inc
-
 .options method=gear reltol=1e-4

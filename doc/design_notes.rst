@@ -162,3 +162,117 @@ corner, while the network was solved at tt. Both remain to be examined: a
 cascode bias that does not follow VBIAS would also widen the stress window of
 entry 9, because the lv limit binds at VBIAS 3.6 V and the hv limit at
 3.0 V.
+
+13 Small bits and small segments ran late
+-----------------------------------------
+
+In the revision 3 drivers every device from the NAND on scales with its
+switch. With the finger count following the binary weight, bit 0 of every
+segment ran 40 ps late and 13 ps narrow at tt, because each finger end adds
+fixed junction perimeter. With one finger per unit the finger width followed
+the segment scale, and at slow segment 0 ran 23 ps late and 29 ps narrow.
+Each unit's driver is now f single-finger copies with f = round(S/0.3), so
+every segment's finger is about 0.3 of a unit, and the spreads fell to 5 to
+8 ps. The pulse also shrank from 187 to 130 ps at slow_cold ahead of the rail
+stage, because the lv pmos is weak at -40 C; pmos/nmos ratios of about 2.5
+in every stage restored 190 ps at tt.
+
+14 Rail amplifier and loop
+--------------------------
+
+The first drv_rail amplifier had an 8/2 um mirror load, which could not take
+the pass gate below 0.26 V at slow, so the rail sat 41 to 48 mV under vdd in
+dropout. A 20/6 um load reaches 0.14 V, and the dropout is 17 mV at 8.2 mA.
+The loop gain was then 36.6 dB, and vrail moved 16 mV between 65 ohm and
+10 kohm of load; an 8/4 um input pair raised it to 49 to 60 dB. A 12 pF
+Miller capacitor put the crossover at 15 kHz; 2.4 pF gives 0.25 to 1.2 MHz
+with 85 to 89 degrees of margin (rail_loop at tt, slow_cold and fast). At
+50 uA and an 11 um reference the replica held rho 36 % high at tt against
+slow; 56 uA and 11.7 um brought tt and fast within 4 %.
+
+15 Rail start in the whole-circuit benches
+------------------------------------------
+
+No bench of 25 to 70 ns settles the rail, and every millivolt of error in a
+preset pass-gate voltage moves vrail by about 10 mV within the bench, so no
+preset expression in vdd and vbias holds it. The benches of the regulated
+design hang the mean switching load on the rail for the operating point
+only, so the loop solves its own gate under load before the first RF edge,
+and the replica rail that the benches compare with carries the same load.
+With the code held at 0 the mean error was -0.4 mV at tt and +0.7 mV at fast.
+The old vcas start of 20/31 VBIAS left the new divider 41 mV low and was
+replaced by a lift through the divider's Thevenin resistance.
+
+16 Layout generator slips
+-------------------------
+
+Drawing drac_core met five faults of the kit's Magic generators, each fixed
+in the script: gate bars in Metal2 too near the source strips (bars in Metal1
+only), two generated cells of different size under one name (every cell
+renamed), ntap paint that writes nBuLay and extracts as pnpMPA (taps drawn
+as nsd and psd), cap_cmim clamped to 30 um (wmax and lmax given), and finger
+widths rounded up to 10 nm, 1.04 % over the LVS tolerance (such a device is
+drawn as two cells 10 nm apart). The drawn core then passed DRC, LVS (232
+devices, 45 ports) and extraction (6278 fF of wiring), and its planted fault,
+every hv finger drawn at its lv width, failed LVS.
+
+17 Extracted core too slow to simulate
+--------------------------------------
+
+Magic extracts one device per finger, 4108 in drac_core against 232 in the
+schematic. A 5 ns switching run of the extracted core took 212 s on one
+thread. Merging each device's fingers as m copies keeps every capacitor and
+junction area and leaves 300 devices; the same run took 15 s, with the same
+drain voltage (1.16003 V against 1.16002 V) and rail current (8.935 mA).
+
+18 Third attempt on corner INL and output power
+-----------------------------------------------
+
+Revision 3 of the plan regulates the supply of the switch-gate stage
+(drv_rail) against a static replica of one sixteenth of a switch unit and an
+rppd reference, with dummy gate loads, an array with 1.5 times the lv unit
+(15.75 um) and a class-E match by a shunt inductor (R_L' 15 ohm, L_dc
+0.705 nH, shunt 4.6 pF, L_s 3.17 nH, C_0 1.45 pF, L_m 2.6 nH). The lv unit
+was first 2 times the first cut's, which drew 106 mW at tt, and 1.5 times
+brought that to 89.6 mW. Its first cut is commit 6038751. The table gives its runs on the schematic. The sweeps and
+the full run at tt used the scales of the second linearization pass, and the
+full runs at the other corners the first cut's scales.
+
+==============================  ======  ======  =========  ======
+Regulated rail, static replica  tt      slow    slow_cold  fast
+==============================  ======  ======  =========  ======
+vrail (V)                       0.84    1.06    0.84       0.79
+Output power, code 127 (dBm)    13.3    13.3    7.1        13.9
+Drain efficiency (%)            39.1    36.8    22.5       38.3
+Peak INL, sweep (LSB)           3.2     10.6    not run    4.0
+==============================  ======  ======  =========  ======
+
+At tt and fast the replica held rho within 4 % of the slow corner in dropout
+(1.72, 1.71 and 1.79 on the 21 um unit). At slow_cold it regulates to
+0.83 V, where the switch-gate stage does not form its pulses (gates reach
+0.65 to 0.70 V), and the output collapses. The slow INL of 10.6 LSB comes
+from the mismatch between the rho that slow reaches in dropout on the
+15.75 um unit (1.69) and the rho that the replica holds at tt. The tt sweep also
+had one repeated-word step (95 to 96, -0.27 LSB) and one runt pulse, and the
+slow sweep two runt pulses, because the dummy gate draws 21 % less charge
+than a switch gate, so the rail moves 15 to 34 mV with the code.
+
+Three other variants were run. With the rail held in dropout (reference
+6 um) the full bench gave 15.9 dBm and 130 mW at tt, 14.0 dBm at slow_cold
+and an lv peak of 1.6125 V at fast, and the INL bench gave 21.6 LSB at tt,
+so the rail must regulate at tt for supply power. A switch-gate pmos of 0.8
+in place of 0.5 of the switch width gave 2.7 dBm at slow_cold, and 1.9 dBm
+with the first stage 1.5 times wider. A replica switched by its own unit
+chain, with vrail forced to its predicted value, gave rho 1.43 at slow_cold
+(11.8 dBm) and 2.15 at fast, 20 % off slow each way.
+
+The static replica measures the lv switch's DC on-resistance, which the
+higher mobility at -40 C keeps low, while the switch-gate stage is limited
+by its pmos. The lv pmos saturation current per um is 52 uA at 0.86 V and
+tt and 53 uA at 0.79 V and fast, the two regulated points, but only 30 uA at
+0.83 V at slow_cold, which needs 0.95 V for the same current. A second
+replica of that pmos, run in parallel on its own pass device so that the
+weaker of the two sets the rail, should by these currents hold slow_cold at
+about 0.95 V and leave tt and fast where they are. That design and a dummy gate that carries
+the switch's drain-side charge are the next step, so the product stays on
+the first cut and both rows stay open with the figures of entry 11.

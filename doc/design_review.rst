@@ -3,10 +3,16 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, working by reading and calculation. A second
-review of the plan added three cases (14 to 16). The table below gives each
-finding with its failing case, its severity, the fix or the reason for none,
-and the run or test that covers it. A row marked pending names its entry in
+review of the plan added three cases, and the first transistor-level cut and
+revision 3 of the plan were reviewed in turn (findings 14 to 28). Each table
+gives the failing case, its severity, the fix or the reason for none, and the
+run or test that covers it. A row marked pending names its entry in
 ``signoff/pending``.
+
+1 Review of the plan
+--------------------
+
+The first review found the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +103,8 @@ and the run or test that covers it. A row marked pending names its entry in
      - Four fan-out-4 stages cannot give equal delay from 4 fF to 0.9 pF.
      - Minor
      - Drivers scale with their switch, and above 16 units the whole chain
-       scales. The remaining spread of 27 ps at tt is not yet padded out.
+       scales. The spread left at tt is not yet removed, and ``full``
+       prints it.
      - pending ``driver_delay``
    * - 13
      - The model's VDB_MAX of 1.6 V for sg13_hv contradicts the 12 V
@@ -105,16 +112,32 @@ and the run or test that covers it. A row marked pending names its entry in
      - Minor
      - Rows judge drain-source voltage.
      - ``vds_*`` rows
-   * - 14
+
+2 Second review of the plan
+---------------------------
+
+The second review added the three cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
      - Bits that arrive at an rf_clk rise, with the latch transparent in
        every rf_clk-low phase, cut a pulse already begun or split a carry.
      - Serious
      - The drv_pre latch opens only while both rf_clk and clk_code are low,
        two nanoseconds after the decoder launches, and closes before the
        NAND opens. clk_code must change while rf_clk is high.
-     - ``runt_pulses`` on ``sweep`` at every corner, and a decoder delay of 1 ps
-       and 1.8 ns run once at tt (design notes, entry 10)
-   * - 15
+     - ``runt_pulses`` on ``sweep``, and ``delay_runt_pulses`` and
+       ``delay_wrong_steps`` at 1 ps and 1.8 ns of decoder delay, at every
+       corner
+   * - 2
      - Code 112 misses 5 LSB even with perfect segment endpoints when the
        array works as a conductance, and a lower R_on makes it worse.
      - Serious
@@ -122,7 +145,7 @@ and the run or test that covers it. A row marked pending names its entry in
        tt, but the stack resistance spans 1.2 to 4.3 ohm across corners and
        both levers of the plan leave 10 to 19 LSB away from tt.
      - ``sweep`` (``inl_peak``), pending
-   * - 16
+   * - 3
      - A 22 ns run ends long before vcas settles (1.8 us), so lv stress
        reads about 30 mV low.
      - Serious
@@ -130,3 +153,124 @@ and the run or test that covers it. A row marked pending names its entry in
        fails if its mean over the last cycles is more than 10 mV from an
        unloaded replica of the divider.
      - project rows ``vcas_settled_full`` and ``vcas_settled_code32``
+
+3 Review of the first cut and of revision 3
+-------------------------------------------
+
+The first cut's netlists, sign-off figures and waveforms were read at every
+corner, and revision 3 of the plan was reviewed by reading and calculation.
+Revision 3 was then built as a first cut (commit 6038751) and backed out of
+the product, because it missed rows that the first cut meets (design notes,
+entry 18). The table gives where each finding stands in the product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - rho is 1.49 at tt, 0.46 at slow, 0.65 at slow_cold and 3.11 at fast,
+       so the tt-frozen scaling leaves 14 to 19 LSB.
+     - Serious
+     - Open. A rail regulated against a static replica held tt and fast
+       within 4 % of slow, but regulates slow_cold to 0.83 V, where the
+       gate pulses do not form. A driver-pmos floor is next.
+     - ``sweep`` at every corner (``inl_peak``), pending ``driver_rail``
+   * - 15
+     - The smallest gate pulse is 36 ps narrower than the largest at tt,
+       because chains are clamped to minimum sizes and every gate carries
+       8 fF of wire.
+     - Serious
+     - Open in the product. Unit-chain drivers of single-finger copies gave
+       spreads of 5 to 8 ps in revision 3. ``full`` prints both spreads.
+     - ``full`` (``gate_width_spread_ps``, ``gate_edge_spread_ps``),
+       pending ``driver_delay``
+   * - 16
+     - Output power at slow is 11.1 dBm, limited by the lv drive.
+     - Serious
+     - Open. Revision 3 gave 13.3 dBm at slow but 7.1 dBm at slow_cold.
+     - ``full`` at slow (``pout_full``), pending
+   * - 17
+     - R_L' set by C_m follows cap_cmim and moves rho by about 22 % against an
+       rppd reference.
+     - Serious
+     - Open in the product. A shunt L_m sets R_L' at 15 ohm in revision 3.
+     - pending ``network_shunt_inductor``
+   * - 18
+     - The stress rows pass by 10 mV (lv) and 56 mV (hv), because the
+       off-state middle node follows VBIAS and the hv threshold.
+     - Serious
+     - Open in the product. A divider with an hv diode in its lower leg is
+       designed and waits for the network's drain peak.
+     - ``vds_*`` rows on ``full`` and ``code32``, pending
+       ``cascode_bias_diode``
+   * - 19
+     - One fault run took 14 of 21 CI minutes, and the model, extraction and
+       faults would put CI past 120 minutes on two cores.
+     - Serious
+     - Mismatch samples run on the nine-code ``inl`` bench. The CPU time of
+       CI is recorded in the README.
+     - ``inl`` (``inl_peak_mismatch``), README
+   * - 20
+     - The drain rings down only to 0.7 to 0.8 V before turn-on.
+     - Minor
+     - Open in the product. The revision 3 network turned on at 0.95 to
+       1.10 V at fast with a larger stack.
+     - ``full`` (``drain_eff_full``)
+   * - 21
+     - The decoder's minimum and maximum output delay were simulated once at
+       tt outside CI.
+     - Minor
+     - Fixed. ``delay`` steps the code at 1 ps and 1.8 ns of decoder delay,
+       which bracket 0.14 to 0.53 ns from the standard-cell Liberty.
+     - ``delay_runt_pulses`` and ``delay_wrong_steps`` at every corner
+   * - 22
+     - The rail's load steps from nothing at code 0 to about 7 mA, which a
+       slow amplifier cannot follow.
+     - Serious
+     - Open. Dummy gates without the switch's drain-side charge still left
+       21 % of load step, 15 to 34 mV of rail movement.
+     - pending ``driver_rail``
+   * - 23
+     - slow cannot reach rho 1.0, so the target is slow's own rho in
+       dropout.
+     - Serious
+     - Open. On the 15.75 um unit slow reaches 1.69 in dropout, and the
+       replica's target was not set to it.
+     - pending ``driver_rail``
+   * - 24
+     - Supply power recomputes to 99 to 105 mW at tt.
+     - Serious
+     - Fixed in revision 3 by a pass device from VDD and a 1/16 replica:
+       89.6 mW at tt. The product's first cut draws 73.4 mW.
+     - ``full`` at tt (``supply_power_full``)
+   * - 25
+     - Mismatch, four-corner sweeps, model runs and four faults reach 190 to
+       410 CPU-minutes.
+     - Serious
+     - Revision 3 runs at 21 to 28 s per simulated ns, twice the first cut,
+       so its benches need shortening before it lands. The README gives the
+       CPU time of the product's CI.
+     - README
+   * - 26
+     - Off-core decoupling is fed through a route that a C-only extraction
+       never sees.
+     - Minor
+     - In revision 3, 101 pF on vrail and 30 pF on vcas are drawn inside
+       drac_core.
+     - pending ``drac_core_layout``
+   * - 27
+     - The divider node follows VBIAS less the hv gate-source voltage.
+     - Minor
+     - Open. The divider waits for the drain peak of the new network.
+     - pending ``cascode_bias_diode``
+   * - 28
+     - Units at codes 16 to 32 carry 1.7 times the full-code current per
+       unit.
+     - Minor
+     - Open, to be checked on the regulated design at tt and fast.
+     - pending ``driver_rail``
