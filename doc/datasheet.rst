@@ -65,7 +65,10 @@ Each switch has a latch that takes its bit only while both rf_clk and
 clk_code are low, two nanoseconds after the decoder launches, and holds it
 while the NAND gates rf_clk. A bit therefore never changes while a switch
 pulse is in progress. clk_code must change while rf_clk is high, and the
-decoder's output delay must stay under half a clk_code period.
+decoder's output delay must stay under half a clk_code period. Steps of the
+code with a decoder output delay of 1 ps and of 1.8 ns, which bracket the
+0.14 to 0.53 ns that the standard-cell Liberty gives for register and buffer
+at every corner, give no runt pulse and no wrong step at any corner.
 
 5 Electrical characteristics
 ----------------------------
@@ -81,7 +84,7 @@ Output power, code 127 (dBm)                14.6   11.1   12.2       16.1   >= 1
 Drain efficiency, code 127 (%)              48.3   36.0   41.9       54.0   >= 30
 Supply power, code 127 (mW)                 73.4                            <= 100
 Peak INL, scaling frozen at tt (LSB)        3.5    17.7   14.3       18.8   <= 5
-Peak INL, 8 mismatch samples at tt (LSB)    3.76                            <= 5
+Peak INL, 8 mismatch samples at tt (LSB)    4.50                            <= 5
 Wrong steps in the 16-code sweep            0      0      0          0      0
 Runt pulses in the sweep                    0      0      0          0      0
 Peak sg13_lv VDS, code 127 (V)                                       1.590  <= 1.6

@@ -20,38 +20,50 @@ linearization sizes each segment at the typical corner.
 
 ## Results
 
-The table below gives the figures of a whole run of `signoff run
-signoff/boxtone.toml` of 2026-12-19 on commit d1e8cf2, which ended SIGNOFF
-OPEN. CI gave the same figures on commit d27757a. Every figure comes from the
-schematic (S), with junction areas and estimated wire loads. Nothing is drawn or
-extracted yet, and the model is not built. Stress is the peak over the whole run
-at the fast process, the worst of temperature -40 and 85 C and VBIAS 3.0 and
-3.6 V.
+The table below gives the figures of the CI run of 2026-12-20 on commit
+4bc4da7 (`.ci/run` in a fresh clone), which ended SIGNOFF OPEN. Every figure
+comes from the schematic (S), with junction areas and estimated wire loads.
+Nothing is drawn or extracted in the product yet, and the model is not built.
+Stress is the peak over the whole run at the fast process, the worst of
+temperature -40 and 85 C and VBIAS 3.0 and 3.6 V.
 
 | Parameter                                  | tt    | slow  | slow_cold | fast  | Limit     | Source |
 |--------------------------------------------|-------|-------|-----------|-------|-----------|--------|
 | Output power, code 127 (dBm)               | 14.6  | 11.1  | 12.2      | 16.1  | >= 12     | S      |
 | Drain efficiency, code 127 (%)             | 48.3  | 36.0  | 41.9      | 54.0  | >= 30     | S      |
 | Supply power, code 127 (mW)                | 73.4  |       |           |       | <= 100    | S      |
-| Peak INL, scaling frozen at tt (LSB)       | 3.5   | 17.7  | 14.3      | 18.8  | <= 5      | S      |
-| Peak INL, 8 mismatch samples at tt (LSB)   | 3.76  |       |           |       | <= 5      | S      |
+| Peak INL, sweep, scaling frozen at tt (LSB)| 3.5   | 17.7  | 14.3      | 18.8  | <= 5      | S      |
+| Peak INL, inl bench, 8 mismatch samples at tt (LSB) | 4.50 |  |         |       | <= 5      | S      |
 | Wrong steps in the 16-code sweep           | 0     | 0     | 0         | 0     | 0         | S      |
 | Runt pulses in the sweep                   | 0     | 0     | 0         | 0     | 0         | S      |
+| Runt pulses and wrong steps, decoder delay 1 ps and 1.8 ns | 0 | 0 | 0   | 0     | 0         | S      |
 | Peak sg13_lv VDS, code 127 (V)             |       |       |           | 1.590 | <= 1.6    | S      |
 | Peak sg13_hv VDS, code 127 (V)             |       |       |           | 2.944 | <= 3.0    | S      |
 | Peak sg13_lv VDS, code 32 (V)              |       |       |           | 1.522 | <= 1.6    | S      |
 | Peak sg13_hv VDS, code 32 (V)              |       |       |           | 1.092 | <= 3.0    | S      |
 | Drain efficiency at code 63 (%), stretch   | 24.4  | 12.1  | 15.4      | 35.5  | >= 15     | S      |
 | Back-off of code 63 from code 127 (dB)     | 6.0   | 8.9   | 8.3       | 3.9   |           | S      |
+| Gate pulse width spread, code 127 (ps)     | 25.3  | 46.9  | 46.1      | 12.0  |           | S      |
+| Gate rising-edge spread, code 127 (ps)     | 26.7  | 35.0  | 32.2      | 23.7  |           | S      |
 | vcas ripple at code 127 (mV)               | 39    | 26    | 27        | 56    |           | S      |
 
 The supply power is that of the transistor-level supplies (VDD_PA, VDD and
 VBIAS). The decoder runs as RTL in the benches, and its power will be added
 from the flow's report once the flow is built. The back-off row holds code 63,
 which is 6 dB below code 127 only at tt because of the INL at the other
-corners.
+corners. The INL bench visits the nine INL codes from reset, each held one
+clk_code period, and reads 4.25 LSB at tt without mismatch against the
+sweep's 3.5 LSB, because each of its steps spans 15 to 17 codes.
 
-The plots below come from the same run and were drawn by
+Revision 3 of the design (a switch-gate rail regulated against a replica,
+driver chains built from one unit with dummy gate loads, a shunt-inductor
+match and a drawn core with clean DRC and LVS) was built as a first cut in
+commit 6038751. It met the output power at slow (13.3 dBm) but left slow_cold
+without output, so the product stays on the first cut. Design notes entry 18
+records it, and `signoff/pending` lists its parts.
+
+The plots below come from the sign-off run of 2026-12-19 on commit d1e8cf2,
+whose circuit is the one above, and were drawn by
 `make plots RUN="signoff run of 2026-12-19, d1e8cf2"` (`boxtone/plots.py`).
 The first gives the fundamental and its INL at every code of the sweep, the
 second the drain, middle-node, gate and output waveforms at full code.
@@ -90,17 +102,20 @@ that failed is listed in `signoff/pending`.
 
 Each bench prints `wall_s_per_ns`, the wall time of its ngspice run per
 simulated nanosecond on one thread. The netlist has about 530 MOS devices
-(400 of them in the 20 drv_pre latches and gates), against the 360 of the
-plan. With eight runs sharing the 8 cores, the runs of the sign-off took 6 to
-13 s per simulated ns, against the plan's 5.8 s/ns estimate. The benches
-simulate 23.5 ns (full), 12 ns (code32), 26.5 ns (backoff) and 67 ns
-(sweep), because each code must be held a whole clk_code period of 4 ns.
+(400 of them in the 20 drv_pre latches and gates). With eight runs sharing
+the 8 cores, the runs of the CI took 13 to 15 s per simulated ns, about twice
+the rate of a run alone. The benches simulate 23.5 ns (full), 12 ns (code32),
+26.5 ns (backoff), 67 ns (sweep), 37 ns (inl) and 21 ns (delay), because each
+code must be held a whole clk_code period of 4 ns.
 
-A whole `signoff run` took 29 minutes of wall time and 117 CPU minutes on 8
-cores, with other simulations sharing the machine. The CI run, `.ci/run` in a
-fresh clone with an empty HOME, took 1512 s (25.2 minutes) on 8 cores on
-commit e66c9d1, against the 25 minutes the plan budgets. On a 2-core machine
-the same run is expected to take about four times as long.
+The CI run of 2026-12-20 on commit 4bc4da7, `.ci/run` in a fresh clone with
+an empty HOME, took 2683 s (44.7 minutes) on 8 cores. Its 38 ngspice runs add
+up to 264 CPU-minutes of wall time (from each run's deck to its log), over
+the 200 CPU-minutes that the plan budgets: the eight mismatch samples of inl
+take 64 and the eight delay runs 36. The spec phase took 2032 s and the
+planted fault, one sweep at tt, 629 s. On a 2-core machine the 1141 simulated
+ns should take about 70 minutes at the 6 to 7 s/ns of an uncontended run,
+which is an estimate and has not been run.
 
 ## Layout of the repository
 
