@@ -126,13 +126,13 @@ def full(wave, args):
         raise ValueError(f"vcas is {1e3 * error:.1f} mV off its target, over "
                          f"{args.vcas_tolerance:g} mV, so the bias has not settled "
                          "and the stress figures read low")
+    return start, stop
 
 
 def full_code(wave, args):
-    full(wave, args)
+    start, stop = full(wave, args)
 
     # every gate pulses at full code
-    start, stop = whole_cycles(*args.window, PERIOD)
     widths, edges = gate_timing(wave, start, stop)
     narrowest = min(widths, key=widths.get)
     widest = max(widths, key=widths.get)
