@@ -10,7 +10,7 @@ XSCHEM_CELLS    := cascode_sw drv_pre drv_final cas_bias classe_net
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 SCHEDULES       := $(patsubst benches/%.codes,build/benches/%.dsrc,$(wildcard benches/*.codes))
 
-.PHONY: all netlists rtl schedules sim char linearize plots check pytest signoff clean
+.PHONY: all netlists rtl schedules sim char linearize crossed plots check pytest signoff clean
 
 all: netlists rtl schedules
 
@@ -55,6 +55,18 @@ sim: all
 char: all
 	@for corner in tt slow slow_cold fast; do \
 	  signoff sim signoff/boxtone.toml stack --corner $$corner || exit 1; \
+	done
+
+# crossed corners of the specification's ranges, run outside CI and recorded
+# in the design notes; the temperature and bias are pinned so that the stress
+# rows' combinations are not replayed
+CROSSED := fast_hot_low:85:3.0 slow_cold_bcs:-40:3.0 fast_wcs:-40:3.6
+
+crossed: all
+	@for case in $(CROSSED); do \
+	  set -- $$(echo $$case | tr : ' '); \
+	  signoff sim signoff/crossed/crossed.toml full --corner $$1 --samples 0 \
+	    --at temp=$$2 --at vbias=$$3 --out build/signoff/crossed/full.$$1; \
 	done
 
 # datasheet plots from the last whole sign-off run

@@ -48,7 +48,9 @@ rclk   clk_source   rf_clk    50
 vcode  code_source  0         pulse(0 {vdd} 587.5p 25p 25p 1975p 4n)
 rcode  code_source  clk_code  50
 
-vrst   rst_source   0         pwl(0 0 300p 0 325p {vdd})
+* rst_n falls after time 0, because the co-simulated decoder resets on a
+* falling edge and one held low from time 0 leaves its registers unknown
+vrst   rst_source   0         pwl(0 {vdd} 100p {vdd} 125p 0 300p 0 325p {vdd})
 rrst   rst_source   rst_n     50
 
 * ----------------------------------------------------------------------------
@@ -57,4 +59,7 @@ rrst   rst_source   rst_n     50
 
 rload  rf_out  0  50
 
-.options method=gear reltol=1e-4
+* xtrtol keeps trtol at 7, because ngspice cuts it to 1 for the whole circuit
+* once an XSPICE part is present. Trapezoidal holds the drain-source peaks at
+* trtol 7, where gear order 2 lost up to 5 mV of them at slow_cold.
+.options method=trap reltol=1e-4 klu xtrtol=7
