@@ -276,3 +276,191 @@ weaker of the two sets the rail, should by these currents hold slow_cold at
 about 0.95 V and leave tt and fast where they are. That design and a dummy gate that carries
 the switch's drain-side charge are the next step, so the product stays on
 the first cut and both rows stay open with the figures of entry 11.
+
+19 Switch-gate stage starved at slow_cold
+-----------------------------------------
+
+The static replica of entry 18 left slow_cold at 0.83 V. drv_rail now has a
+second loop, which holds vrail at no less than 2.2 times the source-gate
+voltage of a diode-connected lv pmos (120/0.13 um) fed from the bias of
+VBIAS. Its own amplifier drives its own pass device (1000/0.13 um) in
+parallel with the main one, so the loop that asks for more sets the rail and
+the other's pass device turns off. A bare diode voltage could not serve,
+because the reference current moves against the pmos: 5.1 uA at slow_cold
+and 15 uA at fast, which left only 0.11 V between the two where the rail
+needs 0.19 V. The diode runs in weak inversion and the amplifier compares a
+1/2.2 tap of the bleed divider with it. The floor is 0.71 V at tt and 0.74 V
+at fast, 152 and 56 mV under the main loop, and sets slow_cold at 0.97 V.
+There the full bench on the schematic gave 13.1 dBm at 41.9 % (7.1 dBm and
+22.5 % before), and the switch gates peak at 1.01 to 1.03 V. rail_loop gives
+89.4 degrees for the floor loop at slow_cold, and 111.5 degrees at ss,
+11 C and 1.08 V, where both pass devices conduct (68 % in the floor loop).
+The floor adds 59 uW at tt.
+
+20 Dummy gate missed the drain-side charge
+------------------------------------------
+
+A switch gate also takes charge through its drain overlap, because the
+switch's middle node falls as the gate rises. The dummy gate of entry 18 had
+its drain on vss and drew 21 % less charge than the switch gate at tt, so the
+rail's load changed with the code. A wider dummy tracks at one corner only
+(a 1.265 times wider one left 1.090, 1.056, 0.988 and 1.105 of the code-0
+current at full code at tt, slow, slow_cold and fast), a precharge gated by
+the complement input took its drain to 1.66 V at fast, and a dummy cascode
+added 11 to 24 mA. The dummy is now split into two halves of the switch's
+fingers at 0.53 of its width, one with its drain on vss and one whose drain
+a small pmos refills to vdd while the dummy is off. The extracted core draws
+the same switching current within 1.8 % at codes 0, 16 and 127 at every
+corner, against 21 to 27 % before, and the schematic within 3.2 %. The
+dummies add 3.8 mA of vdd current at code 0 at tt and nothing at full code,
+and their drain peaks at 1.39 V at fast.
+
+21 Extracted core in the whole-circuit benches
+----------------------------------------------
+
+Every bench first stopped because the drawn core did not match its
+schematic: the schematic's segment scales were passed down from boxtone,
+and the core's own defaults were 1. The frozen scales now stand on the
+drac_core line too, written there by make linearize, and the LVS netlist
+rule fails when the two lines differ. The stress benches then stopped on
+the probes of the middle nodes, because extraction names a net after the
+schematic only where the match is unique, and the parallel devices of bits
+14, 18 and 19 came out unnamed. The finger merge now names every node
+between a switch's lv and hv device by its schematic path.
+
+22 Regulated design on the extracted core
+-----------------------------------------
+
+With the floor of entry 19, the split dummy of entry 20 and the drawn core
+extracted, the full and sweep benches were run at each corner (signoff sim,
+one run per bench and corner, before the changes of entries 23, 24, 26 and
+27). The table gives the figures of the extracted core with the other
+blocks as schematics.
+
+==============================  ======  ======  =========  ======
+Regulated rail, floor, extracted  tt    slow    slow_cold  fast
+==============================  ======  ======  =========  ======
+vrail (V)                       0.857   1.057   0.971      0.790
+Output power, code 127 (dBm)    13.6    13.2    13.1       14.0
+Drain efficiency (%)            43.8    39.1    45.7       41.2
+Supply power (mW)               91.6    89.3    78.0       105.2
+Peak INL, sweep (LSB)           4.0     15.2    15.8       7.6
+Wrong steps in the sweep        0       1       1          0
+Runt pulses in the sweep        1       2       3          0
+Gate pulse width spread (ps)    6.4     13.7    20.0       7.0
+Gate rising-edge spread (ps)    28.3    32.6    36.7       23.7
+==============================  ======  ======  =========  ======
+
+The output power and efficiency rows now hold at every corner, where the
+first cut gave 11.1 dBm at slow. Three faults keep the design out of the
+product, because the first cut meets those rows. Each runt is the first
+pulse of a bit that turns on, about 0.43 ns after the code takes effect,
+so the latch of drv_pre passes the new bit too close to the rf_clk rising
+edge. The wrong step from 111 to 112 at slow and slow_cold comes from bit
+19 alone in segment 3: at slow_cold its pulse is 175 ps wide against 218 ps
+at full code, because its switch turns on against a drain that fewer
+switches hold down. The edge spread follows 1/weight (bit 0 of each segment
+20 to 28 ps late at tt), because each switch gate carries about 8 fF of
+strap and run wiring that does not scale with the bit, half of bit 0's own
+gate load.
+
+The INL at slow and slow_cold stays near the first cut's. The conductance
+ratio of the rho bench is 1.49 at tt and 2.50 at slow in dropout on the
+extracted core, so the static replica regulates tt to a lower rho than slow
+reaches at 1.06 V. The DC on-resistance that it holds does not predict the
+ratio under pulsed drive across temperature, as entry 18 found for the
+switched replica too. A replica target set from slow's ratio would raise tt
+to slow's drive and its supply power with it.
+
+23 Decoder never reset in the benches
+-------------------------------------
+
+The co-simulated decoder resets on the falling edge of rst_n, and the
+benches held rst_n low from time 0, so no edge reached it and its registers
+stayed unknown. Every bit came up at the first clk_code edge that followed,
+and the full bench stepped from 0 to 127 at 7.2 ns in place of ramping to
+reach full code at 19.0 ns. rst_n now starts high and falls at 100 ps. On
+the first cut the full bench then gives the same output power and
+efficiency at every corner (14.57 dBm at tt, 11.12 at slow, 12.22 at
+slow_cold, 16.1 at fast), and the peak drain-source voltages at fast become
+1.579 V (lv) and 2.758 V (hv), against 1.590 and 2.944 V from the step.
+
+24 Simulation time under XSPICE
+-------------------------------
+
+Device evaluation takes 88 % of a whole-circuit run, so its time follows the
+number of Newton iterations, which the truncation error sets. ngspice cuts
+trtol from 7 to 1 for the whole circuit as soon as an XSPICE part is
+present, and the decoder, its bridges and the code source are such parts,
+which doubled the time points. Replacing the decoder by plain sources gave
+the same iteration count as keeping the co-simulation with xtrtol=7.
+xtrtol=7 with gear order 2 lost 4.6 mV of the hv drain-source peak at
+slow_cold on the regulated design, and trapezoidal integration keeps every
+figure within 2 mV, 0.05 dB and 1 ps. With KLU as well, the full bench runs
+2.1 to 2.4 times faster (4.3 against 11.4 s per ns at tt), and the tt sweep
+moved its peak INL by 0.01 LSB. Looser reltol or chgtol moved the peaks by
+2 mV or more when combined, and interp corrupted the gate waveforms.
+
+25 Crossed corners
+------------------
+
+The specification's ranges allow crossings that the locked corners do not
+hold. `make crossed` runs the full bench once at each, outside CI
+(signoff/crossed/crossed.toml): ff at 85 C with VDD 1.08 V and VBIAS 3.0 V,
+ss at -40 C with VDD 1.08 V and the best-case passives, and ff at -40 C with
+VDD 1.32 V and the worst-case passives. The table gives the first cut on
+the schematic (after the changes of entries 23 and 24) and the regulated
+design on the extracted core (entry 22 for the first two, with the changes
+of entries 23 and 24 for the third).
+
+==================================  ============  =============  ========
+Full bench                          fast_hot_low  slow_cold_bcs  fast_wcs
+==================================  ============  =============  ========
+First cut, output power (dBm)       12.8          11.9           16.5
+First cut, drain efficiency (%)     44.5          42.5           53.3
+First cut, peak lv VDS (V)          1.218         1.240          1.548
+Regulated, output power (dBm)       14.7          13.6           12.3
+Regulated, drain efficiency (%)     43.1          44.5           39.5
+Regulated, vrail (V)                1.066         0.974          0.743
+==================================  ============  =============  ========
+
+The first cut misses the output power at ss, -40 C with the best-case
+passives (11.9 dBm), as it does at slow, and pout_full stays listed. The
+regulated design holds every row at the crossings, but at ff with the
+worst-case passives its rppd reference puts vrail at 0.74 V, and the output
+is only 0.3 dB over the limit. rail_loop at ff, 85 C and 1.08 V (and at
+125 C) shows the rail in dropout at 1.07 V, with no crossover.
+
+26 Gate wiring that does not scale with the bit
+-----------------------------------------------
+
+The fixed wiring of each switch gate is almost all capacitance to vss, about
+7.6 fF per gate in segment 0. Every switch column now sits at the deepest
+column's floor, so the Metal5 run from the driver row is about 24 um long in
+every segment in place of up to 51 um, the run is 0.3 um wide per switch
+unit up to 1 um, and the lv gate is strapped on one side. That cut the
+fixed part to about 5.3 fF, and the full bench on the extracted core gave
+an edge spread of 23.4 ps at tt and 32.1 ps at slow_cold (28.3 and 36.7
+before), with 13.7 dBm at tt, and added about 79 fF to the drain and 76 fF
+to vcas. Extra width in drv_final alone made the spread worse, because
+drv_pre, sized for the bit alone, then drives a larger input. One extra
+unit copy in every drv_final and drv_pre, tried in a copy of the netlists,
+gave 8.2 ps at tt and 14.3 ps at slow_cold, where bit 0's rail-supplied
+pull-up at -40 C still runs late, so both spread rows stay open.
+
+27 Latch charged through the bit line
+-------------------------------------
+
+In the regulated design each runt was the first pulse of a bit turning on.
+The latch node of drv_pre carried the whole clock-gate input (23.6 um for
+bit 14, 42 um for bit 19) and was charged through the decoder's output, so
+it reached only 0.78 V when rf_clk rose, and the keeper then pulled it back
+to about 0.7 V. Bit 19's latch crept up over 2 ns, which dropped its first
+five pulses at code 112 and made the wrong step from 111 to 112. Two
+inverters now buffer the bit into the latch, a pmos pass gated by clk_code
+and clk opens it as clk falls, and inverters of one copy per four clock-gate
+copies drive the clock gates from the latch. The tt sweep then had no runt
+and no wrong step (INL 4.28 LSB), and at slow_cold the wrong step was gone
+(1307.2 to 1323.7 mV) with 2 runts left on g18, whose latch output still
+reaches the clock gate late. Bit 19's first pulse after it turns on is still
+dropped at slow and slow_cold. The sweeps at slow and fast were not run.

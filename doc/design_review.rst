@@ -161,7 +161,10 @@ The first cut's netlists, sign-off figures and waveforms were read at every
 corner, and revision 3 of the plan was reviewed by reading and calculation.
 Revision 3 was then built as a first cut (commit 6038751) and backed out of
 the product, because it missed rows that the first cut meets (design notes,
-entry 18). The table gives where each finding stands in the product.
+entry 18). It was built again with a driver-PMOS floor on the rail, split
+dummy loads and the drawn core extracted (design notes, entries 19 to 22),
+and is kept as a snapshot out of the product for the same reason. The table
+gives where each finding stands in the product.
 
 .. list-table::
    :header-rows: 1
@@ -176,9 +179,10 @@ entry 18). The table gives where each finding stands in the product.
      - rho is 1.49 at tt, 0.46 at slow, 0.65 at slow_cold and 3.11 at fast,
        so the tt-frozen scaling leaves 14 to 19 LSB.
      - Serious
-     - Open. A rail regulated against a static replica held tt and fast
-       within 4 % of slow, but regulates slow_cold to 0.83 V, where the
-       gate pulses do not form. A driver-pmos floor is next.
+     - Open. A rail regulated against a static replica with a driver-pmos
+       floor gave 4.0, 15.2, 15.8 and 7.6 LSB at tt, slow, slow_cold and
+       fast on the extracted core, because slow reaches rho 2.50 in dropout
+       against 1.49 at tt.
      - ``sweep`` at every corner (``inl_peak``), pending ``driver_rail``
    * - 15
      - The smallest gate pulse is 36 ps narrower than the largest at tt,
@@ -186,13 +190,17 @@ entry 18). The table gives where each finding stands in the product.
        8 fF of wire.
      - Serious
      - Open in the product. Unit-chain drivers of single-finger copies gave
-       spreads of 5 to 8 ps in revision 3. ``full`` prints both spreads.
+       spreads of 5 to 8 ps on the schematic of revision 3, and 24 to 37 ps
+       of rising edge on its extracted core, whose gate wiring does not
+       scale with the bit. ``full`` prints both spreads.
      - ``full`` (``gate_width_spread_ps``, ``gate_edge_spread_ps``),
        pending ``driver_delay``
    * - 16
      - Output power at slow is 11.1 dBm, limited by the lv drive.
      - Serious
-     - Open. Revision 3 gave 13.3 dBm at slow but 7.1 dBm at slow_cold.
+     - Open. Revision 3 with the rail's floor gave 13.1 to 14.0 dBm at every
+       corner on the extracted core, and is out of the product for its runt
+       pulses and a wrong step at slow.
      - ``full`` at slow (``pout_full``), pending
    * - 17
      - R_L' set by C_m follows cap_cmim and moves rho by about 22 % against an
@@ -232,29 +240,32 @@ entry 18). The table gives where each finding stands in the product.
      - The rail's load steps from nothing at code 0 to about 7 mA, which a
        slow amplifier cannot follow.
      - Serious
-     - Open. Dummy gates without the switch's drain-side charge still left
-       21 % of load step, 15 to 34 mV of rail movement.
+     - Fixed in the revision-3 snapshot, not in the product. Dummies split
+       into a plain half and a half whose drain is refilled to vdd draw the
+       switch gate's charge within 1.8 % at every corner, and the sweep's
+       rail means lie within 8.8 mV of the settled rail.
      - pending ``driver_rail``
    * - 23
      - slow cannot reach rho 1.0, so the target is slow's own rho in
        dropout.
      - Serious
-     - Open. On the 15.75 um unit slow reaches 1.69 in dropout, and the
-       replica's target was not set to it.
+     - Open. On the extracted 15.75 um unit slow reaches 2.50 in dropout
+       and the replica holds tt at 1.49.
      - pending ``driver_rail``
    * - 24
      - Supply power recomputes to 99 to 105 mW at tt.
      - Serious
      - Fixed in revision 3 by a pass device from VDD and a 1/16 replica:
-       89.6 mW at tt. The product's first cut draws 73.4 mW.
+       91.6 mW at tt on its extracted core. The product's first cut draws
+       73.4 mW.
      - ``full`` at tt (``supply_power_full``)
    * - 25
      - Mismatch, four-corner sweeps, model runs and four faults reach 190 to
        410 CPU-minutes.
      - Serious
-     - Revision 3 runs at 21 to 28 s per simulated ns, twice the first cut,
-       so its benches need shortening before it lands. The README gives the
-       CPU time of the product's CI.
+     - The benches keep trtol at 7 under XSPICE and integrate trapezoidally,
+       2.1 to 2.4 times faster at the same figures (design notes, entry 24).
+       The README gives the CPU time of the product's CI.
      - README
    * - 26
      - Off-core decoupling is fed through a route that a C-only extraction
