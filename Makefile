@@ -6,13 +6,13 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-XSCHEM_CELLS    := cascode_sw drv_pre drv_final cas_bias classe_net drv_rail
+XSCHEM_CELLS    := cascode_sw drv_pre drv_final cas_bias classe_net
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 SCHEDULES       := $(patsubst benches/%.codes,build/benches/%.dsrc,$(wildcard benches/*.codes))
 
-.PHONY: all netlists rtl schedules extracted sim char linearize crossed plots check pytest signoff clean
+.PHONY: all netlists rtl schedules sim char linearize crossed plots check pytest signoff clean
 
-all: netlists rtl schedules layout extracted
+all: netlists rtl schedules
 
 netlists: $(XSCHEM_NETLISTS)
 rtl: build/rtl/seg_decoder.vvp
@@ -45,43 +45,6 @@ build/benches/%.dsrc: benches/%.codes boxtone/stimulus.py
 	$(PYTHON) -m boxtone.stimulus $< $@
 
 # ----------------------------------------------------------------------------
-# Layout
-# ----------------------------------------------------------------------------
-
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-
-.PHONY: layout
-layout: build/layout/drac_core.gds build/layout/drac_core.spice
-
-build/layout/drac_core.gds: layout/drac_core.tcl spice/boxtone.spice spice/drac_core.spice \
-  spice/sw_array.spice build/xschem/drv_final.spice
-	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 || { tail build/layout/magic.log; exit 1; }
-	@grep -q '^drac_core: ' build/layout/magic.log || { tail build/layout/magic.log; exit 1; }
-
-# LVS netlist: drac_core and sw_array with the frozen segment scales, which
-# must equal those in boxtone, and without the wire-load estimates that the
-# drawing replaces
-build/layout/drac_core.spice: spice/drac_core.spice spice/sw_array.spice spice/boxtone.spice
-	@mkdir -p $(@D)
-	scales=$$(sed -n '/^\.subckt boxtone /,/^[^+]/s/^+ *\(s0=[^ ]* s1=[^ ]* s2=[^ ]* s3=[^ ]*\).*/\1/p' spice/boxtone.spice); \
-	cat spice/drac_core.spice spice/sw_array.spice | grep -v '^c' \
-	  | sed "s/^+ s0=1 s1=1 s2=1 s3=1$$/+ $$scales/" > $@; \
-	test -n "$$scales" && test $$(grep -c "^+ $$scales" $@) -eq 2 \
-	  || { echo "$@: segment scales not set"; rm -f $@; exit 1; }
-
-# Magic's extraction has one device per finger, which slows a whole-circuit
-# run about fourteenfold, so the benches take the fingers merged as m copies.
-extracted: build/extracted/drac_core.merged.spice
-
-build/extracted/drac_core.spice: build/layout/drac_core.gds build/layout/drac_core.spice \
-  $(XSCHEM_NETLISTS) signoff/drac_core.toml
-	signoff extract signoff/drac_core.toml drac_core
-
-build/extracted/drac_core.merged.spice: build/extracted/drac_core.spice boxtone/fingers.py
-	$(PYTHON) -m boxtone.fingers $< $@
-
-# ----------------------------------------------------------------------------
 # Simulation and checks
 # ----------------------------------------------------------------------------
 
@@ -102,10 +65,8 @@ CROSSED := fast_hot_low:85:3.0 slow_cold_bcs:-40:3.0 fast_wcs:-40:3.6
 crossed: all
 	@for case in $(CROSSED); do \
 	  set -- $$(echo $$case | tr : ' '); \
-	  for bench in rail_loop full; do \
-	    signoff sim signoff/crossed/crossed.toml $$bench --corner $$1 --samples 0 \
-	      --at temp=$$2 --at vbias=$$3 --out build/signoff/crossed/$$bench.$$1; \
-	  done; \
+	  signoff sim signoff/crossed/crossed.toml full --corner $$1 --samples 0 \
+	    --at temp=$$2 --at vbias=$$3 --out build/signoff/crossed/full.$$1; \
 	done
 
 # datasheet plots from the last whole sign-off run

@@ -10,9 +10,10 @@ boxtone INL bench
 .include $ROOT/benches/harness.inc
 .model codes d_source(input_file="$ROOT/build/benches/inl.dsrc")
 
-* the operating point lifts vcas by the droop that switching draws, so that
-* its mean over the last cycles sits at the unloaded divider voltage
+* vcas starts lifted by the charge that switching draws, so that its mean over
+* the last cycles sits at the unloaded divider voltage as in the settled part
 .param vcas_lift = {0.003*vbias}
+.ic v(xdut.vcas) = {20/31*vbias + vcas_lift}
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 * Included at the end of a bench, after its own control block has set
 * `outfile` and run the transient.
 
-.save v(vcas_reference) v(vrail_reference) v(xdut.vrail) v(rf_out) v(vdd_pa) i(vpa) v(vdd) i(vdr) v(vbias) i(vb) v(xdut.vcas)
+.save v(vcas_reference) v(rf_out) v(vdd_pa) i(vpa) v(vdd) i(vdr) v(vbias) i(vb) v(xdut.vcas)
 + v(xdut.drain) v(xdut.xcore.xarray.xb0.mid) v(xdut.xcore.xarray.xb1.mid)
 + v(xdut.xcore.xarray.xb2.mid) v(xdut.xcore.xarray.xb3.mid)
 + v(xdut.xcore.xarray.xb4.mid) v(xdut.xcore.xarray.xb5.mid)
@@ -35,7 +35,6 @@ let vb   = v(vbias)
 let ib   = -i(vb)
 let vcas = v(xdut.vcas)
 let vcas_target = v(vcas_reference)
-let vrail = v(xdut.vrail)
 let drain = v(xdut.drain)
 let mid0 = v(xdut.xcore.xarray.xb0.mid)
 let mid1 = v(xdut.xcore.xarray.xb1.mid)
@@ -82,5 +81,5 @@ let g16 = v(xdut.xcore.g16)
 let g17 = v(xdut.xcore.g17)
 let g18 = v(xdut.xcore.g18)
 let g19 = v(xdut.xcore.g19)
-wrdata $outfile out vpa ipa vdd idd vb ib vcas vcas_target vrail vrail_reference drain mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16 mid17 mid18 mid19 mid14b mid18b mid19b mid19c mid19d g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19
+wrdata $outfile out vpa ipa vdd idd vb ib vcas vcas_target drain mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16 mid17 mid18 mid19 mid14b mid18b mid19b mid19c mid19d g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19
 .endc

@@ -22,16 +22,14 @@ INL_CODES       = (16, 31, 48, 63, 80, 95, 112, 127)
 ON_TIME         = 0.375 * PERIOD
 RUNT_WIDTH      = 0.5 * ON_TIME
 VCAS_TOLERANCE  = 10.0
-VRAIL_TOLERANCE = 10.0
 
 MIDS   = [f"mid{i}" for i in range(SWITCHES)]
 # parallel devices of a wide switch: mid19b, mid19c, ...
 EXTRA_MID = re.compile(r"mid\d+[b-z]")
 GATES  = [f"g{i}" for i in range(SWITCHES)]
-RAIL   = ["vrail", "vrail_reference"]
 POWER  = ["out", "vpa", "ipa"]
-FULL   = POWER + ["vdd", "idd", "vb", "ib", "vcas", "vcas_target", "drain"] + RAIL + MIDS + GATES
-SWEEP  = ["out", "vdd"] + RAIL + GATES
+FULL   = POWER + ["vdd", "idd", "vb", "ib", "vcas", "vcas_target", "drain"] + MIDS + GATES
+SWEEP  = ["out", "vdd"] + GATES
 
 
 def figure(name, value):
@@ -80,16 +78,12 @@ def hv_peaks(wave):
 
 
 # ----------------------------------------------------------------------------
-# Driver rail and gate pulses
+# Gate pulses
 # ----------------------------------------------------------------------------
 
-def rail_error(wave, start, stop):
-    return average(wave["time"], wave["vrail"] - wave["vrail_reference"], start, stop)
-
-
 def gate_threshold(wave, start, stop):
-    # the switch-gate stage swings between vss and vrail
-    return average(wave["time"], wave["vrail"], start, stop) / 2.0
+    # the switch-gate stage swings between vss and vdd
+    return average(wave["time"], wave["vdd"], start, stop) / 2.0
 
 
 def gate_timing(wave, start, stop):
@@ -114,7 +108,6 @@ def full(wave, args):
 
     _, vcas = window(t, wave["vcas"], start, stop)
     error = average(t, wave["vcas"] - wave["vcas_target"], start, stop)
-    rail = rail_error(wave, start, stop)
 
     lv_node, lv_peak = worst(lv_peaks(wave))
     hv_node, hv_peak = worst(hv_peaks(wave))
@@ -126,8 +119,6 @@ def full(wave, args):
     figure("vds_hv_max_v", hv_peak)
     figure("vcas_ripple_mv", 1e3 * (vcas.max() - vcas.min()))
     figure("vcas_mean_error_mv", 1e3 * error)
-    figure("vrail_mean_v", average(t, wave["vrail"], start, stop))
-    figure("vrail_mean_error_mv", 1e3 * rail)
     print(f"# vds_lv_max_v at {lv_node}")
     print(f"# vds_hv_max_v at {hv_node}")
 
@@ -135,9 +126,6 @@ def full(wave, args):
         raise ValueError(f"vcas is {1e3 * error:.1f} mV off its target, over "
                          f"{args.vcas_tolerance:g} mV, so the bias has not settled "
                          "and the stress figures read low")
-    if abs(1e3 * rail) > args.vrail_tolerance:
-        raise ValueError(f"vrail is {1e3 * rail:.1f} mV off the unloaded rail, over "
-                         f"{args.vrail_tolerance:g} mV, so the rail has not settled")
     return start, stop
 
 
@@ -165,7 +153,7 @@ def backoff(wave, args):
 
 
 def code_amplitudes(wave, args):
-    """Fundamental of each scheduled code over its last cycles, and the rail's worst mean error."""
+    """Fundamental of each scheduled code over its last cycles."""
     applied, codes = read_schedule(args.schedule)
     effective = applied + 1e-9 * args.latency
     ends = np.append(effective[1:], wave["time"][-1])
@@ -173,25 +161,23 @@ def code_amplitudes(wave, args):
     # the first code is the state from reset, held from the start of the record
     effective[0] = wave["time"][0]
 
-    amplitudes, rail = [], 0.0
+    amplitudes = []
     for code, begin, end in zip(codes, effective, ends):
         start, stop = whole_cycles(end - 1e-9 * args.span, end, PERIOD)
         if start < begin - TIME_SLACK:
             raise ValueError(f"code {code} is held under the span of {args.span:g} ns")
         amplitudes.append(amplitude(wave, start, stop))
-        rail = max(rail, abs(rail_error(wave, start, stop)))
         figure(f"amp_{code}_mv", 1e3 * amplitudes[-1])
-    return codes, amplitudes, rail
+    return codes, amplitudes
 
 
 def steps(wave, args):
-    codes, amplitudes, rail = code_amplitudes(wave, args)
+    codes, amplitudes = code_amplitudes(wave, args)
     lsb = endpoint_lsb(code_table(codes, amplitudes))
     failures = wrong_steps(codes, amplitudes, [switch_word(code) for code in codes], lsb)
 
     figure("wrong_steps", len(failures))
     figure("runt_pulses", runt_pulses(wave))
-    figure("vrail_code_error_mv", 1e3 * rail)
     for step in failures:
         print(f"# step {step.first} to {step.second} {step.reason}, "
               f"{step.change / lsb:+.3f} LSB")
@@ -261,7 +247,6 @@ def parse(argv):
         bench = benches.add_parser(name)
         bench.add_argument("--window", nargs=2, type=float, required=True, metavar=("T0", "T1"))
         bench.add_argument("--vcas-tolerance", type=float, default=VCAS_TOLERANCE, metavar="MV")
-        bench.add_argument("--vrail-tolerance", type=float, default=VRAIL_TOLERANCE, metavar="MV")
 
     bench = benches.add_parser("backoff")
     bench.add_argument("--window", nargs=2, type=float, required=True, metavar=("T0", "T1"))

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ============================================================================
-* cas_bias.sym   Cascode gate divider with hv diode
+* cas_bias.sym   Cascode gate divider and decoupling
 * ============================================================================
 }
 G {}

@@ -11,10 +11,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -70 -40 70 -40 {}
-L 4 -70 40 70 40 {}
-L 4 -70 -40 -70 40 {}
-L 4 70 -40 70 40 {}
+L 4 -70 -30 70 -30 {}
+L 4 -70 30 70 30 {}
+L 4 -70 -30 -70 30 {}
+L 4 70 -30 70 30 {}
 L 7 -90 -10 -70 -10 {}
 B 5 -92.5 -12.5 -87.5 -7.5 {name=vdd_pa dir=inout}
 T {vdd_pa} -65 -16 0 0 0.2 0.2 {}
@@ -27,5 +27,5 @@ T {rf_out} 65 -16 0 1 0.2 0.2 {}
 L 7 70 10 90 10 {}
 B 5 87.5 7.5 92.5 12.5 {name=vss dir=inout}
 T {vss} 65 4 0 1 0.2 0.2 {}
-T {@symname} -70 -70 0 0 0.3 0.3 {}
-T {@name} -70 45 0 0 0.2 0.2 {}
+T {@symname} -70 -60 0 0 0.3 0.3 {}
+T {@name} -70 35 0 0 0.2 0.2 {}

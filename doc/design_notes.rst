@@ -280,22 +280,23 @@ the first cut and both rows stay open with the figures of entry 11.
 19 Switch-gate stage starved at slow_cold
 -----------------------------------------
 
-The static replica of entry 18 left slow_cold at 0.83 V. drv_rail now has a
-second loop, which holds vrail at no less than 2.2 times the source-gate
-voltage of a diode-connected lv pmos (120/0.13 um) fed from the bias of
-VBIAS. Its own amplifier drives its own pass device (1000/0.13 um) in
-parallel with the main one, so the loop that asks for more sets the rail and
-the other's pass device turns off. A bare diode voltage could not serve,
-because the reference current moves against the pmos: 5.1 uA at slow_cold
-and 15 uA at fast, which left only 0.11 V between the two where the rail
-needs 0.19 V. The diode runs in weak inversion and the amplifier compares a
-1/2.2 tap of the bleed divider with it. The floor is 0.71 V at tt and 0.74 V
-at fast, 152 and 56 mV under the main loop, and sets slow_cold at 0.97 V.
-There the full bench on the schematic gave 13.1 dBm at 41.9 % (7.1 dBm and
-22.5 % before), and the switch gates peak at 1.01 to 1.03 V. rail_loop gives
-89.4 degrees for the floor loop at slow_cold, and 111.5 degrees at ss,
-11 C and 1.08 V, where both pass devices conduct (68 % in the floor loop).
-The floor adds 59 uW at tt.
+The static replica of entry 18 left slow_cold at 0.83 V. In the revision-3
+snapshot (commit fbee465, not in the product) drv_rail has a second loop,
+which holds vrail at no less than 2.2 times the source-gate voltage of a
+diode-connected lv pmos (120/0.13 um) fed from the bias of VBIAS. Its own
+amplifier drives its own pass device (1000/0.13 um) in parallel with the
+main one, so the loop that asks for more sets the rail and the other's pass
+device turns off. A bare diode voltage could not serve, because the
+reference current moves against the pmos: 5.1 uA at slow_cold and 15 uA at
+fast, which left only 0.11 V between the two where the rail needs 0.19 V.
+The diode runs in weak inversion and the amplifier compares a 1/2.2 tap of
+the bleed divider with it. The floor is 0.71 V at tt and 0.74 V at fast, 152
+and 56 mV under the main loop, and sets slow_cold at 0.97 V. There the full
+bench on the schematic gave 13.1 dBm at 41.9 % (7.1 dBm and 22.5 % before),
+and the switch gates peak at 1.01 to 1.03 V. rail_loop gives 89.4 degrees
+for the floor loop at slow_cold, and 111.5 degrees at ss, 11 C and 1.08 V,
+where both pass devices conduct (68 % in the floor loop). The floor adds 59
+uW at tt.
 
 20 Dummy gate missed the drain-side charge
 ------------------------------------------
@@ -318,15 +319,15 @@ and their drain peaks at 1.39 V at fast.
 21 Extracted core in the whole-circuit benches
 ----------------------------------------------
 
-Every bench first stopped because the drawn core did not match its
-schematic: the schematic's segment scales were passed down from boxtone,
-and the core's own defaults were 1. The frozen scales now stand on the
-drac_core line too, written there by make linearize, and the LVS netlist
-rule fails when the two lines differ. The stress benches then stopped on
-the probes of the middle nodes, because extraction names a net after the
-schematic only where the match is unique, and the parallel devices of bits
-14, 18 and 19 came out unnamed. The finger merge now names every node
-between a switch's lv and hv device by its schematic path.
+Every bench of the revision-3 snapshot first stopped because the drawn core
+did not match its schematic: the schematic's segment scales were passed down
+from boxtone, and the core's own defaults were 1. The frozen scales now
+stand on the drac_core line too, written there by make linearize, and the
+LVS netlist rule fails when the two lines differ. The stress benches then
+stopped on the probes of the middle nodes, because extraction names a net
+after the schematic only where the match is unique, and the parallel devices
+of bits 14, 18 and 19 came out unnamed. The finger merge now names every
+node between a switch's lv and hv device by its schematic path.
 
 22 Regulated design on the extracted core
 -----------------------------------------

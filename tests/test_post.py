@@ -64,10 +64,7 @@ def run_post(folder, *args, wall_seconds=12.0):
 # Full code
 # ----------------------------------------------------------------------------
 
-RAIL_V = 0.8
-
-
-def pulse_train(t, first_rise, width, period=1 / F0, edge=10e-12, high=RAIL_V):
+def pulse_train(t, first_rise, width, period=1 / F0, edge=10e-12, high=1.2):
     """Trapezoid pulses whose 50 % points rise at first_rise + k period and last width."""
     rises = first_rise + period * np.arange(-2, int(t[-1] / period) + 2)
     corners = np.ravel([[rise - edge / 2, rise + edge / 2, rise + width - edge / 2,
@@ -76,7 +73,7 @@ def pulse_train(t, first_rise, width, period=1 / F0, edge=10e-12, high=RAIL_V):
     return np.interp(t, corners, levels)
 
 
-def full_record(vcas_offset=0.003, gate_dip=True, rail_offset=0.004):
+def full_record(vcas_offset=0.003, gate_dip=True):
     t = uneven_grid(6e-9)
     phase = OMEGA * t
     flat = np.ones_like(t)
@@ -92,8 +89,6 @@ def full_record(vcas_offset=0.003, gate_dip=True, rail_offset=0.004):
         "vcas":        2.145 + vcas_offset + 0.005 * np.sin(phase),
         "vcas_target": 2.145 * flat,
         "drain":       1.2 + 2.0 * np.maximum(0, np.sin(phase)),
-        "vrail":           RAIL_V + rail_offset + 0.02 * np.sin(phase),
-        "vrail_reference": RAIL_V * flat,
     }
     columns["vcas"][t < 1e-9] = 1.9
     columns["drain"][at(t, 1e-9)] = 3.8
@@ -125,8 +120,6 @@ def test_full_figures(tmp_path):
     assert figures["vds_hv_max_v"] == pytest.approx(3.3)
     assert figures["vcas_ripple_mv"] == pytest.approx(10.0, abs=0.01)
     assert figures["vcas_mean_error_mv"] == pytest.approx(3.0, abs=0.01)
-    assert figures["vrail_mean_v"] == pytest.approx(RAIL_V + 0.004, abs=1e-5)
-    assert figures["vrail_mean_error_mv"] == pytest.approx(4.0, abs=0.01)
     assert figures["gate_width_spread_ps"] == pytest.approx(12.0, abs=0.05)
     assert figures["gate_edge_spread_ps"] == pytest.approx(12.0, abs=0.05)
     assert comments[:2] == ["# vds_lv_max_v at vdd-g5", "# vds_hv_max_v at drain-mid0"]
@@ -158,15 +151,6 @@ def test_full_gate_without_pulse_fails(tmp_path):
 
     assert result.returncode == 1
     assert "no whole pulse" in result.stderr
-
-
-def test_full_unsettled_rail_fails_after_figures(tmp_path):
-    write_wrdata(tmp_path / "full.dat", full_record(rail_offset=-0.012))
-    result, figures, _ = run_post(tmp_path, "full", "--window", "4e-9", "6e-9")
-
-    assert result.returncode == 1
-    assert figures["vrail_mean_error_mv"] == pytest.approx(-12.0, abs=0.01)
-    assert "rail has not settled" in result.stderr
 
 
 def test_full_parallel_device_middle_node(tmp_path):
@@ -234,7 +218,7 @@ def sweep_amplitude(code):
     return amplitude + planted.get(code, 0.0)
 
 
-def sweep_record(tmp_path, bench="sweep", codes=SWEEP_CODES, rail_step=0.006):
+def sweep_record(tmp_path, bench="sweep", codes=SWEEP_CODES):
     applied = 0.5e-9 + HOLD * np.arange(len(codes))
     schedule = "# apply_ns code\n" + "".join(f"{1e9 * time:.3f} {code}  # hold\n"
                                              for time, code in zip(applied, codes))
@@ -256,17 +240,12 @@ def sweep_record(tmp_path, bench="sweep", codes=SWEEP_CODES, rail_step=0.006):
     previous = levels[np.maximum(index - 1, 0)]
     decay = np.exp(-np.maximum(t - effective[index], 0) / SETTLE)
     amplitude = levels[index] + (previous - levels[index]) * decay
-
-    # the rail sits rail_step below its reference while the fourth code is held
-    rail = np.full_like(t, RAIL_V)
-    rail[index == 3] -= rail_step
-    columns = {"time": t, "out": amplitude * np.cos(OMEGA * t), "vdd": np.full_like(t, 1.2),
-               "vrail": rail, "vrail_reference": np.full_like(t, RAIL_V)}
+    columns = {"time": t, "out": amplitude * np.cos(OMEGA * t), "vdd": np.full_like(t, 1.2)}
     for gate in GATES:
         columns[gate] = np.zeros_like(t)
         for start, width in pulses.get(gate, []):
             columns[gate] += np.interp(t, [start, start + 10e-12, start + width,
-                                           start + width + 10e-12], [0, RAIL_V, RAIL_V, 0])
+                                           start + width + 10e-12], [0, 1.2, 1.2, 0])
     write_wrdata(tmp_path / f"{bench}.dat", columns)
 
 
@@ -287,20 +266,11 @@ def test_sweep_figures(tmp_path):
     assert figures["inl_peak_lsb"] == pytest.approx(peak, abs=0.02)
     assert figures["wrong_steps"] == 2
     assert figures["runt_pulses"] == 2
-    assert figures["vrail_code_error_mv"] == pytest.approx(6.0, abs=0.01)
     assert [comment.split(",")[0] for comment in comments] == \
         ["# step 31 to 32 repeated word moves", "# step 47 to 48 moves the wrong way"]
     table = (tmp_path / "sweep_table.csv").read_text().splitlines()
     assert table[0] == "code,amplitude"
     assert [int(row.split(",")[0]) for row in table[1:]] == SWEEP_CODES
-
-
-def test_sweep_rail_error_takes_either_sign(tmp_path):
-    sweep_record(tmp_path, rail_step=-0.011)
-    result, figures, _ = run_post(tmp_path, "sweep", "--schedule",
-                                  str(tmp_path / "schedule.txt"), "--latency", "0.3")
-    assert result.returncode == 0, result.stderr
-    assert figures["vrail_code_error_mv"] == pytest.approx(11.0, abs=0.01)
 
 
 INL_BENCH_CODES = [0, 16, 31, 48, 63, 80, 95, 112, 127]

@@ -1,304 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2
-* ============================================================================
-* drv_rail.sch   Regulated switch-gate rail
-* ============================================================================
-}
-G {}
-K {}
-V {}
-S {}
-E {}
-C {devices/iopin.sym} 40 -1370 0 0 {name=p1 lab=vbias}
-C {devices/iopin.sym} 40 -1340 0 0 {name=p2 lab=vdd}
-C {devices/ipin.sym} 40 -1310 0 0 {name=p3 lab=vcas}
-C {devices/iopin.sym} 40 -1280 0 0 {name=p4 lab=vrail}
-C {devices/iopin.sym} 40 -1250 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1100 0 0 {name=Mbias w=10u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 220 -1050 220 -1070 {lab=pbias}
-C {devices/lab_pin.sym} 220 -1050 0 0 {name=l1 sig_type=std_logic lab=pbias}
-N 160 -1100 180 -1100 {lab=pbias}
-C {devices/lab_pin.sym} 160 -1100 0 0 {name=l2 sig_type=std_logic lab=pbias}
-N 220 -1150 220 -1130 {lab=vdd}
-C {devices/lab_pin.sym} 220 -1150 0 0 {name=l3 sig_type=std_logic lab=vdd}
-N 220 -1100 340 -1100 {lab=vdd}
-C {devices/lab_pin.sym} 340 -1100 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {long channel so the three mirror outputs match} 390 -1108 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -960 0 0 {name=Mcopy_rep w=10u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 220 -910 220 -930 {lab=sense_rep}
-C {devices/lab_pin.sym} 220 -910 0 0 {name=l5 sig_type=std_logic lab=sense_rep}
-N 160 -960 180 -960 {lab=pbias}
-C {devices/lab_pin.sym} 160 -960 0 0 {name=l6 sig_type=std_logic lab=pbias}
-N 220 -1010 220 -990 {lab=vdd}
-C {devices/lab_pin.sym} 220 -1010 0 0 {name=l7 sig_type=std_logic lab=vdd}
-N 220 -960 340 -960 {lab=vdd}
-C {devices/lab_pin.sym} 340 -960 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {equal to Mbias, 56 uA at tt, a unit's full-code peak over 16} 390 -968 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -820 0 0 {name=Mcopy_ref w=10u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 220 -770 220 -790 {lab=sense_ref}
-C {devices/lab_pin.sym} 220 -770 0 0 {name=l9 sig_type=std_logic lab=sense_ref}
-N 160 -820 180 -820 {lab=pbias}
-C {devices/lab_pin.sym} 160 -820 0 0 {name=l10 sig_type=std_logic lab=pbias}
-N 220 -870 220 -850 {lab=vdd}
-C {devices/lab_pin.sym} 220 -870 0 0 {name=l11 sig_type=std_logic lab=vdd}
-N 220 -820 340 -820 {lab=vdd}
-C {devices/lab_pin.sym} 340 -820 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {equal to Mcopy_rep, so the two sense currents ratio out} 390 -828 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -680 0 0 {name=Mcopy_amp w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 220 -630 220 -650 {lab=nbias}
-C {devices/lab_pin.sym} 220 -630 0 0 {name=l13 sig_type=std_logic lab=nbias}
-N 160 -680 180 -680 {lab=pbias}
-C {devices/lab_pin.sym} 160 -680 0 0 {name=l14 sig_type=std_logic lab=pbias}
-N 220 -730 220 -710 {lab=vdd}
-C {devices/lab_pin.sym} 220 -730 0 0 {name=l15 sig_type=std_logic lab=vdd}
-N 220 -680 340 -680 {lab=vdd}
-C {devices/lab_pin.sym} 340 -680 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {one fifth, about 11 uA into the hv bias chain} 390 -688 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -540 0 0 {name=Mnbias w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 220 -590 220 -570 {lab=nbias}
-C {devices/lab_pin.sym} 220 -590 0 0 {name=l17 sig_type=std_logic lab=nbias}
-N 160 -540 180 -540 {lab=nbias}
-C {devices/lab_pin.sym} 160 -540 0 0 {name=l18 sig_type=std_logic lab=nbias}
-N 220 -490 220 -510 {lab=vss}
-C {devices/lab_pin.sym} 220 -490 0 0 {name=l19 sig_type=std_logic lab=vss}
-N 220 -540 340 -540 {lab=vss}
-C {devices/lab_pin.sym} 340 -540 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {hv diode so Msink matches its threshold} 390 -548 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -400 0 0 {name=Msink w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 220 -450 220 -430 {lab=ptail}
-C {devices/lab_pin.sym} 220 -450 0 0 {name=l21 sig_type=std_logic lab=ptail}
-N 160 -400 180 -400 {lab=nbias}
-C {devices/lab_pin.sym} 160 -400 0 0 {name=l22 sig_type=std_logic lab=nbias}
-N 220 -350 220 -370 {lab=vss}
-C {devices/lab_pin.sym} 220 -350 0 0 {name=l23 sig_type=std_logic lab=vss}
-N 220 -400 340 -400 {lab=vss}
-C {devices/lab_pin.sym} 340 -400 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {hv, its drain sits one hv threshold under vbias} 390 -408 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=Mptail w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 220 -210 220 -230 {lab=ptail}
-C {devices/lab_pin.sym} 220 -210 0 0 {name=l25 sig_type=std_logic lab=ptail}
-N 160 -260 180 -260 {lab=ptail}
-C {devices/lab_pin.sym} 160 -260 0 0 {name=l26 sig_type=std_logic lab=ptail}
-N 220 -310 220 -290 {lab=vbias}
-C {devices/lab_pin.sym} 220 -310 0 0 {name=l27 sig_type=std_logic lab=vbias}
-N 220 -260 340 -260 {lab=vbias}
-C {devices/lab_pin.sym} 340 -260 0 1 {name=l28 sig_type=std_logic lab=vbias}
-T {hv diode from vbias} 390 -268 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -120 0 0 {name=Mtail w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 220 -70 220 -90 {lab=tail}
-C {devices/lab_pin.sym} 220 -70 0 0 {name=l29 sig_type=std_logic lab=tail}
-N 160 -120 180 -120 {lab=ptail}
-C {devices/lab_pin.sym} 160 -120 0 0 {name=l30 sig_type=std_logic lab=ptail}
-N 220 -170 220 -150 {lab=vbias}
-C {devices/lab_pin.sym} 220 -170 0 0 {name=l31 sig_type=std_logic lab=vbias}
-N 220 -120 340 -120 {lab=vbias}
-C {devices/lab_pin.sym} 340 -120 0 1 {name=l32 sig_type=std_logic lab=vbias}
-T {tail 9 uA at tt, sets the amplifier gm} 390 -128 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 20 0 0 {name=Mreplica_hv w=\{whv\} l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 220 -30 220 -10 {lab=drain_rep}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l33 sig_type=std_logic lab=drain_rep}
-N 160 20 180 20 {lab=vcas}
-C {devices/lab_pin.sym} 160 20 0 0 {name=l34 sig_type=std_logic lab=vcas}
-N 220 70 220 50 {lab=mid_rep}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l35 sig_type=std_logic lab=mid_rep}
-N 220 20 340 20 {lab=vss}
-C {devices/lab_pin.sym} 340 20 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {one sixteenth of a switch unit, hv gate at vcas} 390 12 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=Mreplica_lv w=\{wlv\} l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 220 110 220 130 {lab=mid_rep}
-C {devices/lab_pin.sym} 220 110 0 0 {name=l37 sig_type=std_logic lab=mid_rep}
-N 160 160 180 160 {lab=vrail}
-C {devices/lab_pin.sym} 160 160 0 0 {name=l38 sig_type=std_logic lab=vrail}
-N 220 210 220 190 {lab=vss}
-C {devices/lab_pin.sym} 220 210 0 0 {name=l39 sig_type=std_logic lab=vss}
-N 220 160 340 160 {lab=vss}
-C {devices/lab_pin.sym} 340 160 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {one sixteenth of a switch unit, lv gate at vrail} 390 152 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 300 0 0 {name=Min_ref w=8u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 220 350 220 330 {lab=mirror}
-C {devices/lab_pin.sym} 220 350 0 0 {name=l41 sig_type=std_logic lab=mirror}
-N 160 300 180 300 {lab=sense_ref}
-C {devices/lab_pin.sym} 160 300 0 0 {name=l42 sig_type=std_logic lab=sense_ref}
-N 220 250 220 270 {lab=tail}
-C {devices/lab_pin.sym} 220 250 0 0 {name=l43 sig_type=std_logic lab=tail}
-N 220 300 340 300 {lab=vbias}
-C {devices/lab_pin.sym} 340 300 0 1 {name=l44 sig_type=std_logic lab=vbias}
-T {hv pair from vbias, large for gain and matching} 390 292 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 440 0 0 {name=Min_rep w=8u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 220 490 220 470 {lab=gate}
-C {devices/lab_pin.sym} 220 490 0 0 {name=l45 sig_type=std_logic lab=gate}
-N 160 440 180 440 {lab=sense_rep}
-C {devices/lab_pin.sym} 160 440 0 0 {name=l46 sig_type=std_logic lab=sense_rep}
-N 220 390 220 410 {lab=tail}
-C {devices/lab_pin.sym} 220 390 0 0 {name=l47 sig_type=std_logic lab=tail}
-N 220 440 340 440 {lab=vbias}
-C {devices/lab_pin.sym} 340 440 0 1 {name=l48 sig_type=std_logic lab=vbias}
-T {equal to Min_ref} 390 432 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 580 0 0 {name=Mload_ref w=20u l=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 220 530 220 550 {lab=mirror}
-C {devices/lab_pin.sym} 220 530 0 0 {name=l49 sig_type=std_logic lab=mirror}
-N 160 580 180 580 {lab=mirror}
-C {devices/lab_pin.sym} 160 580 0 0 {name=l50 sig_type=std_logic lab=mirror}
-N 220 630 220 610 {lab=vss}
-C {devices/lab_pin.sym} 220 630 0 0 {name=l51 sig_type=std_logic lab=vss}
-N 220 580 340 580 {lab=vss}
-C {devices/lab_pin.sym} 340 580 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {long for gain, wide so the gate can be pulled to 0.15 V} 390 572 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 720 0 0 {name=Mload_out w=20u l=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 220 670 220 690 {lab=gate}
-C {devices/lab_pin.sym} 220 670 0 0 {name=l53 sig_type=std_logic lab=gate}
-N 160 720 180 720 {lab=mirror}
-C {devices/lab_pin.sym} 160 720 0 0 {name=l54 sig_type=std_logic lab=mirror}
-N 220 770 220 750 {lab=vss}
-C {devices/lab_pin.sym} 220 770 0 0 {name=l55 sig_type=std_logic lab=vss}
-N 220 720 340 720 {lab=vss}
-C {devices/lab_pin.sym} 340 720 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {equal to Mload_ref} 390 712 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 860 0 0 {name=Mpass w=2000u l=0.13u ng=400 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 220 910 220 890 {lab=vrail}
-C {devices/lab_pin.sym} 220 910 0 0 {name=l57 sig_type=std_logic lab=vrail}
-N 160 860 180 860 {lab=gate}
-C {devices/lab_pin.sym} 160 860 0 0 {name=l58 sig_type=std_logic lab=gate}
-N 220 810 220 830 {lab=vdd}
-C {devices/lab_pin.sym} 220 810 0 0 {name=l59 sig_type=std_logic lab=vdd}
-N 220 860 340 860 {lab=vdd}
-C {devices/lab_pin.sym} 340 860 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {under 30 mV dropout at 13 mA, ss, 85 C, gate at 0.15 V} 390 852 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -1100 0 0 {name=Rbias w=1u l=33u b=0 m=1 model=rppd spiceprefix=X body=vss}
-N 1300 -1150 1300 -1130 {lab=pbias}
-C {devices/lab_pin.sym} 1300 -1150 0 0 {name=l61 sig_type=std_logic lab=pbias}
-N 1300 -1070 1300 -1050 {lab=vss}
-C {devices/lab_pin.sym} 1300 -1050 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {8.6 kohm, the mirror runs from vdd alone, so it cannot rest at zero} 1350 -1108 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -960 0 0 {name=Rshift_rep w=1u l=23u b=0 m=1 model=rppd spiceprefix=X body=vss}
-N 1300 -1010 1300 -990 {lab=sense_rep}
-C {devices/lab_pin.sym} 1300 -1010 0 0 {name=l63 sig_type=std_logic lab=sense_rep}
-N 1300 -930 1300 -910 {lab=drain_rep}
-C {devices/lab_pin.sym} 1300 -910 0 0 {name=l64 sig_type=std_logic lab=drain_rep}
-T {lifts the sense node 0.33 V for the pair's headroom} 1350 -968 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -820 0 0 {name=Rshift_ref w=1u l=23u b=0 m=1 model=rppd spiceprefix=X body=vss}
-N 1300 -870 1300 -850 {lab=sense_ref}
-C {devices/lab_pin.sym} 1300 -870 0 0 {name=l65 sig_type=std_logic lab=sense_ref}
-N 1300 -790 1300 -770 {lab=top_ref}
-C {devices/lab_pin.sym} 1300 -770 0 0 {name=l66 sig_type=std_logic lab=top_ref}
-T {equal to Rshift_rep} 1350 -828 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -680 0 0 {name=Rref w=1u l=\{lref\} b=0 m=1 model=rppd spiceprefix=X body=vss}
-N 1300 -730 1300 -710 {lab=top_ref}
-C {devices/lab_pin.sym} 1300 -730 0 0 {name=l67 sig_type=std_logic lab=top_ref}
-N 1300 -650 1300 -630 {lab=vss}
-C {devices/lab_pin.sym} 1300 -630 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {target on-resistance, set for slow's rho in dropout at tt and fast} 1350 -688 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -540 0 0 {name=Rbleed_top w=1u l=16.4u b=0 m=1 model=rppd spiceprefix=X body=vss}
-N 1300 -590 1300 -570 {lab=vrail}
-C {devices/lab_pin.sym} 1300 -590 0 0 {name=l69 sig_type=std_logic lab=vrail}
-N 1300 -510 1300 -490 {lab=floor_sense}
-C {devices/lab_pin.sym} 1300 -490 0 0 {name=l70 sig_type=std_logic lab=floor_sense}
-T {about 0.1 mA with Rbleed_bottom, holds the pass devices on while rf_clk stops} 1350 -548 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -400 0 0 {name=Ccomp w=40e-6 l=40e-6 m=1 model=cap_cmim spiceprefix=X}
-N 1300 -450 1300 -430 {lab=gate}
-C {devices/lab_pin.sym} 1300 -450 0 0 {name=l71 sig_type=std_logic lab=gate}
-N 1300 -370 1300 -350 {lab=vrail}
-C {devices/lab_pin.sym} 1300 -350 0 0 {name=l72 sig_type=std_logic lab=vrail}
-T {2.4 pF Miller, crossover 0.2 to 1.2 MHz at any load} 1350 -408 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -260 0 0 {name=Cdecouple w=75e-6 l=75e-6 m=25 model=cap_cmim spiceprefix=X}
-N 1300 -310 1300 -290 {lab=vrail}
-C {devices/lab_pin.sym} 1300 -310 0 0 {name=l73 sig_type=std_logic lab=vrail}
-N 1300 -230 1300 -210 {lab=vss}
-C {devices/lab_pin.sym} 1300 -210 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {212 pF, the rest sits in drac_core} 1350 -268 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -1100 0 0 {name=Mfloor_ref w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2420 -1050 2420 -1070 {lab=floor}
-C {devices/lab_pin.sym} 2420 -1050 0 0 {name=l75 sig_type=std_logic lab=floor}
-N 2360 -1100 2380 -1100 {lab=ptail}
-C {devices/lab_pin.sym} 2360 -1100 0 0 {name=l76 sig_type=std_logic lab=ptail}
-N 2420 -1150 2420 -1130 {lab=vbias}
-C {devices/lab_pin.sym} 2420 -1150 0 0 {name=l77 sig_type=std_logic lab=vbias}
-N 2420 -1100 2540 -1100 {lab=vbias}
-C {devices/lab_pin.sym} 2540 -1100 0 1 {name=l78 sig_type=std_logic lab=vbias}
-T {equal to Mptail, from vbias for headroom at vdd 1.08 V} 2590 -1108 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -960 0 0 {name=Mfloor_diode w=120u l=0.13u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2420 -910 2420 -930 {lab=vss}
-C {devices/lab_pin.sym} 2420 -910 0 0 {name=l79 sig_type=std_logic lab=vss}
-N 2360 -960 2380 -960 {lab=vss}
-C {devices/lab_pin.sym} 2360 -960 0 0 {name=l80 sig_type=std_logic lab=vss}
-N 2420 -1010 2420 -990 {lab=floor}
-C {devices/lab_pin.sym} 2420 -1010 0 0 {name=l81 sig_type=std_logic lab=floor}
-N 2420 -960 2540 -960 {lab=floor}
-C {devices/lab_pin.sym} 2540 -960 0 1 {name=l82 sig_type=std_logic lab=floor}
-T {switch-gate PMOS length, wide for weak inversion, 0.04 to 0.13 uA/um} 2590 -968 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -820 0 0 {name=Mfloor_tail w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2420 -770 2420 -790 {lab=floor_tail}
-C {devices/lab_pin.sym} 2420 -770 0 0 {name=l83 sig_type=std_logic lab=floor_tail}
-N 2360 -820 2380 -820 {lab=ptail}
-C {devices/lab_pin.sym} 2360 -820 0 0 {name=l84 sig_type=std_logic lab=ptail}
-N 2420 -870 2420 -850 {lab=vbias}
-C {devices/lab_pin.sym} 2420 -870 0 0 {name=l85 sig_type=std_logic lab=vbias}
-N 2420 -820 2540 -820 {lab=vbias}
-C {devices/lab_pin.sym} 2540 -820 0 1 {name=l86 sig_type=std_logic lab=vbias}
-T {equal to Mtail} 2590 -828 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -680 0 0 {name=Mfloor_in_sense w=8u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2420 -630 2420 -650 {lab=floor_mirror}
-C {devices/lab_pin.sym} 2420 -630 0 0 {name=l87 sig_type=std_logic lab=floor_mirror}
-N 2360 -680 2380 -680 {lab=floor_sense}
-C {devices/lab_pin.sym} 2360 -680 0 0 {name=l88 sig_type=std_logic lab=floor_sense}
-N 2420 -730 2420 -710 {lab=floor_tail}
-C {devices/lab_pin.sym} 2420 -730 0 0 {name=l89 sig_type=std_logic lab=floor_tail}
-N 2420 -680 2540 -680 {lab=vbias}
-C {devices/lab_pin.sym} 2540 -680 0 1 {name=l90 sig_type=std_logic lab=vbias}
-T {equal to Min_ref} 2590 -688 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -540 0 0 {name=Mfloor_in_ref w=8u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2420 -490 2420 -510 {lab=floor_gate}
-C {devices/lab_pin.sym} 2420 -490 0 0 {name=l91 sig_type=std_logic lab=floor_gate}
-N 2360 -540 2380 -540 {lab=floor}
-C {devices/lab_pin.sym} 2360 -540 0 0 {name=l92 sig_type=std_logic lab=floor}
-N 2420 -590 2420 -570 {lab=floor_tail}
-C {devices/lab_pin.sym} 2420 -590 0 0 {name=l93 sig_type=std_logic lab=floor_tail}
-N 2420 -540 2540 -540 {lab=vbias}
-C {devices/lab_pin.sym} 2540 -540 0 1 {name=l94 sig_type=std_logic lab=vbias}
-T {equal to Min_rep} 2590 -548 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -400 0 0 {name=Mfloor_load_ref w=20u l=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2420 -450 2420 -430 {lab=floor_mirror}
-C {devices/lab_pin.sym} 2420 -450 0 0 {name=l95 sig_type=std_logic lab=floor_mirror}
-N 2360 -400 2380 -400 {lab=floor_mirror}
-C {devices/lab_pin.sym} 2360 -400 0 0 {name=l96 sig_type=std_logic lab=floor_mirror}
-N 2420 -350 2420 -370 {lab=vss}
-C {devices/lab_pin.sym} 2420 -350 0 0 {name=l97 sig_type=std_logic lab=vss}
-N 2420 -400 2540 -400 {lab=vss}
-C {devices/lab_pin.sym} 2540 -400 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {equal to Mload_ref} 2590 -408 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -260 0 0 {name=Mfloor_load_out w=20u l=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2420 -310 2420 -290 {lab=floor_gate}
-C {devices/lab_pin.sym} 2420 -310 0 0 {name=l99 sig_type=std_logic lab=floor_gate}
-N 2360 -260 2380 -260 {lab=floor_mirror}
-C {devices/lab_pin.sym} 2360 -260 0 0 {name=l100 sig_type=std_logic lab=floor_mirror}
-N 2420 -210 2420 -230 {lab=vss}
-C {devices/lab_pin.sym} 2420 -210 0 0 {name=l101 sig_type=std_logic lab=vss}
-N 2420 -260 2540 -260 {lab=vss}
-C {devices/lab_pin.sym} 2540 -260 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {equal to Mload_ref} 2590 -268 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -120 0 0 {name=Mpass_floor w=1000u l=0.13u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2420 -70 2420 -90 {lab=vrail}
-C {devices/lab_pin.sym} 2420 -70 0 0 {name=l103 sig_type=std_logic lab=vrail}
-N 2360 -120 2380 -120 {lab=floor_gate}
-C {devices/lab_pin.sym} 2360 -120 0 0 {name=l104 sig_type=std_logic lab=floor_gate}
-N 2420 -170 2420 -150 {lab=vdd}
-C {devices/lab_pin.sym} 2420 -170 0 0 {name=l105 sig_type=std_logic lab=vdd}
-N 2420 -120 2540 -120 {lab=vdd}
-C {devices/lab_pin.sym} 2540 -120 0 1 {name=l106 sig_type=std_logic lab=vdd}
-T {9.5 mA at slow_cold full code with 0.11 V dropout, gate at 0.35 V} 2590 -128 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 -1100 0 0 {name=Rbleed_bottom w=1u l=13.6u b=0 m=1 model=rppd spiceprefix=X body=vss}
-N 3500 -1150 3500 -1130 {lab=floor_sense}
-C {devices/lab_pin.sym} 3500 -1150 0 0 {name=l107 sig_type=std_logic lab=floor_sense}
-N 3500 -1070 3500 -1050 {lab=vss}
-C {devices/lab_pin.sym} 3500 -1050 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {taps vrail at 1/2.2 for the floor amplifier} 3550 -1108 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3500 -960 0 0 {name=Ccomp_floor w=40e-6 l=40e-6 m=1 model=cap_cmim spiceprefix=X}
-N 3500 -1010 3500 -990 {lab=floor_gate}
-C {devices/lab_pin.sym} 3500 -1010 0 0 {name=l109 sig_type=std_logic lab=floor_gate}
-N 3500 -930 3500 -910 {lab=vrail}
-C {devices/lab_pin.sym} 3500 -910 0 0 {name=l110 sig_type=std_logic lab=vrail}
-T {equal to Ccomp, crossover 0.2 MHz at slow_cold} 3550 -968 0 0 0.2 0.2 {}
-T {The loop holds the replica's on-resistance at Rref, both fed the same mirror current} 40 1000 0 0 0.25 0.25 {}
-T {Both amplifiers run from vbias, and an output cannot rise above its tail node (1.8 to 2.3 V), which turns off either pass device at any vdd} 40 1040 0 0 0.25 0.25 {}
-T {The floor loop keeps vrail at or above 2.2 times the source-gate voltage of Mfloor_diode, which rises with the switch-gate PMOS threshold at ss and cold} 40 1080 0 0 0.25 0.25 {}
-T {Whichever loop asks for more current conducts, and the other amplifier turns its own pass device off} 40 1120 0 0 0.25 0.25 {}
-T {The diode voltage is scaled because the mirror current rises from 5 uA at slow_cold to 15 uA at fast, leaving the bare diode only 0.11 V lower at fast} 40 1160 0 0 0.25 0.25 {}
