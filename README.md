@@ -59,11 +59,13 @@ Revision 3 of the design regulates the supply of the switch-gate stage
 (drv_rail) against a replica, with a floor set by a driver-PMOS replica,
 builds every driver chain from one unit with dummy gate loads, matches the
 network with a shunt inductor and draws drac_core, with clean DRC and LVS.
-Its snapshot, run on the extracted core, gives 13.1 to 14.0 dBm and 39 to
-46 % at every corner, but it has runt pulses and a wrong step at slow and
-slow_cold, which the first cut does not, so the product stays on the first
-cut. Design notes entries 18 to 22 and 26 record it, entry 25 the crossed
-corners of `make crossed`, and `signoff/pending` lists its parts.
+Its snapshot (commit fbee465), run on the extracted core, gave 13.1 to
+14.0 dBm and 39 to 46 % at every corner. Before the latch of drv_pre was
+buffered it had runt pulses and a wrong step at slow and slow_cold, and
+after it two runt pulses remain at slow_cold, which the first cut does not
+have, so the product stays on the first cut. Design notes entries 18 to 22,
+26 and 27 record it, entry 25 the crossed corners of `make crossed`, and
+`signoff/pending` lists its parts.
 
 The plots below come from the sign-off run of 2026-12-19 on commit d1e8cf2,
 whose circuit is the one above, and were drawn by
