@@ -121,8 +121,11 @@ add up to 120 CPU-minutes of wall time (from each run's deck to its log),
 within the 200 CPU-minutes that the plan budgets: the eight mismatch samples
 of inl take 30, the sweeps 30, the full runs 19, the delay runs 17, backoff
 14, code32 5 and the planted fault's sweep 5. The spec phase took 904 s and
-the faults phase 306 s. On a 2-core machine the 1141 simulated ns should
-take about 60 minutes, which is an estimate and has not been run.
+the faults phase 306 s, while other simulations shared the machine. A
+second run on commit 953f8ce, whose product files are those of 66b2fda, gave
+the same figures in 910 s with 80.5 CPU-minutes. On a 2-core machine the
+1141 simulated ns should take about 45 minutes, which is an estimate from
+that run and has not been run.
 
 ## Layout of the repository
 
