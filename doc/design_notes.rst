@@ -464,4 +464,9 @@ copies drive the clock gates from the latch. The tt sweep then had no runt
 and no wrong step (INL 4.28 LSB), and at slow_cold the wrong step was gone
 (1307.2 to 1323.7 mV) with 2 runts left on g18, whose latch output still
 reaches the clock gate late. Bit 19's first pulse after it turns on is still
-dropped at slow and slow_cold. The sweeps at slow and fast were not run.
+dropped at slow and slow_cold. The sweeps of the snapshot (commit fbee465)
+at every corner then gave no wrong step anywhere, runt pulses only at
+slow_cold (2), and peak INL of 4.44, 15.5, 16.2 and 7.3 LSB at tt, slow,
+slow_cold and fast. At slow its rail row was not judged, because signoff
+takes a rail error of 0.22 mV against the 10 mV bound for a unit slip; the
+sweep bench of the snapshot needs as_printed for vrail_code_error_mv.

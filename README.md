@@ -63,7 +63,8 @@ Its snapshot (commit fbee465), run on the extracted core, gave 13.1 to
 14.0 dBm and 39 to 46 % at every corner. Before the latch of drv_pre was
 buffered it had runt pulses and a wrong step at slow and slow_cold, and
 after it two runt pulses remain at slow_cold, which the first cut does not
-have, so the product stays on the first cut. Design notes entries 18 to 22,
+have, and its peak INL is 4.4, 15.5, 16.2 and 7.3 LSB, so the product stays
+on the first cut. Design notes entries 18 to 22,
 26 and 27 record it, entry 25 the crossed corners of `make crossed`, and
 `signoff/pending` lists its parts.
 
