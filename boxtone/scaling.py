@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import linprog
 
 from boxtone.measure import inl_endpoint
 
@@ -58,6 +59,44 @@ def segment_contributions(table):
     return np.diff([table[code] for code in ENDPOINTS])
 
 
+def boundary_targets(table):
+    """INL at the inner segment endpoints that balances each segment's bow, and the peak it leaves.
+
+    A scale moves a segment's endpoint along the endpoint line and carries the
+    codes inside the segment with it, so each inner code keeps its bow from
+    the chord between its segment's endpoints. The targets minimise the
+    largest INL at the endpoints and at the inner INL codes.
+    """
+    inner = [code for code in INL_CODES if code not in ENDPOINTS and code in table]
+    inl = inl_endpoint(list(table), list(table.values()), list(ENDPOINTS) + inner)
+
+    # variables: INL at codes 31, 63 and 95, then the peak
+    rows, bounds = [], []
+    for k in (1, 2, 3):
+        row = np.zeros(SEGMENTS)
+        row[k - 1], row[-1] = 1.0, -1.0
+        rows += [row, -row * [1, 1, 1, -1]]
+        bounds += [0.0, 0.0]
+    for code in inner:
+        k = int(np.searchsorted(ENDPOINTS, code)) - 1
+        start, stop = ENDPOINTS[k], ENDPOINTS[k + 1]
+        weight = (code - start) / (stop - start)
+        bow = inl[code] - inl[start] - weight * (inl[stop] - inl[start])
+        row = np.zeros(SEGMENTS)
+        if k > 0:
+            row[k - 1] = 1.0 - weight
+        if k < SEGMENTS - 1:
+            row[k] = weight
+        rows += [np.append(row[:-1], -1.0), np.append(-row[:-1], -1.0)]
+        bounds += [-bow, bow]
+
+    result = linprog(c=[0, 0, 0, 1], A_ub=np.array(rows), b_ub=np.array(bounds),
+                     bounds=[(None, None)] * 3 + [(0, None)])
+    if not result.success:
+        raise ValueError(f"no balanced endpoints: {result.message}")
+    return dict(zip(ENDPOINTS[1:-1], result.x[:3])), float(result.x[3])
+
+
 def new_scales(table, scales):
     scales = np.asarray(scales, dtype=float)
     if scales.shape != (SEGMENTS,) or not np.all(scales > 0):
@@ -66,7 +105,10 @@ def new_scales(table, scales):
     measured = segment_contributions(table)
     if not np.all(measured > 0):
         raise ValueError(f"segment contributions {measured} are not all positive")
-    wanted = (table[127] - table[0]) / SEGMENTS
+
+    targets, _ = boundary_targets(table)
+    lsb = (table[127] - table[0]) / 127
+    wanted = np.diff([0.0] + [lsb * (code + targets[code]) for code in ENDPOINTS[1:-1]] + [lsb * 127])
 
     # keep the total width
     scaled = scales * wanted / measured

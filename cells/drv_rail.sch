@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 220 -1150 0 0 {name=l3 sig_type=std_logic lab=vdd}
 N 220 -1100 340 -1100 {lab=vdd}
 C {devices/lab_pin.sym} 340 -1100 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {long channel so the three mirror outputs match} 390 -1108 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -960 0 0 {name=Mcopy_rep w=10u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -960 0 0 {name=Mcopy_rep w=80u l=1u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 220 -910 220 -930 {lab=sense_rep}
 C {devices/lab_pin.sym} 220 -910 0 0 {name=l5 sig_type=std_logic lab=sense_rep}
 N 160 -960 180 -960 {lab=pbias}
@@ -32,7 +32,7 @@ N 220 -1010 220 -990 {lab=vdd}
 C {devices/lab_pin.sym} 220 -1010 0 0 {name=l7 sig_type=std_logic lab=vdd}
 N 220 -960 340 -960 {lab=vdd}
 C {devices/lab_pin.sym} 340 -960 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {equal to Mbias, 56 uA at tt, a unit's full-code peak over 16} 390 -968 0 0 0.2 0.2 {}
+T {eight times Mbias, 450 uA at tt, half a unit's full-code peak} 390 -968 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -820 0 0 {name=Mcopy_ref w=10u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 220 -770 220 -790 {lab=sense_ref}
 C {devices/lab_pin.sym} 220 -770 0 0 {name=l9 sig_type=std_logic lab=sense_ref}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 220 -170 0 0 {name=l31 sig_type=std_logic lab=vbias}
 N 220 -120 340 -120 {lab=vbias}
 C {devices/lab_pin.sym} 340 -120 0 1 {name=l32 sig_type=std_logic lab=vbias}
 T {tail 9 uA at tt, sets the amplifier gm} 390 -128 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 20 0 0 {name=Mreplica_hv w=\{whv\} l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 20 0 0 {name=Mreplica_hv w=\{8*whv\} l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 220 -30 220 -10 {lab=drain_rep}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l33 sig_type=std_logic lab=drain_rep}
 N 160 20 180 20 {lab=vcas}
@@ -102,8 +102,8 @@ N 220 70 220 50 {lab=mid_rep}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l35 sig_type=std_logic lab=mid_rep}
 N 220 20 340 20 {lab=vss}
 C {devices/lab_pin.sym} 340 20 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {one sixteenth of a switch unit, hv gate at vcas} 390 12 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=Mreplica_lv w=\{wlv\} l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half a switch unit, hv gate at vcas, wide so that its threshold mismatch moves vrail little} 390 12 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=Mreplica_lv w=\{8*wlv\} l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 110 220 130 {lab=mid_rep}
 C {devices/lab_pin.sym} 220 110 0 0 {name=l37 sig_type=std_logic lab=mid_rep}
 N 160 160 180 160 {lab=vrail}
@@ -112,7 +112,7 @@ N 220 210 220 190 {lab=vss}
 C {devices/lab_pin.sym} 220 210 0 0 {name=l39 sig_type=std_logic lab=vss}
 N 220 160 340 160 {lab=vss}
 C {devices/lab_pin.sym} 340 160 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {one sixteenth of a switch unit, lv gate at vrail} 390 152 0 0 0.2 0.2 {}
+T {half a switch unit, lv gate at vrail, wide so that its threshold mismatch moves vrail little} 390 152 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 300 0 0 {name=Min_ref w=8u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 220 350 220 330 {lab=mirror}
 C {devices/lab_pin.sym} 220 350 0 0 {name=l41 sig_type=std_logic lab=mirror}
@@ -169,12 +169,12 @@ C {devices/lab_pin.sym} 1300 -1150 0 0 {name=l61 sig_type=std_logic lab=pbias}
 N 1300 -1070 1300 -1050 {lab=vss}
 C {devices/lab_pin.sym} 1300 -1050 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {8.6 kohm, the mirror runs from vdd alone, so it cannot rest at zero} 1350 -1108 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -960 0 0 {name=Rshift_rep w=1u l=23u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 1300 -960 0 0 {name=Rshift_rep w=1u l=23u b=0 m=8 model=rppd spiceprefix=X body=vss}
 N 1300 -1010 1300 -990 {lab=sense_rep}
 C {devices/lab_pin.sym} 1300 -1010 0 0 {name=l63 sig_type=std_logic lab=sense_rep}
 N 1300 -930 1300 -910 {lab=drain_rep}
 C {devices/lab_pin.sym} 1300 -910 0 0 {name=l64 sig_type=std_logic lab=drain_rep}
-T {lifts the sense node 0.33 V for the pair's headroom} 1350 -968 0 0 0.2 0.2 {}
+T {eight of Rshift_ref in parallel, the same 0.33 V lift at eight times the current} 1350 -968 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -820 0 0 {name=Rshift_ref w=1u l=23u b=0 m=1 model=rppd spiceprefix=X body=vss}
 N 1300 -870 1300 -850 {lab=sense_ref}
 C {devices/lab_pin.sym} 1300 -870 0 0 {name=l65 sig_type=std_logic lab=sense_ref}

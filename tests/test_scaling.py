@@ -6,9 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from boxtone.scaling import converged, inl_report, new_scales, read_table
+from boxtone.scaling import ENDPOINTS, boundary_targets, converged, inl_peak, inl_report, new_scales, read_table
 
 CASES  = Path(__file__).parent / "cases"
 ROOT   = Path(__file__).parent.parent
@@ -19,14 +20,53 @@ SWAPPED    = CASES / "ramp_1_2_1_half_swapped.csv"
 TRUNCATED  = CASES / "ramp_1_2_1_half_truncated.csv"
 
 
-def test_known_ramp_gives_inverse_slopes():
-    scales = new_scales(read_table(RAMP), [1, 1, 1, 1])
-    assert scales == pytest.approx([8 / 9, 4 / 9, 8 / 9, 16 / 9], rel=1e-9)
+def rescaled(table, scales):
+    """The table with each segment's rise multiplied by its scale, code 0 kept."""
+    codes = sorted(table)
+    result, level = {codes[0]: table[codes[0]]}, table[codes[0]]
+    for previous, code in zip(codes, codes[1:]):
+        segment = min(int(np.searchsorted(ENDPOINTS, code)) - 1, len(scales) - 1)
+        level += scales[segment] * (table[code] - table[previous])
+        result[code] = level
+    return result
+
+
+def settled(base, passes=60):
+    """Scales after repeated passes on a model whose segments rise in proportion to their scale."""
+    scales = np.ones(len(ENDPOINTS) - 1)
+    for _ in range(passes):
+        scales = new_scales(rescaled(base, scales), scales)
+    return scales
+
+
+def test_known_ramp_reaches_predicted_peak():
+    base = read_table(RAMP)
+    after = rescaled(base, settled(base))
+    _, predicted = boundary_targets(after)
+    assert inl_peak(after) == pytest.approx(predicted, abs=1e-6)
+    assert predicted < 0.5
 
 
 def test_known_ramp_keeps_present_scales():
-    scales = new_scales(read_table(RAMP), [2, 1, 1, 1])
-    assert scales == pytest.approx([16 / 11, 4 / 11, 8 / 11, 16 / 11], rel=1e-9)
+    table = read_table(RAMP)
+    plain = new_scales(table, [1, 1, 1, 1])
+    expected = plain * [2, 1, 1, 1]
+    assert new_scales(table, [2, 1, 1, 1]) == pytest.approx(4 * expected / expected.sum(), rel=1e-9)
+
+
+def test_bow_in_top_segment_is_balanced():
+    # a linear law with code 112 lifted by 3.5 LSB: on the line, 95 leaves
+    # 3.5 LSB; balanced, it leaves 3.5 / (2 - 17/32) LSB for a bow that keeps
+    # its size, and about that once the bow scales with its segment
+    base = {code: 10.0 * code for code in (0, 16, 31, 48, 63, 80, 95, 112, 127)}
+    base[112] += 35.0
+    targets, peak = boundary_targets(base)
+    assert peak == pytest.approx(3.5 / (2 - 17 / 32), rel=1e-9)
+    assert targets[95] == pytest.approx(-peak, rel=1e-9)
+
+    after = rescaled(base, settled(base))
+    assert inl_peak(after) == pytest.approx(boundary_targets(after)[1], abs=1e-6)
+    assert inl_peak(after) < 2.6
 
 
 def test_swapped_segments_give_same_scales():
@@ -70,7 +110,7 @@ def run_cli(*args):
 def test_cli_prints_scales_and_report():
     result = run_cli(str(RAMP), "--scales", "1", "1", "1", "1")
     assert result.returncode == 0
-    assert result.stdout.split("\n")[1] == "scale_1 = 0.444444"
+    assert result.stdout.split("\n")[1] == f"scale_1 = {new_scales(read_table(RAMP), [1, 1, 1, 1])[1]:.6f}"
 
     result = run_cli("--report", str(RAMP), str(SWAPPED))
     assert result.returncode == 0
