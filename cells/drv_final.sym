@@ -33,5 +33,14 @@ T {vrail} 65 4 0 1 0.2 0.2 {}
 L 7 70 30 90 30 {}
 B 5 87.5 27.5 92.5 32.5 {name=vss dir=inout}
 T {vss} 65 24 0 1 0.2 0.2 {}
+L 7 -90 10 -70 10 {}
+B 5 -92.5 7.5 -87.5 12.5 {name=mid dir=inout}
+T {mid} -65 4 0 0 0.2 0.2 {}
+L 7 -90 30 -70 30 {}
+B 5 -92.5 27.5 -87.5 32.5 {name=mid_dummy dir=inout}
+T {mid_dummy} -65 24 0 0 0.2 0.2 {}
+L 7 70 50 90 50 {}
+B 5 87.5 47.5 92.5 52.5 {name=gate_dummy dir=inout}
+T {gate_dummy} 65 44 0 1 0.2 0.2 {}
 T {@symname} -70 -90 0 0 0.3 0.3 {}
 T {@name} -70 65 0 0 0.2 0.2 {}

@@ -29,6 +29,7 @@ set drain_width   14.0
 set vss_width     6.0
 set rail_width    3.0
 set cap_gap       4.0
+set pad_gap       0.6
 
 # ----------------------------------------------------------------------------
 # SPICE reading
@@ -148,6 +149,7 @@ lassign [subckt_body $core_spice drac_core] core_head core_body
 set core_scope [body_scope $core_body $scales]
 set drivers [dict create]
 set decaps {}
+set plates {}
 foreach words $core_body {
     set first [string tolower [lindex $words 0]]
     if {[string match xd* $first] && [lsearch -exact $words drv_final] > 0} {
@@ -155,12 +157,39 @@ foreach words $core_body {
         set nets [lrange $words 1 [expr {$at - 1}]]
         dict set drivers [lindex $nets 2] [dict create nets $nets \
             params [spice_params [lrange $words [expr {$at + 1}] end] $core_scope]]
+    } elseif {[string match cpad_* $first]} {
+        lappend plates [dict create net [lindex $words 1] c [expr {[spice_eval [lindex $words 3] {}] * 1e15}]]
     } elseif {[lsearch -exact $words cap_cmim] == 3} {
         set params [spice_params [lrange $words 4 end] $core_scope]
         lappend decaps [dict create top [lindex $words 1] bottom [lindex $words 2] \
             w [expr {[dict get $params w] * 1e6}] l [expr {[dict get $params l] * 1e6}] \
             m [expr {[dict exists $params m] ? [dict get $params m] : 1}]]
     }
+}
+
+# Wiring pads: cap_cmim with its bottom plate on the net and its top plate
+# on vss, or for a pad under the smallest cap_cmim a bare Metal5 plate under
+# the vss band. A plate is sized from these fF per um2 and per um of edge.
+set plate_area_cap 0.06
+set plate_edge_cap 0.08
+set pads [dict create]
+set tallest_pad 0
+foreach decap $decaps {
+    if {[dict get $decap top] ne "vss"} { continue }
+    dict set pads [dict get $decap bottom] [dict merge $decap {kind cmim}]
+    set tallest_pad [expr {max($tallest_pad, [dict get $decap l])}]
+}
+foreach plate $plates {
+    set c [dict get $plate c]
+    set w 1.6
+    set l [expr {($c - 2 * $plate_edge_cap * $w) / ($plate_area_cap * $w + 2 * $plate_edge_cap)}]
+    if {$l > 8.0} {
+        set l 8.0
+        set w [expr {($c - 2 * $plate_edge_cap * $l) / ($plate_area_cap * $l + 2 * $plate_edge_cap)}]
+    }
+    set l [expr {max(0.5, $l)}]
+    dict set pads [dict get $plate net] [dict create kind plate w [format %.2f $w] l [format %.2f $l]]
+    set tallest_pad [expr {max($tallest_pad, $l)}]
 }
 
 # drv_final devices, widths still as expressions
@@ -688,7 +717,8 @@ foreach slice $slices {
         if {$pmos ne ""} { set deepest [expr {max($deepest, [dict get $pmos w] + 0.74)}] }
     }
 }
-set rail_top [on_grid [expr {$join_y - 0.6 - $deepest - 4.0}]]
+set pad_top [on_grid [expr {$join_y - 1.8}]]
+set rail_top [on_grid [expr {min($join_y - 0.6 - $deepest - 4.0, $pad_top - $tallest_pad + 2.0)}]]
 set rails [dict create]
 foreach net {vdd vrail} {
     dict set rails $net [list [expr {$rail_top - $rail_width}] $rail_top]
@@ -705,6 +735,7 @@ foreach word [lrange $core_head 2 end] {
 }
 
 set x 2.0
+set pad_sites {}
 foreach slice $slices {
     set gate [dict get $slice gate]
 
@@ -758,6 +789,52 @@ foreach slice $slices {
         } elseif {$out ne "" && [lsearch -exact $loads $out] >= 0} {
             error "$gate: stage output $out is not the next stage's input"
         }
+    }
+
+    # Each padded net is reached where it already has Metal4 at join_y: the
+    # input stack of the first stage it drives, or the output of the stage
+    # that drives the switch gate.
+    set drops {}
+    set seen {}
+    for {set i 0} {$i < [llength $columns]} {incr i} {
+        set column [lindex $columns $i]
+        set column_x0 [expr {[lindex $centres $i] - [column_body $column] / 2.0 - $left_margin}]
+        set net [dict get $column gate]
+        if {[lsearch -exact $seen $net] < 0} {
+            lappend seen $net
+            lappend drops [list [expr {$column_x0 + 0.6}] $net]
+        }
+    }
+    foreach column $columns centre $centres {
+        set net [dict get $column out]
+        if {$net ne "" && [lsearch -exact $seen $net] < 0} {
+            lappend seen $net
+            lappend drops [list $centre $net]
+        }
+    }
+    # Plates are packed left to right, each under its own strap and clear
+    # of its neighbours' straps.
+    set padded {}
+    foreach entry [lsort -real -index 0 $drops] {
+        if {[dict exists $pads [lindex $entry 1]]} { lappend padded $entry }
+    }
+    set free $x
+    for {set i 0} {$i < [llength $padded]} {incr i} {
+        lassign [lindex $padded $i] drop net
+        set span [dict get $pads $net w]
+        if {[dict get $pads $net kind] eq "cmim"} { set span [expr {$span + 1.2}] }
+        set left [expr {max($free, $drop + 0.35 - $span)}]
+        if {$i > 0} { set left [expr {max($left, [lindex $padded [expr {$i - 1}] 0] + 0.25 + $pad_gap)}] }
+        if {$i + 1 < [llength $padded]} {
+            set limit [expr {[lindex $padded [expr {$i + 1}] 0] - 0.25 - $pad_gap}]
+        } else {
+            set limit [expr {max($sx, $dx) - $pad_gap}]
+        }
+        if {$left > $drop - 0.35 || $left + $span > $limit} {
+            error "pad on $net needs [format %.2f $span] um, has [format %.2f [expr {$limit - $left}]] um"
+        }
+        lappend pad_sites [list $net $drop $left]
+        set free [expr {$left + $span + $pad_gap}]
     }
 
     set x [expr {max($sx, $dx) + 1.0}]
@@ -846,6 +923,43 @@ rect metal2 0 -4.0 1.6 $vcas_y1
 stack 0.3 -3.7 1.3 1.3 2 5
 rect via5 0.4 -3.6 1.2 1.2
 rect metal6 0 -4.0 1.8 1.6
+
+# ----------------------------------------------------------------------------
+# Wiring pads
+# ----------------------------------------------------------------------------
+
+# One row between the drivers and the rails, MIM tops aligned at pad_top.
+# The bottom plate hangs from its net on a Metal5 strap, and one TopMetal1
+# band over the whole row joins the top plates to vss at the right edge.
+set pad_left $width
+foreach site $pad_sites {
+    lassign $site net drop x0
+    set pad [dict get $pads $net]
+    set w [dict get $pad w]
+    set l [dict get $pad l]
+    set pad_left [expr {min($pad_left, $x0)}]
+    if {[dict get $pad kind] eq "cmim"} {
+        box values [on_grid $x0] [on_grid [expr {$pad_top - $l - 0.6}]] [on_grid $x0] [on_grid [expr {$pad_top - $l - 0.6}]]
+        set name [format c%04d [incr device_count]]
+        magic::gencell sg13g2::cap_cmim $name w $w l $l wmin 1.6 lmin 1.6 wmax $w lmax $l
+        cellname rename [instance list celldef $name] cap_cmim_$name
+    } else {
+        rect metal5 $x0 [expr {$pad_top + 0.6 - $l}] [expr {$x0 + $w}] [expr {$pad_top + 0.6}]
+    }
+    rect metal5 [expr {$drop - 0.25}] [expr {$pad_top + 0.3}] [expr {$drop + 0.25}] [expr {$join_y + 0.25}]
+    rect via4 [expr {$drop - 0.15}] [expr {$join_y - 0.15}] [expr {$drop + 0.15}] [expr {$join_y + 0.15}]
+}
+
+if {[llength $pad_sites]} {
+    set band_y0 [expr {$pad_top - $tallest_pad - 0.3}]
+    set band_y1 [expr {$pad_top + 0.3}]
+    if {$pad_left < 3.8} { error "pad row reaches the vcas strap" }
+    if {$band_y0 < [lindex [dict get $rails vrail] 1] + 1.7} { error "pad row reaches the vrail bank" }
+    rect metal6 [expr {$pad_left - 0.3}] $band_y0 $width $band_y1
+    rect metal5 [expr {$width - 1.6}] $band_y0 [expr {$width - 0.1}] $band_y1
+    rect via5 [expr {$width - 1.2}] [expr {$band_y0 + 0.5}] [expr {$width - 0.45}] [expr {$band_y1 - 0.5}]
+    rect via4 [expr {$width - 1.4}] [expr {$band_y0 + 0.3}] [expr {$width - 0.3}] [expr {$band_y1 - 0.3}]
+}
 
 # ----------------------------------------------------------------------------
 # Output

@@ -22,10 +22,12 @@
 .param last_p  = 0.5
 .param wire    = 0.1f/1u
 * A switch unit's driver is f copies of one finger, with f set so that every
-* segment's finger is about 0.3 of a unit. With one finger a unit, the small
-* segments' narrow fingers carry relatively more fixed junction perimeter
-* and their pulses ran late.
-.param finger  = 0.3
+* segment's finger is about 0.33 of a unit (0.312 to 0.355). With one finger
+* a unit, the small segments' narrow fingers carry relatively more fixed
+* junction perimeter and their pulses ran late. At 0.3 the last segment's
+* finger came out at 0.281 and its pulses ran 10 to 15 ps narrower at
+* slow_cold. Under 0.24 the smallest drv_pre device falls below 0.15 um.
+.param finger  = 0.33
 .param f0      = {max(1, floor(s0/finger + 0.5))}
 .param f1      = {max(1, floor(s1/finger + 0.5))}
 .param f2      = {max(1, floor(s2/finger + 0.5))}
@@ -42,19 +44,19 @@ xarray g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 vca
 * Final drivers, segment 0
 * ----------------------------------------------------------------------------
 
-xd0   in0   ind0   g0   vdd  vrail  vss  drv_final
+xd0   in0   ind0   g0   vdd  vrail  vss  mid0  mid_dummy0  gate_dummy0  drv_final
 + wn1={first_n*s0*wu_lv/f0}  wp1={first_p*s0*wu_lv/f0}  wn2={last_n*s0*wu_lv/f0}  wp2={last_p*s0*wu_lv/f0}
 + copies={1*f0}  wsw={1*s0*wu_lv}  nglv=2
-xd1   in1   ind1   g1   vdd  vrail  vss  drv_final
+xd1   in1   ind1   g1   vdd  vrail  vss  mid1  mid_dummy1  gate_dummy1  drv_final
 + wn1={first_n*s0*wu_lv/f0}  wp1={first_p*s0*wu_lv/f0}  wn2={last_n*s0*wu_lv/f0}  wp2={last_p*s0*wu_lv/f0}
 + copies={2*f0}  wsw={2*s0*wu_lv}  nglv=4
-xd2   in2   ind2   g2   vdd  vrail  vss  drv_final
+xd2   in2   ind2   g2   vdd  vrail  vss  mid2  mid_dummy2  gate_dummy2  drv_final
 + wn1={first_n*s0*wu_lv/f0}  wp1={first_p*s0*wu_lv/f0}  wn2={last_n*s0*wu_lv/f0}  wp2={last_p*s0*wu_lv/f0}
 + copies={4*f0}  wsw={4*s0*wu_lv}  nglv=8
-xd3   in3   ind3   g3   vdd  vrail  vss  drv_final
+xd3   in3   ind3   g3   vdd  vrail  vss  mid3  mid_dummy3  gate_dummy3  drv_final
 + wn1={first_n*s0*wu_lv/f0}  wp1={first_p*s0*wu_lv/f0}  wn2={last_n*s0*wu_lv/f0}  wp2={last_p*s0*wu_lv/f0}
 + copies={8*f0}  wsw={8*s0*wu_lv}  nglv=16
-xd4   in4   ind4   g4   vdd  vrail  vss  drv_final
+xd4   in4   ind4   g4   vdd  vrail  vss  mid4  mid_dummy4  gate_dummy4  drv_final
 + wn1={first_n*s0*wu_lv/f0}  wp1={first_p*s0*wu_lv/f0}  wn2={last_n*s0*wu_lv/f0}  wp2={last_p*s0*wu_lv/f0}
 + copies={16*f0}  wsw={16*s0*wu_lv}  nglv=32
 
@@ -62,19 +64,19 @@ xd4   in4   ind4   g4   vdd  vrail  vss  drv_final
 * Final drivers, segment 1
 * ----------------------------------------------------------------------------
 
-xd5   in5   ind5   g5   vdd  vrail  vss  drv_final
+xd5   in5   ind5   g5   vdd  vrail  vss  mid5  mid_dummy5  gate_dummy5  drv_final
 + wn1={first_n*s1*wu_lv/f1}  wp1={first_p*s1*wu_lv/f1}  wn2={last_n*s1*wu_lv/f1}  wp2={last_p*s1*wu_lv/f1}
 + copies={1*f1}  wsw={1*s1*wu_lv}  nglv=2
-xd6   in6   ind6   g6   vdd  vrail  vss  drv_final
+xd6   in6   ind6   g6   vdd  vrail  vss  mid6  mid_dummy6  gate_dummy6  drv_final
 + wn1={first_n*s1*wu_lv/f1}  wp1={first_p*s1*wu_lv/f1}  wn2={last_n*s1*wu_lv/f1}  wp2={last_p*s1*wu_lv/f1}
 + copies={2*f1}  wsw={2*s1*wu_lv}  nglv=4
-xd7   in7   ind7   g7   vdd  vrail  vss  drv_final
+xd7   in7   ind7   g7   vdd  vrail  vss  mid7  mid_dummy7  gate_dummy7  drv_final
 + wn1={first_n*s1*wu_lv/f1}  wp1={first_p*s1*wu_lv/f1}  wn2={last_n*s1*wu_lv/f1}  wp2={last_p*s1*wu_lv/f1}
 + copies={4*f1}  wsw={4*s1*wu_lv}  nglv=8
-xd8   in8   ind8   g8   vdd  vrail  vss  drv_final
+xd8   in8   ind8   g8   vdd  vrail  vss  mid8  mid_dummy8  gate_dummy8  drv_final
 + wn1={first_n*s1*wu_lv/f1}  wp1={first_p*s1*wu_lv/f1}  wn2={last_n*s1*wu_lv/f1}  wp2={last_p*s1*wu_lv/f1}
 + copies={8*f1}  wsw={8*s1*wu_lv}  nglv=16
-xd9   in9   ind9   g9   vdd  vrail  vss  drv_final
+xd9   in9   ind9   g9   vdd  vrail  vss  mid9  mid_dummy9  gate_dummy9  drv_final
 + wn1={first_n*s1*wu_lv/f1}  wp1={first_p*s1*wu_lv/f1}  wn2={last_n*s1*wu_lv/f1}  wp2={last_p*s1*wu_lv/f1}
 + copies={16*f1}  wsw={16*s1*wu_lv}  nglv=32
 
@@ -82,19 +84,19 @@ xd9   in9   ind9   g9   vdd  vrail  vss  drv_final
 * Final drivers, segment 2
 * ----------------------------------------------------------------------------
 
-xd10  in10  ind10  g10  vdd  vrail  vss  drv_final
+xd10  in10  ind10  g10  vdd  vrail  vss  mid10  mid_dummy10  gate_dummy10  drv_final
 + wn1={first_n*s2*wu_lv/f2}  wp1={first_p*s2*wu_lv/f2}  wn2={last_n*s2*wu_lv/f2}  wp2={last_p*s2*wu_lv/f2}
 + copies={1*f2}  wsw={1*s2*wu_lv}  nglv=2
-xd11  in11  ind11  g11  vdd  vrail  vss  drv_final
+xd11  in11  ind11  g11  vdd  vrail  vss  mid11  mid_dummy11  gate_dummy11  drv_final
 + wn1={first_n*s2*wu_lv/f2}  wp1={first_p*s2*wu_lv/f2}  wn2={last_n*s2*wu_lv/f2}  wp2={last_p*s2*wu_lv/f2}
 + copies={2*f2}  wsw={2*s2*wu_lv}  nglv=4
-xd12  in12  ind12  g12  vdd  vrail  vss  drv_final
+xd12  in12  ind12  g12  vdd  vrail  vss  mid12  mid_dummy12  gate_dummy12  drv_final
 + wn1={first_n*s2*wu_lv/f2}  wp1={first_p*s2*wu_lv/f2}  wn2={last_n*s2*wu_lv/f2}  wp2={last_p*s2*wu_lv/f2}
 + copies={4*f2}  wsw={4*s2*wu_lv}  nglv=8
-xd13  in13  ind13  g13  vdd  vrail  vss  drv_final
+xd13  in13  ind13  g13  vdd  vrail  vss  mid13  mid_dummy13  gate_dummy13  drv_final
 + wn1={first_n*s2*wu_lv/f2}  wp1={first_p*s2*wu_lv/f2}  wn2={last_n*s2*wu_lv/f2}  wp2={last_p*s2*wu_lv/f2}
 + copies={8*f2}  wsw={8*s2*wu_lv}  nglv=16
-xd14  in14  ind14  g14  vdd  vrail  vss  drv_final
+xd14  in14  ind14  g14  vdd  vrail  vss  mid14  mid_dummy14  gate_dummy14  drv_final
 + wn1={first_n*s2*wu_lv/f2}  wp1={first_p*s2*wu_lv/f2}  wn2={last_n*s2*wu_lv/f2}  wp2={last_p*s2*wu_lv/f2}
 + copies={16*f2}  wsw={16*s2*wu_lv}  nglv=32
 
@@ -102,19 +104,19 @@ xd14  in14  ind14  g14  vdd  vrail  vss  drv_final
 * Final drivers, segment 3
 * ----------------------------------------------------------------------------
 
-xd15  in15  ind15  g15  vdd  vrail  vss  drv_final
+xd15  in15  ind15  g15  vdd  vrail  vss  mid15  mid_dummy15  gate_dummy15  drv_final
 + wn1={first_n*s3*wu_lv/f3}  wp1={first_p*s3*wu_lv/f3}  wn2={last_n*s3*wu_lv/f3}  wp2={last_p*s3*wu_lv/f3}
 + copies={1*f3}  wsw={1*s3*wu_lv}  nglv=2
-xd16  in16  ind16  g16  vdd  vrail  vss  drv_final
+xd16  in16  ind16  g16  vdd  vrail  vss  mid16  mid_dummy16  gate_dummy16  drv_final
 + wn1={first_n*s3*wu_lv/f3}  wp1={first_p*s3*wu_lv/f3}  wn2={last_n*s3*wu_lv/f3}  wp2={last_p*s3*wu_lv/f3}
 + copies={2*f3}  wsw={2*s3*wu_lv}  nglv=4
-xd17  in17  ind17  g17  vdd  vrail  vss  drv_final
+xd17  in17  ind17  g17  vdd  vrail  vss  mid17  mid_dummy17  gate_dummy17  drv_final
 + wn1={first_n*s3*wu_lv/f3}  wp1={first_p*s3*wu_lv/f3}  wn2={last_n*s3*wu_lv/f3}  wp2={last_p*s3*wu_lv/f3}
 + copies={4*f3}  wsw={4*s3*wu_lv}  nglv=8
-xd18  in18  ind18  g18  vdd  vrail  vss  drv_final
+xd18  in18  ind18  g18  vdd  vrail  vss  mid18  mid_dummy18  gate_dummy18  drv_final
 + wn1={first_n*s3*wu_lv/f3}  wp1={first_p*s3*wu_lv/f3}  wn2={last_n*s3*wu_lv/f3}  wp2={last_p*s3*wu_lv/f3}
 + copies={8*f3}  wsw={8*s3*wu_lv}  nglv=16
-xd19  in19  ind19  g19  vdd  vrail  vss  drv_final
+xd19  in19  ind19  g19  vdd  vrail  vss  mid19  mid_dummy19  gate_dummy19  drv_final
 + wn1={first_n*s3*wu_lv/f3}  wp1={first_p*s3*wu_lv/f3}  wn2={last_n*s3*wu_lv/f3}  wp2={last_p*s3*wu_lv/f3}
 + copies={16*f3}  wsw={16*s3*wu_lv}  nglv=32
 
@@ -126,6 +128,125 @@ xd19  in19  ind19  g19  vdd  vrail  vss  drv_final
 * stages because their edges draw peaks of about 150 mA
 xc_vrail  vrail  vss  cap_cmim  w=75e-6  l=75e-6  m=12
 xc_vcas   vcas   vss  cap_cmim  w=71e-6  l=71e-6  m=4
+
+* ----------------------------------------------------------------------------
+* Wiring pads
+* ----------------------------------------------------------------------------
+
+* The drawn wiring of a chain grows as a fixed part plus a part that scales
+* with the bit, so the small bits carried relatively more of it and switched
+* late. Every net of bits 1 and up gets a pad to vss that brings its wiring
+* to bit 0's times the bit's weight, sized from the extracted core with the
+* pads in place, to within 0.6 fF. Pads of 4.1 fF and more are cap_cmim with
+* the top plate on vss. Smaller ones are bare Metal5 plates, given here as
+* the capacitance that the layout script draws, and left out of LVS.
+xpad_g1             vss  g1             cap_cmim  w=1.60u  l=1.60u
+xpad_g2             vss  g2             cap_cmim  w=1.60u  l=5.19u
+xpad_gate_dummy2    vss  gate_dummy2    cap_cmim  w=1.60u  l=2.56u
+xpad_mid2           vss  mid2           cap_cmim  w=1.60u  l=1.70u
+xpad_mid_dummy2     vss  mid_dummy2     cap_cmim  w=1.60u  l=1.62u
+xpad_g3             vss  g3             cap_cmim  w=2.70u  l=7.79u
+xpad_gate_dummy3    vss  gate_dummy3    cap_cmim  w=1.60u  l=6.26u
+xpad_in3            vss  in3            cap_cmim  w=1.60u  l=2.23u
+xpad_ind3           vss  ind3           cap_cmim  w=1.60u  l=2.09u
+xpad_mid3           vss  mid3           cap_cmim  w=1.60u  l=4.45u
+xpad_mid_dummy3     vss  mid_dummy3     cap_cmim  w=1.60u  l=4.22u
+xpad_g4             vss  g4             cap_cmim  w=6.08u  l=7.88u
+xpad_gate_dummy4    vss  gate_dummy4    cap_cmim  w=2.91u  l=7.80u
+xpad_in4            vss  in4            cap_cmim  w=1.60u  l=5.04u
+xpad_ind4           vss  ind4           cap_cmim  w=1.60u  l=4.77u
+xpad_mid4           vss  mid4           cap_cmim  w=1.98u  l=7.74u
+xpad_mid_dummy4     vss  mid_dummy4     cap_cmim  w=1.88u  l=7.73u
+xpad_g6             vss  g6             cap_cmim  w=1.60u  l=1.99u
+xpad_g7             vss  g7             cap_cmim  w=1.60u  l=5.86u
+xpad_gate_dummy7    vss  gate_dummy7    cap_cmim  w=1.60u  l=3.07u
+xpad_mid7           vss  mid7           cap_cmim  w=1.60u  l=2.18u
+xpad_mid_dummy7     vss  mid_dummy7     cap_cmim  w=1.60u  l=2.10u
+xpad_g8             vss  g8             cap_cmim  w=2.99u  l=7.81u
+xpad_gate_dummy8    vss  gate_dummy8    cap_cmim  w=1.60u  l=7.11u
+xpad_in8            vss  in8            cap_cmim  w=1.60u  l=2.60u
+xpad_ind8           vss  ind8           cap_cmim  w=1.60u  l=2.45u
+xpad_mid8           vss  mid8           cap_cmim  w=1.60u  l=5.06u
+xpad_mid_dummy8     vss  mid_dummy8     cap_cmim  w=1.60u  l=4.82u
+xpad_g9             vss  g9             cap_cmim  w=6.64u  l=7.88u
+xpad_gate_dummy9    vss  gate_dummy9    cap_cmim  w=3.29u  l=7.82u
+xpad_in9            vss  in9            cap_cmim  w=1.60u  l=5.75u
+xpad_ind9           vss  ind9           cap_cmim  w=1.60u  l=5.47u
+xpad_mid9           vss  mid9           cap_cmim  w=2.28u  l=7.77u
+xpad_mid_dummy9     vss  mid_dummy9     cap_cmim  w=2.18u  l=7.76u
+xpad_g11            vss  g11            cap_cmim  w=1.60u  l=3.27u
+xpad_gate_dummy11   vss  gate_dummy11   cap_cmim  w=1.60u  l=1.60u
+xpad_g12            vss  g12            cap_cmim  w=1.77u  l=7.71u
+xpad_gate_dummy12   vss  gate_dummy12   cap_cmim  w=1.60u  l=4.33u
+xpad_mid12          vss  mid12          cap_cmim  w=1.60u  l=2.71u
+xpad_mid_dummy12    vss  mid_dummy12    cap_cmim  w=1.60u  l=2.57u
+xpad_g13            vss  g13            cap_cmim  w=4.20u  l=7.85u
+xpad_gate_dummy13   vss  gate_dummy13   cap_cmim  w=2.01u  l=7.74u
+xpad_in13           vss  in13           cap_cmim  w=1.60u  l=3.03u
+xpad_ind13          vss  ind13          cap_cmim  w=1.60u  l=2.84u
+xpad_mid13          vss  mid13          cap_cmim  w=1.60u  l=6.04u
+xpad_mid_dummy13    vss  mid_dummy13    cap_cmim  w=1.60u  l=5.74u
+xpad_g14            vss  g14            cap_cmim  w=8.92u  l=7.90u
+xpad_gate_dummy14   vss  gate_dummy14   cap_cmim  w=4.39u  l=7.85u
+xpad_in14           vss  in14           cap_cmim  w=1.60u  l=6.57u
+xpad_ind14          vss  ind14          cap_cmim  w=1.60u  l=6.20u
+xpad_mid14          vss  mid14          cap_cmim  w=2.75u  l=7.80u
+xpad_mid_dummy14    vss  mid_dummy14    cap_cmim  w=2.61u  l=7.79u
+xpad_g15            vss  g15            cap_cmim  w=1.60u  l=2.80u
+xpad_gate_dummy15   vss  gate_dummy15   cap_cmim  w=1.60u  l=1.60u
+xpad_g16            vss  g16            cap_cmim  w=1.63u  l=7.70u
+xpad_gate_dummy16   vss  gate_dummy16   cap_cmim  w=1.60u  l=4.29u
+xpad_mid16          vss  mid16          cap_cmim  w=1.60u  l=2.59u
+xpad_mid_dummy16    vss  mid_dummy16    cap_cmim  w=1.60u  l=2.47u
+xpad_g17            vss  g17            cap_cmim  w=3.90u  l=7.84u
+xpad_gate_dummy17   vss  gate_dummy17   cap_cmim  w=2.00u  l=7.74u
+xpad_in17           vss  in17           cap_cmim  w=1.60u  l=2.99u
+xpad_ind17          vss  ind17          cap_cmim  w=1.60u  l=2.83u
+xpad_mid17          vss  mid17          cap_cmim  w=1.60u  l=5.93u
+xpad_mid_dummy17    vss  mid_dummy17    cap_cmim  w=1.60u  l=5.66u
+xpad_g18            vss  g18            cap_cmim  w=8.33u  l=7.90u
+xpad_gate_dummy18   vss  gate_dummy18   cap_cmim  w=4.37u  l=7.85u
+xpad_in18           vss  in18           cap_cmim  w=1.60u  l=6.51u
+xpad_ind18          vss  ind18          cap_cmim  w=1.60u  l=6.17u
+xpad_mid18          vss  mid18          cap_cmim  w=2.66u  l=7.79u
+xpad_mid_dummy18    vss  mid_dummy18    cap_cmim  w=2.53u  l=7.78u
+xpad_g19            vss  g19            cap_cmim  w=17.18u  l=7.92u
+xpad_gate_dummy19   vss  gate_dummy19   cap_cmim  w=9.12u  l=7.90u
+xpad_in19           vss  in19           cap_cmim  w=2.89u  l=7.80u
+xpad_ind19          vss  ind19          cap_cmim  w=2.74u  l=7.79u
+xpad_mid19          vss  mid19          cap_cmim  w=5.61u  l=7.87u
+xpad_mid_dummy19    vss  mid_dummy19    cap_cmim  w=5.36u  l=7.87u
+cpad_gate_dummy1    gate_dummy1    vss  2.45f
+cpad_in1            in1            vss  0.71f
+cpad_ind1           ind1           vss  0.61f
+cpad_mid1           mid1           vss  1.69f
+cpad_mid_dummy1     mid_dummy1     vss  1.55f
+cpad_in2            in2            vss  2.65f
+cpad_ind2           ind2           vss  2.55f
+cpad_g5             g5             vss  0.43f
+cpad_gate_dummy6    gate_dummy6    vss  3.25f
+cpad_in6            in6            vss  0.92f
+cpad_ind6           ind6           vss  0.82f
+cpad_mid6           mid6           vss  2.02f
+cpad_mid_dummy6     mid_dummy6     vss  1.87f
+cpad_in7            in7            vss  3.15f
+cpad_ind7           ind7           vss  2.95f
+cpad_g10            g10            vss  1.98f
+cpad_gate_dummy10   gate_dummy10   vss  1.00f
+cpad_mid10          mid10          vss  0.69f
+cpad_mid_dummy10    mid_dummy10    vss  0.60f
+cpad_in11           in11           vss  1.22f
+cpad_ind11          ind11          vss  1.08f
+cpad_mid11          mid11          vss  2.95f
+cpad_mid_dummy11    mid_dummy11    vss  2.75f
+cpad_in12           in12           vss  3.75f
+cpad_ind12          ind12          vss  3.55f
+cpad_in15           in15           vss  1.23f
+cpad_ind15          ind15          vss  1.08f
+cpad_mid15          mid15          vss  2.75f
+cpad_mid_dummy15    mid_dummy15    vss  2.65f
+cpad_in16           in16           vss  3.75f
+cpad_ind16          ind16          vss  3.55f
 
 * ----------------------------------------------------------------------------
 * Wire loads
