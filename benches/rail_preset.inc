@@ -13,13 +13,14 @@
 * The switch-gate stages take a charge C vrail from the rail every cycle, so
 * their mean current is 2 GHz times c_switching times vrail. Each value is
 * i_switching from rail_loop over f_rf and vrail, the mean of codes 0 and 127,
-* which lie within 0.7 % of each other because the dummy loads draw the
-* switch gate's charge. The values must follow drac_core.
+* which lie within 1 % of each other (2 % at slow, in dropout) because the
+* dummy loads draw the switch gate's charge. The values must follow
+* drac_core.
 .param f_rf             = 2e9
-.param c_switching_slow = 5.15p
-.param c_switching_cold = 5.25p
-.param c_switching_tt   = 5.63p
-.param c_switching_fast = 6.02p
+.param c_switching_slow = 6.10p
+.param c_switching_cold = 6.13p
+.param c_switching_tt   = 6.56p
+.param c_switching_fast = 6.91p
 
 * vdd selects the process and temper the slow corner
 .func c_switching() {vdd < 1.14 ? (temper > 20 ? c_switching_slow : c_switching_cold) : (vdd < 1.26 ? c_switching_tt : c_switching_fast)}

@@ -18,8 +18,10 @@
 .param wu_lv   = 15.75u
 .param first_n = 0.09
 .param first_p = 0.22
-.param last_n  = 0.1
-.param last_p  = 0.5
+* The switch-gate stage leans to its pull-up. The padded chains rose later
+* than they fell, and 0.5 against 0.1 left the tt pulse at 180 ps.
+.param last_n  = 0.09
+.param last_p  = 0.56
 .param wire    = 0.1f/1u
 * A switch unit's driver is f copies of one finger, with f set so that every
 * segment's finger is about 0.33 of a unit (0.312 to 0.355). With one finger
@@ -137,116 +139,121 @@ xc_vcas   vcas   vss  cap_cmim  w=71e-6  l=71e-6  m=4
 * with the bit, so the small bits carried relatively more of it and switched
 * late. Every net of bits 1 and up gets a pad to vss that brings its wiring
 * to bit 0's times the bit's weight, sized from the extracted core with the
-* pads in place, to within 0.6 fF. Pads of 4.1 fF and more are cap_cmim with
-* the top plate on vss. Smaller ones are bare Metal5 plates, given here as
-* the capacitance that the layout script draws, and left out of LVS.
-xpad_g1             vss  g1             cap_cmim  w=1.60u  l=1.60u
-xpad_g2             vss  g2             cap_cmim  w=1.60u  l=5.19u
-xpad_gate_dummy2    vss  gate_dummy2    cap_cmim  w=1.60u  l=2.56u
-xpad_mid2           vss  mid2           cap_cmim  w=1.60u  l=1.70u
-xpad_mid_dummy2     vss  mid_dummy2     cap_cmim  w=1.60u  l=1.62u
-xpad_g3             vss  g3             cap_cmim  w=2.70u  l=7.79u
-xpad_gate_dummy3    vss  gate_dummy3    cap_cmim  w=1.60u  l=6.26u
+* pads in place, to within 0.3 fF. A dummy net is padded to its switch-side
+* net's target, bit 0 included, because the gate run up to the switch leaves
+* gate_dummy with less wire than g, and the rail's load must not follow the
+* code. Pads of 4.1 fF and more are cap_cmim with the top plate on vss.
+* Smaller ones are bare Metal5 plates, given here as the capacitance that
+* the layout script draws, and left out of LVS.
+xpad_g1             vss  g1             cap_cmim  w=1.60u  l=1.62u
+xpad_gate_dummy1    vss  gate_dummy1    cap_cmim  w=1.60u  l=2.40u
+xpad_g2             vss  g2             cap_cmim  w=1.60u  l=5.21u
+xpad_gate_dummy2    vss  gate_dummy2    cap_cmim  w=1.60u  l=5.80u
+xpad_mid2           vss  mid2           cap_cmim  w=1.60u  l=1.71u
+xpad_mid_dummy2     vss  mid_dummy2     cap_cmim  w=1.60u  l=1.74u
+xpad_g3             vss  g3             cap_cmim  w=2.73u  l=7.79u
+xpad_gate_dummy3    vss  gate_dummy3    cap_cmim  w=2.76u  l=7.80u
 xpad_in3            vss  in3            cap_cmim  w=1.60u  l=2.23u
-xpad_ind3           vss  ind3           cap_cmim  w=1.60u  l=2.09u
-xpad_mid3           vss  mid3           cap_cmim  w=1.60u  l=4.45u
-xpad_mid_dummy3     vss  mid_dummy3     cap_cmim  w=1.60u  l=4.22u
-xpad_g4             vss  g4             cap_cmim  w=6.08u  l=7.88u
-xpad_gate_dummy4    vss  gate_dummy4    cap_cmim  w=2.91u  l=7.80u
-xpad_in4            vss  in4            cap_cmim  w=1.60u  l=5.04u
-xpad_ind4           vss  ind4           cap_cmim  w=1.60u  l=4.77u
-xpad_mid4           vss  mid4           cap_cmim  w=1.98u  l=7.74u
-xpad_mid_dummy4     vss  mid_dummy4     cap_cmim  w=1.88u  l=7.73u
-xpad_g6             vss  g6             cap_cmim  w=1.60u  l=1.99u
-xpad_g7             vss  g7             cap_cmim  w=1.60u  l=5.86u
-xpad_gate_dummy7    vss  gate_dummy7    cap_cmim  w=1.60u  l=3.07u
-xpad_mid7           vss  mid7           cap_cmim  w=1.60u  l=2.18u
-xpad_mid_dummy7     vss  mid_dummy7     cap_cmim  w=1.60u  l=2.10u
-xpad_g8             vss  g8             cap_cmim  w=2.99u  l=7.81u
-xpad_gate_dummy8    vss  gate_dummy8    cap_cmim  w=1.60u  l=7.11u
+xpad_ind3           vss  ind3           cap_cmim  w=1.60u  l=2.22u
+xpad_mid3           vss  mid3           cap_cmim  w=1.60u  l=4.47u
+xpad_mid_dummy3     vss  mid_dummy3     cap_cmim  w=1.60u  l=4.47u
+xpad_g4             vss  g4             cap_cmim  w=6.11u  l=7.88u
+xpad_gate_dummy4    vss  gate_dummy4    cap_cmim  w=5.86u  l=7.88u
+xpad_in4            vss  in4            cap_cmim  w=1.60u  l=5.05u
+xpad_ind4           vss  ind4           cap_cmim  w=1.60u  l=5.03u
+xpad_mid4           vss  mid4           cap_cmim  w=2.00u  l=7.74u
+xpad_mid_dummy4     vss  mid_dummy4     cap_cmim  w=2.00u  l=7.74u
+xpad_g6             vss  g6             cap_cmim  w=1.60u  l=1.80u
+xpad_gate_dummy6    vss  gate_dummy6    cap_cmim  w=1.60u  l=2.57u
+xpad_g7             vss  g7             cap_cmim  w=1.60u  l=5.82u
+xpad_gate_dummy7    vss  gate_dummy7    cap_cmim  w=1.60u  l=6.44u
+xpad_mid7           vss  mid7           cap_cmim  w=1.60u  l=2.11u
+xpad_mid_dummy7     vss  mid_dummy7     cap_cmim  w=1.60u  l=2.16u
+xpad_g8             vss  g8             cap_cmim  w=2.97u  l=7.81u
+xpad_gate_dummy8    vss  gate_dummy8    cap_cmim  w=3.00u  l=7.81u
 xpad_in8            vss  in8            cap_cmim  w=1.60u  l=2.60u
-xpad_ind8           vss  ind8           cap_cmim  w=1.60u  l=2.45u
-xpad_mid8           vss  mid8           cap_cmim  w=1.60u  l=5.06u
-xpad_mid_dummy8     vss  mid_dummy8     cap_cmim  w=1.60u  l=4.82u
-xpad_g9             vss  g9             cap_cmim  w=6.64u  l=7.88u
-xpad_gate_dummy9    vss  gate_dummy9    cap_cmim  w=3.29u  l=7.82u
-xpad_in9            vss  in9            cap_cmim  w=1.60u  l=5.75u
-xpad_ind9           vss  ind9           cap_cmim  w=1.60u  l=5.47u
-xpad_mid9           vss  mid9           cap_cmim  w=2.28u  l=7.77u
-xpad_mid_dummy9     vss  mid_dummy9     cap_cmim  w=2.18u  l=7.76u
-xpad_g11            vss  g11            cap_cmim  w=1.60u  l=3.27u
-xpad_gate_dummy11   vss  gate_dummy11   cap_cmim  w=1.60u  l=1.60u
-xpad_g12            vss  g12            cap_cmim  w=1.77u  l=7.71u
-xpad_gate_dummy12   vss  gate_dummy12   cap_cmim  w=1.60u  l=4.33u
-xpad_mid12          vss  mid12          cap_cmim  w=1.60u  l=2.71u
-xpad_mid_dummy12    vss  mid_dummy12    cap_cmim  w=1.60u  l=2.57u
-xpad_g13            vss  g13            cap_cmim  w=4.20u  l=7.85u
-xpad_gate_dummy13   vss  gate_dummy13   cap_cmim  w=2.01u  l=7.74u
-xpad_in13           vss  in13           cap_cmim  w=1.60u  l=3.03u
-xpad_ind13          vss  ind13          cap_cmim  w=1.60u  l=2.84u
-xpad_mid13          vss  mid13          cap_cmim  w=1.60u  l=6.04u
-xpad_mid_dummy13    vss  mid_dummy13    cap_cmim  w=1.60u  l=5.74u
-xpad_g14            vss  g14            cap_cmim  w=8.92u  l=7.90u
-xpad_gate_dummy14   vss  gate_dummy14   cap_cmim  w=4.39u  l=7.85u
-xpad_in14           vss  in14           cap_cmim  w=1.60u  l=6.57u
-xpad_ind14          vss  ind14          cap_cmim  w=1.60u  l=6.20u
-xpad_mid14          vss  mid14          cap_cmim  w=2.75u  l=7.80u
-xpad_mid_dummy14    vss  mid_dummy14    cap_cmim  w=2.61u  l=7.79u
-xpad_g15            vss  g15            cap_cmim  w=1.60u  l=2.80u
-xpad_gate_dummy15   vss  gate_dummy15   cap_cmim  w=1.60u  l=1.60u
-xpad_g16            vss  g16            cap_cmim  w=1.63u  l=7.70u
-xpad_gate_dummy16   vss  gate_dummy16   cap_cmim  w=1.60u  l=4.29u
-xpad_mid16          vss  mid16          cap_cmim  w=1.60u  l=2.59u
-xpad_mid_dummy16    vss  mid_dummy16    cap_cmim  w=1.60u  l=2.47u
-xpad_g17            vss  g17            cap_cmim  w=3.90u  l=7.84u
-xpad_gate_dummy17   vss  gate_dummy17   cap_cmim  w=2.00u  l=7.74u
-xpad_in17           vss  in17           cap_cmim  w=1.60u  l=2.99u
-xpad_ind17          vss  ind17          cap_cmim  w=1.60u  l=2.83u
-xpad_mid17          vss  mid17          cap_cmim  w=1.60u  l=5.93u
-xpad_mid_dummy17    vss  mid_dummy17    cap_cmim  w=1.60u  l=5.66u
-xpad_g18            vss  g18            cap_cmim  w=8.33u  l=7.90u
-xpad_gate_dummy18   vss  gate_dummy18   cap_cmim  w=4.37u  l=7.85u
-xpad_in18           vss  in18           cap_cmim  w=1.60u  l=6.51u
-xpad_ind18          vss  ind18          cap_cmim  w=1.60u  l=6.17u
-xpad_mid18          vss  mid18          cap_cmim  w=2.66u  l=7.79u
-xpad_mid_dummy18    vss  mid_dummy18    cap_cmim  w=2.53u  l=7.78u
-xpad_g19            vss  g19            cap_cmim  w=17.18u  l=7.92u
-xpad_gate_dummy19   vss  gate_dummy19   cap_cmim  w=9.12u  l=7.90u
-xpad_in19           vss  in19           cap_cmim  w=2.89u  l=7.80u
-xpad_ind19          vss  ind19          cap_cmim  w=2.74u  l=7.79u
-xpad_mid19          vss  mid19          cap_cmim  w=5.61u  l=7.87u
-xpad_mid_dummy19    vss  mid_dummy19    cap_cmim  w=5.36u  l=7.87u
-cpad_gate_dummy1    gate_dummy1    vss  2.45f
-cpad_in1            in1            vss  0.71f
-cpad_ind1           ind1           vss  0.61f
-cpad_mid1           mid1           vss  1.69f
-cpad_mid_dummy1     mid_dummy1     vss  1.55f
-cpad_in2            in2            vss  2.65f
-cpad_ind2           ind2           vss  2.55f
-cpad_g5             g5             vss  0.43f
-cpad_gate_dummy6    gate_dummy6    vss  3.25f
-cpad_in6            in6            vss  0.92f
-cpad_ind6           ind6           vss  0.82f
-cpad_mid6           mid6           vss  2.02f
-cpad_mid_dummy6     mid_dummy6     vss  1.87f
-cpad_in7            in7            vss  3.15f
-cpad_ind7           ind7           vss  2.95f
-cpad_g10            g10            vss  1.98f
-cpad_gate_dummy10   gate_dummy10   vss  1.00f
-cpad_mid10          mid10          vss  0.69f
-cpad_mid_dummy10    mid_dummy10    vss  0.60f
-cpad_in11           in11           vss  1.22f
-cpad_ind11          ind11          vss  1.08f
-cpad_mid11          mid11          vss  2.95f
-cpad_mid_dummy11    mid_dummy11    vss  2.75f
-cpad_in12           in12           vss  3.75f
-cpad_ind12          ind12          vss  3.55f
-cpad_in15           in15           vss  1.23f
-cpad_ind15          ind15          vss  1.08f
-cpad_mid15          mid15          vss  2.75f
-cpad_mid_dummy15    mid_dummy15    vss  2.65f
-cpad_in16           in16           vss  3.75f
-cpad_ind16          ind16          vss  3.55f
+xpad_ind8           vss  ind8           cap_cmim  w=1.60u  l=2.59u
+xpad_mid8           vss  mid8           cap_cmim  w=1.60u  l=4.98u
+xpad_mid_dummy8     vss  mid_dummy8     cap_cmim  w=1.60u  l=4.99u
+xpad_g9             vss  g9             cap_cmim  w=6.63u  l=7.88u
+xpad_gate_dummy9    vss  gate_dummy9    cap_cmim  w=6.39u  l=7.88u
+xpad_in9            vss  in9            cap_cmim  w=1.60u  l=5.76u
+xpad_ind9           vss  ind9           cap_cmim  w=1.60u  l=5.74u
+xpad_mid9           vss  mid9           cap_cmim  w=2.27u  l=7.76u
+xpad_mid_dummy9     vss  mid_dummy9     cap_cmim  w=2.27u  l=7.76u
+xpad_g11            vss  g11            cap_cmim  w=1.60u  l=3.12u
+xpad_gate_dummy11   vss  gate_dummy11   cap_cmim  w=1.60u  l=3.80u
+xpad_g12            vss  g12            cap_cmim  w=1.76u  l=7.71u
+xpad_gate_dummy12   vss  gate_dummy12   cap_cmim  w=1.85u  l=7.72u
+xpad_mid12          vss  mid12          cap_cmim  w=1.60u  l=2.62u
+xpad_mid_dummy12    vss  mid_dummy12    cap_cmim  w=1.60u  l=2.66u
+xpad_g13            vss  g13            cap_cmim  w=4.19u  l=7.85u
+xpad_gate_dummy13   vss  gate_dummy13   cap_cmim  w=4.05u  l=7.84u
+xpad_in13           vss  in13           cap_cmim  w=1.60u  l=3.04u
+xpad_ind13          vss  ind13          cap_cmim  w=1.60u  l=3.03u
+xpad_mid13          vss  mid13          cap_cmim  w=1.60u  l=5.95u
+xpad_mid_dummy13    vss  mid_dummy13    cap_cmim  w=1.60u  l=5.94u
+xpad_g14            vss  g14            cap_cmim  w=8.94u  l=7.90u
+xpad_gate_dummy14   vss  gate_dummy14   cap_cmim  w=8.51u  l=7.90u
+xpad_in14           vss  in14           cap_cmim  w=1.60u  l=6.59u
+xpad_ind14          vss  ind14          cap_cmim  w=1.60u  l=6.55u
+xpad_mid14          vss  mid14          cap_cmim  w=2.73u  l=7.79u
+xpad_mid_dummy14    vss  mid_dummy14    cap_cmim  w=2.73u  l=7.79u
+xpad_g15            vss  g15            cap_cmim  w=1.60u  l=2.67u
+xpad_gate_dummy15   vss  gate_dummy15   cap_cmim  w=1.60u  l=3.47u
+xpad_g16            vss  g16            cap_cmim  w=1.62u  l=7.69u
+xpad_gate_dummy16   vss  gate_dummy16   cap_cmim  w=1.74u  l=7.71u
+xpad_mid16          vss  mid16          cap_cmim  w=1.60u  l=2.50u
+xpad_mid_dummy16    vss  mid_dummy16    cap_cmim  w=1.60u  l=2.55u
+xpad_g17            vss  g17            cap_cmim  w=3.91u  l=7.84u
+xpad_gate_dummy17   vss  gate_dummy17   cap_cmim  w=3.86u  l=7.84u
+xpad_in17           vss  in17           cap_cmim  w=1.60u  l=3.00u
+xpad_ind17          vss  ind17          cap_cmim  w=1.60u  l=2.99u
+xpad_mid17          vss  mid17          cap_cmim  w=1.60u  l=5.85u
+xpad_mid_dummy17    vss  mid_dummy17    cap_cmim  w=1.60u  l=5.84u
+xpad_g18            vss  g18            cap_cmim  w=8.35u  l=7.90u
+xpad_gate_dummy18   vss  gate_dummy18   cap_cmim  w=8.09u  l=7.89u
+xpad_in18           vss  in18           cap_cmim  w=1.60u  l=6.52u
+xpad_ind18          vss  ind18          cap_cmim  w=1.60u  l=6.49u
+xpad_mid18          vss  mid18          cap_cmim  w=2.64u  l=7.79u
+xpad_mid_dummy18    vss  mid_dummy18    cap_cmim  w=2.64u  l=7.79u
+xpad_g19            vss  g19            cap_cmim  w=17.23u  l=7.92u
+xpad_gate_dummy19   vss  gate_dummy19   cap_cmim  w=16.56u  l=7.92u
+xpad_in19           vss  in19           cap_cmim  w=2.91u  l=7.80u
+xpad_ind19          vss  ind19          cap_cmim  w=2.90u  l=7.80u
+xpad_mid19          vss  mid19          cap_cmim  w=5.59u  l=7.87u
+xpad_mid_dummy19    vss  mid_dummy19    cap_cmim  w=5.59u  l=7.87u
+cpad_gate_dummy0    gate_dummy0    vss  2.56f
+cpad_in1            in1            vss  1.25f
+cpad_ind1           ind1           vss  1.20f
+cpad_mid1           mid1           vss  2.16f
+cpad_mid_dummy1     mid_dummy1     vss  2.24f
+cpad_in2            in2            vss  3.05f
+cpad_ind2           ind2           vss  3.00f
+cpad_g5             g5             vss  0.48f
+cpad_gate_dummy5    gate_dummy5    vss  2.66f
+cpad_in6            in6            vss  1.50f
+cpad_ind6           ind6           vss  1.44f
+cpad_mid6           mid6           vss  2.22f
+cpad_mid_dummy6     mid_dummy6     vss  2.33f
+cpad_in7            in7            vss  3.52f
+cpad_ind7           ind7           vss  3.37f
+cpad_g10            g10            vss  2.32f
+cpad_gate_dummy10   gate_dummy10   vss  4.36f
+cpad_mid10          mid10          vss  0.80f
+cpad_mid_dummy10    mid_dummy10    vss  0.81f
+cpad_in11           in11           vss  1.83f
+cpad_ind11          ind11          vss  1.82f
+cpad_mid11          mid11          vss  2.84f
+cpad_mid_dummy11    mid_dummy11    vss  3.04f
+cpad_in12           in12           vss  4.03f
+cpad_ind12          ind12          vss  3.91f
+cpad_in15           in15           vss  1.81f
+cpad_ind15          ind15          vss  1.79f
+cpad_mid15          mid15          vss  2.70f
+cpad_mid_dummy15    mid_dummy15    vss  2.89f
+cpad_in16           in16           vss  4.00f
+cpad_ind16          ind16          vss  3.75f
 
 * ----------------------------------------------------------------------------
 * Wire loads
