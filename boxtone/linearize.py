@@ -49,6 +49,9 @@ def runs_folder(config):
 
 def sweep(config, corner=None):
     """signoff sim exits 1 on a missed row, so success is the table each post writes."""
+    # the drawn core follows the scales, so it is drawn and extracted again
+    subprocess.run(["make", "-s", "layout", "extracted"], stdout=subprocess.DEVNULL, check=True)
+
     runs = runs_folder(config)
     corners = [corner] if corner else CORNERS
     for name in corners:

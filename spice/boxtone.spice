@@ -9,7 +9,7 @@
 * takes its own, because its extracted netlist has no parameters.
 
 .subckt boxtone rf_clk clk_code bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 bit11 bit12 bit13 bit14 bit15 bit16 bit17 bit18 bit19 vdd_pa vdd vbias rf_out vss
-+ s0=0.6688 s1=0.7095 s2=0.9355 s3=1.6862
++ s0=0.6827 s1=0.6877 s2=0.7924 s3=1.8372
 
 * drv_pre ratios to the lv width of one switch unit
 .param wu_lv   = 15.75u

@@ -12,7 +12,7 @@
 .subckt drac_core in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 in19
 + ind0 ind1 ind2 ind3 ind4 ind5 ind6 ind7 ind8 ind9 ind10 ind11 ind12 ind13 ind14 ind15 ind16 ind17 ind18 ind19
 + vcas drain vdd vrail vss
-+ s0=0.6688 s1=0.7095 s2=0.9355 s3=1.6862
++ s0=0.6827 s1=0.6877 s2=0.7924 s3=1.8372
 
 * ratios to the lv width of one switch unit
 .param wu_lv   = 15.75u
