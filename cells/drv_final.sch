@@ -17,6 +17,7 @@ C {devices/iopin.sym} 40 -950 0 0 {name=p6 lab=vss}
 C {devices/iopin.sym} 40 -920 0 0 {name=p7 lab=mid}
 C {devices/iopin.sym} 40 -890 0 0 {name=p8 lab=mid_dummy}
 C {devices/iopin.sym} 40 -860 0 0 {name=p9 lab=gate_dummy}
+T {mid, mid_dummy and gate_dummy are ports only so that drac_core can pad their wiring} 200 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 0 {name=M1_p l=0.13u w=\{wp1\} ng=1 m=\{copies\} model=sg13_lv_pmos spiceprefix=X}
 N 180 -350 180 -330 {lab=vdd}
 C {devices/lab_pin.sym} 180 -350 0 0 {name=l7 sig_type=std_logic lab=vdd}
