@@ -18,11 +18,9 @@
 .param pre_n   = 0.04
 .param pre_p   = 0.1
 * A switch unit's driver is f copies of one finger, with f set so that every
-* segment's finger is about 0.33 of a unit (0.312 to 0.355). With one finger
-* a unit, the small segments' narrow fingers carry relatively more fixed
-* junction perimeter and their pulses ran late. At 0.3 the last segment's
-* finger came out at 0.281 and its pulses ran 10 to 15 ps narrower at
-* slow_cold. Under 0.24 the smallest drv_pre device falls below 0.15 um.
+* segment's finger is about 0.3 of a unit. With one finger a unit, the small
+* segments' narrow fingers carry relatively more fixed junction perimeter
+* and their pulses ran late.
 .param finger  = 0.33
 .param f0      = {max(1, floor(s0/finger + 0.5))}
 .param f1      = {max(1, floor(s1/finger + 0.5))}

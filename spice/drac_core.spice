@@ -18,8 +18,8 @@
 .param wu_lv   = 15.75u
 .param first_n = 0.09
 .param first_p = 0.22
-* The switch-gate stage leans to its pull-up. The padded chains rose later
-* than they fell, and 0.5 against 0.1 left the tt pulse at 180 ps.
+* The switch-gate stage leans to its pull-up, because with the wiring pads
+* 0.5 against 0.1 narrowed the tt pulse to 180 ps and cost 1 dB at slow_cold.
 .param last_n  = 0.09
 .param last_p  = 0.56
 .param wire    = 0.1f/1u
@@ -27,8 +27,9 @@
 * segment's finger is about 0.33 of a unit (0.312 to 0.355). With one finger
 * a unit, the small segments' narrow fingers carry relatively more fixed
 * junction perimeter and their pulses ran late. At 0.3 the last segment's
-* finger came out at 0.281 and its pulses ran 10 to 15 ps narrower at
-* slow_cold. Under 0.24 the smallest drv_pre device falls below 0.15 um.
+* finger came out at 0.281 and its pulses ran 10 to 18 ps narrower than the
+* other segments' at slow_cold. Under 0.24 the smallest drv_pre device falls
+* below the kit's 0.15 um.
 .param finger  = 0.33
 .param f0      = {max(1, floor(s0/finger + 0.5))}
 .param f1      = {max(1, floor(s1/finger + 0.5))}
