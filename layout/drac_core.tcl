@@ -812,6 +812,7 @@ foreach slice $slices {
             lappend drops [list $centre $net]
         }
     }
+
     # Plates are packed left to right, each under its own strap and clear
     # of its neighbours' straps.
     set padded {}
