@@ -22,7 +22,6 @@
 * 0.5 against 0.1 narrowed the tt pulse to 180 ps and cost 1 dB at slow_cold.
 .param last_n  = 0.09
 .param last_p  = 0.56
-.param wire    = 0.1f/1u
 * A switch unit's driver is f copies of one finger, with f set so that every
 * segment's finger is about 0.33 of a unit (0.312 to 0.355). With one finger
 * a unit, the small segments' narrow fingers carry relatively more fixed
@@ -148,82 +147,82 @@ xc_vcas   vcas   vss  cap_cmim  w=71e-6  l=71e-6  m=4
 * the layout script draws, and left out of LVS.
 xpad_g1             vss  g1             cap_cmim  w=1.60u  l=1.62u
 xpad_gate_dummy1    vss  gate_dummy1    cap_cmim  w=1.60u  l=2.40u
-xpad_g2             vss  g2             cap_cmim  w=1.60u  l=5.21u
-xpad_gate_dummy2    vss  gate_dummy2    cap_cmim  w=1.60u  l=5.80u
+xpad_g2             vss  g2             cap_cmim  w=1.60u  l=5.34u
+xpad_gate_dummy2    vss  gate_dummy2    cap_cmim  w=1.60u  l=6.07u
 xpad_mid2           vss  mid2           cap_cmim  w=1.60u  l=1.71u
 xpad_mid_dummy2     vss  mid_dummy2     cap_cmim  w=1.60u  l=1.74u
-xpad_g3             vss  g3             cap_cmim  w=2.73u  l=7.79u
-xpad_gate_dummy3    vss  gate_dummy3    cap_cmim  w=2.76u  l=7.80u
+xpad_g3             vss  g3             cap_cmim  w=2.80u  l=7.80u
+xpad_gate_dummy3    vss  gate_dummy3    cap_cmim  w=2.84u  l=7.80u
 xpad_in3            vss  in3            cap_cmim  w=1.60u  l=2.23u
 xpad_ind3           vss  ind3           cap_cmim  w=1.60u  l=2.22u
 xpad_mid3           vss  mid3           cap_cmim  w=1.60u  l=4.47u
 xpad_mid_dummy3     vss  mid_dummy3     cap_cmim  w=1.60u  l=4.47u
-xpad_g4             vss  g4             cap_cmim  w=6.11u  l=7.88u
-xpad_gate_dummy4    vss  gate_dummy4    cap_cmim  w=5.86u  l=7.88u
+xpad_g4             vss  g4             cap_cmim  w=6.28u  l=7.88u
+xpad_gate_dummy4    vss  gate_dummy4    cap_cmim  w=6.05u  l=7.88u
 xpad_in4            vss  in4            cap_cmim  w=1.60u  l=5.05u
 xpad_ind4           vss  ind4           cap_cmim  w=1.60u  l=5.03u
-xpad_mid4           vss  mid4           cap_cmim  w=2.00u  l=7.74u
-xpad_mid_dummy4     vss  mid_dummy4     cap_cmim  w=2.00u  l=7.74u
-xpad_g6             vss  g6             cap_cmim  w=1.60u  l=1.80u
-xpad_gate_dummy6    vss  gate_dummy6    cap_cmim  w=1.60u  l=2.57u
-xpad_g7             vss  g7             cap_cmim  w=1.60u  l=5.82u
-xpad_gate_dummy7    vss  gate_dummy7    cap_cmim  w=1.60u  l=6.44u
-xpad_mid7           vss  mid7           cap_cmim  w=1.60u  l=2.11u
-xpad_mid_dummy7     vss  mid_dummy7     cap_cmim  w=1.60u  l=2.16u
-xpad_g8             vss  g8             cap_cmim  w=2.97u  l=7.81u
-xpad_gate_dummy8    vss  gate_dummy8    cap_cmim  w=3.00u  l=7.81u
-xpad_in8            vss  in8            cap_cmim  w=1.60u  l=2.60u
-xpad_ind8           vss  ind8           cap_cmim  w=1.60u  l=2.59u
-xpad_mid8           vss  mid8           cap_cmim  w=1.60u  l=4.98u
-xpad_mid_dummy8     vss  mid_dummy8     cap_cmim  w=1.60u  l=4.99u
-xpad_g9             vss  g9             cap_cmim  w=6.63u  l=7.88u
-xpad_gate_dummy9    vss  gate_dummy9    cap_cmim  w=6.39u  l=7.88u
-xpad_in9            vss  in9            cap_cmim  w=1.60u  l=5.76u
-xpad_ind9           vss  ind9           cap_cmim  w=1.60u  l=5.74u
-xpad_mid9           vss  mid9           cap_cmim  w=2.27u  l=7.76u
-xpad_mid_dummy9     vss  mid_dummy9     cap_cmim  w=2.27u  l=7.76u
-xpad_g11            vss  g11            cap_cmim  w=1.60u  l=3.12u
-xpad_gate_dummy11   vss  gate_dummy11   cap_cmim  w=1.60u  l=3.80u
-xpad_g12            vss  g12            cap_cmim  w=1.76u  l=7.71u
-xpad_gate_dummy12   vss  gate_dummy12   cap_cmim  w=1.85u  l=7.72u
-xpad_mid12          vss  mid12          cap_cmim  w=1.60u  l=2.62u
-xpad_mid_dummy12    vss  mid_dummy12    cap_cmim  w=1.60u  l=2.66u
-xpad_g13            vss  g13            cap_cmim  w=4.19u  l=7.85u
-xpad_gate_dummy13   vss  gate_dummy13   cap_cmim  w=4.05u  l=7.84u
-xpad_in13           vss  in13           cap_cmim  w=1.60u  l=3.04u
-xpad_ind13          vss  ind13          cap_cmim  w=1.60u  l=3.03u
-xpad_mid13          vss  mid13          cap_cmim  w=1.60u  l=5.95u
-xpad_mid_dummy13    vss  mid_dummy13    cap_cmim  w=1.60u  l=5.94u
-xpad_g14            vss  g14            cap_cmim  w=8.94u  l=7.90u
-xpad_gate_dummy14   vss  gate_dummy14   cap_cmim  w=8.51u  l=7.90u
-xpad_in14           vss  in14           cap_cmim  w=1.60u  l=6.59u
-xpad_ind14          vss  ind14          cap_cmim  w=1.60u  l=6.55u
-xpad_mid14          vss  mid14          cap_cmim  w=2.73u  l=7.79u
-xpad_mid_dummy14    vss  mid_dummy14    cap_cmim  w=2.73u  l=7.79u
-xpad_g15            vss  g15            cap_cmim  w=1.60u  l=2.67u
-xpad_gate_dummy15   vss  gate_dummy15   cap_cmim  w=1.60u  l=3.47u
-xpad_g16            vss  g16            cap_cmim  w=1.62u  l=7.69u
-xpad_gate_dummy16   vss  gate_dummy16   cap_cmim  w=1.74u  l=7.71u
-xpad_mid16          vss  mid16          cap_cmim  w=1.60u  l=2.50u
-xpad_mid_dummy16    vss  mid_dummy16    cap_cmim  w=1.60u  l=2.55u
-xpad_g17            vss  g17            cap_cmim  w=3.91u  l=7.84u
-xpad_gate_dummy17   vss  gate_dummy17   cap_cmim  w=3.86u  l=7.84u
-xpad_in17           vss  in17           cap_cmim  w=1.60u  l=3.00u
-xpad_ind17          vss  ind17          cap_cmim  w=1.60u  l=2.99u
-xpad_mid17          vss  mid17          cap_cmim  w=1.60u  l=5.85u
-xpad_mid_dummy17    vss  mid_dummy17    cap_cmim  w=1.60u  l=5.84u
-xpad_g18            vss  g18            cap_cmim  w=8.35u  l=7.90u
-xpad_gate_dummy18   vss  gate_dummy18   cap_cmim  w=8.09u  l=7.89u
-xpad_in18           vss  in18           cap_cmim  w=1.60u  l=6.52u
-xpad_ind18          vss  ind18          cap_cmim  w=1.60u  l=6.49u
-xpad_mid18          vss  mid18          cap_cmim  w=2.64u  l=7.79u
-xpad_mid_dummy18    vss  mid_dummy18    cap_cmim  w=2.64u  l=7.79u
-xpad_g19            vss  g19            cap_cmim  w=17.23u  l=7.92u
-xpad_gate_dummy19   vss  gate_dummy19   cap_cmim  w=16.56u  l=7.92u
-xpad_in19           vss  in19           cap_cmim  w=2.91u  l=7.80u
-xpad_ind19          vss  ind19          cap_cmim  w=2.90u  l=7.80u
-xpad_mid19          vss  mid19          cap_cmim  w=5.59u  l=7.87u
-xpad_mid_dummy19    vss  mid_dummy19    cap_cmim  w=5.59u  l=7.87u
+xpad_mid4           vss  mid4           cap_cmim  w=2.04u  l=7.74u
+xpad_mid_dummy4     vss  mid_dummy4     cap_cmim  w=2.04u  l=7.74u
+xpad_g6             vss  g6             cap_cmim  w=1.60u  l=1.60u
+xpad_gate_dummy6    vss  gate_dummy6    cap_cmim  w=1.60u  l=2.41u
+xpad_g7             vss  g7             cap_cmim  w=1.60u  l=5.41u
+xpad_gate_dummy7    vss  gate_dummy7    cap_cmim  w=1.60u  l=6.16u
+xpad_mid7           vss  mid7           cap_cmim  w=1.60u  l=1.81u
+xpad_mid_dummy7     vss  mid_dummy7     cap_cmim  w=1.60u  l=1.86u
+xpad_g8             vss  g8             cap_cmim  w=2.83u  l=7.80u
+xpad_gate_dummy8    vss  gate_dummy8    cap_cmim  w=2.87u  l=7.80u
+xpad_in8            vss  in8            cap_cmim  w=1.60u  l=2.25u
+xpad_ind8           vss  ind8           cap_cmim  w=1.60u  l=2.23u
+xpad_mid8           vss  mid8           cap_cmim  w=1.60u  l=4.52u
+xpad_mid_dummy8     vss  mid_dummy8     cap_cmim  w=1.60u  l=4.53u
+xpad_g9             vss  g9             cap_cmim  w=6.34u  l=7.88u
+xpad_gate_dummy9    vss  gate_dummy9    cap_cmim  w=6.11u  l=7.88u
+xpad_in9            vss  in9            cap_cmim  w=1.60u  l=5.07u
+xpad_ind9           vss  ind9           cap_cmim  w=1.60u  l=5.05u
+xpad_mid9           vss  mid9           cap_cmim  w=2.06u  l=7.75u
+xpad_mid_dummy9     vss  mid_dummy9     cap_cmim  w=2.06u  l=7.75u
+xpad_g11            vss  g11            cap_cmim  w=1.60u  l=2.34u
+xpad_gate_dummy11   vss  gate_dummy11   cap_cmim  w=1.60u  l=3.33u
+xpad_g12            vss  g12            cap_cmim  w=1.60u  l=6.97u
+xpad_gate_dummy12   vss  gate_dummy12   cap_cmim  w=1.60u  l=7.68u
+xpad_mid12          vss  mid12          cap_cmim  w=1.60u  l=2.75u
+xpad_mid_dummy12    vss  mid_dummy12    cap_cmim  w=1.60u  l=2.80u
+xpad_g13            vss  g13            cap_cmim  w=3.51u  l=7.83u
+xpad_gate_dummy13   vss  gate_dummy13   cap_cmim  w=3.56u  l=7.83u
+xpad_in13           vss  in13           cap_cmim  w=1.60u  l=3.33u
+xpad_ind13          vss  ind13          cap_cmim  w=1.60u  l=3.32u
+xpad_mid13          vss  mid13          cap_cmim  w=1.60u  l=6.18u
+xpad_mid_dummy13    vss  mid_dummy13    cap_cmim  w=1.60u  l=6.31u
+xpad_g14            vss  g14            cap_cmim  w=7.56u  l=7.89u
+xpad_gate_dummy14   vss  gate_dummy14   cap_cmim  w=7.50u  l=7.89u
+xpad_in14           vss  in14           cap_cmim  w=1.60u  l=7.14u
+xpad_ind14          vss  ind14          cap_cmim  w=1.60u  l=7.13u
+xpad_mid14          vss  mid14          cap_cmim  w=2.79u  l=7.80u
+xpad_mid_dummy14    vss  mid_dummy14    cap_cmim  w=2.82u  l=7.80u
+xpad_g15            vss  g15            cap_cmim  w=1.60u  l=3.19u
+xpad_gate_dummy15   vss  gate_dummy15   cap_cmim  w=1.60u  l=4.02u
+xpad_g16            vss  g16            cap_cmim  w=1.78u  l=7.72u
+xpad_gate_dummy16   vss  gate_dummy16   cap_cmim  w=1.87u  l=7.73u
+xpad_mid16          vss  mid16          cap_cmim  w=1.60u  l=2.23u
+xpad_mid_dummy16    vss  mid_dummy16    cap_cmim  w=1.60u  l=2.27u
+xpad_g17            vss  g17            cap_cmim  w=4.26u  l=7.85u
+xpad_gate_dummy17   vss  gate_dummy17   cap_cmim  w=4.14u  l=7.85u
+xpad_in17           vss  in17           cap_cmim  w=1.60u  l=2.69u
+xpad_ind17          vss  ind17          cap_cmim  w=1.60u  l=2.68u
+xpad_mid17          vss  mid17          cap_cmim  w=1.60u  l=5.52u
+xpad_mid_dummy17    vss  mid_dummy17    cap_cmim  w=1.60u  l=5.52u
+xpad_g18            vss  g18            cap_cmim  w=9.04u  l=7.90u
+xpad_gate_dummy18   vss  gate_dummy18   cap_cmim  w=8.63u  l=7.90u
+xpad_in18           vss  in18           cap_cmim  w=1.60u  l=5.92u
+xpad_ind18          vss  ind18          cap_cmim  w=1.60u  l=5.89u
+xpad_mid18          vss  mid18          cap_cmim  w=2.48u  l=7.78u
+xpad_mid_dummy18    vss  mid_dummy18    cap_cmim  w=2.48u  l=7.78u
+xpad_g19            vss  g19            cap_cmim  w=18.57u  l=7.92u
+xpad_gate_dummy19   vss  gate_dummy19   cap_cmim  w=17.60u  l=7.92u
+xpad_in19           vss  in19           cap_cmim  w=2.65u  l=7.79u
+xpad_ind19          vss  ind19          cap_cmim  w=2.64u  l=7.79u
+xpad_mid19          vss  mid19          cap_cmim  w=5.27u  l=7.87u
+xpad_mid_dummy19    vss  mid_dummy19    cap_cmim  w=5.28u  l=7.87u
 cpad_gate_dummy0    gate_dummy0    vss  2.56f
 cpad_in1            in1            vss  1.25f
 cpad_ind1           ind1           vss  1.20f
@@ -231,54 +230,30 @@ cpad_mid1           mid1           vss  2.16f
 cpad_mid_dummy1     mid_dummy1     vss  2.24f
 cpad_in2            in2            vss  3.05f
 cpad_ind2           ind2           vss  3.00f
-cpad_g5             g5             vss  0.48f
 cpad_gate_dummy5    gate_dummy5    vss  2.66f
 cpad_in6            in6            vss  1.50f
 cpad_ind6           ind6           vss  1.44f
-cpad_mid6           mid6           vss  2.22f
+cpad_mid6           mid6           vss  1.92f
 cpad_mid_dummy6     mid_dummy6     vss  2.33f
-cpad_in7            in7            vss  3.52f
-cpad_ind7           ind7           vss  3.37f
-cpad_g10            g10            vss  2.32f
-cpad_gate_dummy10   gate_dummy10   vss  4.36f
-cpad_mid10          mid10          vss  0.80f
-cpad_mid_dummy10    mid_dummy10    vss  0.81f
-cpad_in11           in11           vss  1.83f
+cpad_in7            in7            vss  3.15f
+cpad_ind7           ind7           vss  3.01f
+cpad_g10            g10            vss  1.49f
+cpad_gate_dummy10   gate_dummy10   vss  4.00f
+cpad_in10           in10           vss  0.58f
+cpad_ind10          ind10          vss  0.57f
+cpad_mid10          mid10          vss  1.11f
+cpad_mid_dummy10    mid_dummy10    vss  1.13f
+cpad_in11           in11           vss  2.16f
 cpad_ind11          ind11          vss  1.82f
-cpad_mid11          mid11          vss  2.84f
-cpad_mid_dummy11    mid_dummy11    vss  3.04f
-cpad_in12           in12           vss  4.03f
-cpad_ind12          ind12          vss  3.91f
+cpad_mid11          mid11          vss  3.44f
+cpad_mid_dummy11    mid_dummy11    vss  3.65f
+cpad_in12           in12           vss  4.62f
+cpad_ind12          ind12          vss  4.50f
 cpad_in15           in15           vss  1.81f
 cpad_ind15          ind15          vss  1.79f
 cpad_mid15          mid15          vss  2.70f
 cpad_mid_dummy15    mid_dummy15    vss  2.89f
-cpad_in16           in16           vss  4.00f
+cpad_in16           in16           vss  3.68f
 cpad_ind16          ind16          vss  3.75f
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-* gate wires until drawn, 0.1 fF per um of switch lv width
-cw_g0   g0   vss  {wire*1*s0*wu_lv}
-cw_g1   g1   vss  {wire*2*s0*wu_lv}
-cw_g2   g2   vss  {wire*4*s0*wu_lv}
-cw_g3   g3   vss  {wire*8*s0*wu_lv}
-cw_g4   g4   vss  {wire*16*s0*wu_lv}
-cw_g5   g5   vss  {wire*1*s1*wu_lv}
-cw_g6   g6   vss  {wire*2*s1*wu_lv}
-cw_g7   g7   vss  {wire*4*s1*wu_lv}
-cw_g8   g8   vss  {wire*8*s1*wu_lv}
-cw_g9   g9   vss  {wire*16*s1*wu_lv}
-cw_g10  g10  vss  {wire*1*s2*wu_lv}
-cw_g11  g11  vss  {wire*2*s2*wu_lv}
-cw_g12  g12  vss  {wire*4*s2*wu_lv}
-cw_g13  g13  vss  {wire*8*s2*wu_lv}
-cw_g14  g14  vss  {wire*16*s2*wu_lv}
-cw_g15  g15  vss  {wire*1*s3*wu_lv}
-cw_g16  g16  vss  {wire*2*s3*wu_lv}
-cw_g17  g17  vss  {wire*4*s3*wu_lv}
-cw_g18  g18  vss  {wire*8*s3*wu_lv}
-cw_g19  g19  vss  {wire*16*s3*wu_lv}
 .ends drac_core
