@@ -17,10 +17,10 @@
 * dummy loads draw the switch gate's charge. The values must follow
 * drac_core.
 .param f_rf             = 2e9
-.param c_switching_slow = 6.10p
+.param c_switching_slow = 6.09p
 .param c_switching_cold = 6.13p
-.param c_switching_tt   = 6.56p
-.param c_switching_fast = 6.91p
+.param c_switching_tt   = 6.55p
+.param c_switching_fast = 6.90p
 
 * vdd selects the process and temper the slow corner
 .func c_switching() {vdd < 1.14 ? (temper > 20 ? c_switching_slow : c_switching_cold) : (vdd < 1.26 ? c_switching_tt : c_switching_fast)}
