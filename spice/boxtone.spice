@@ -18,10 +18,10 @@
 .param pre_n   = 0.04
 .param pre_p   = 0.1
 * A switch unit's driver is f copies of one finger, with f set so that every
-* segment's finger is about 0.37 of a unit. With one finger a unit, the small
+* segment's finger is about 0.3 of a unit. With one finger a unit, the small
 * segments' narrow fingers carry relatively more fixed junction perimeter
 * and their pulses ran late.
-.param finger  = 0.37
+.param finger  = 0.33
 .param f0      = {max(1, floor(s0/finger + 0.5))}
 .param f1      = {max(1, floor(s1/finger + 0.5))}
 .param f2      = {max(1, floor(s2/finger + 0.5))}

@@ -23,13 +23,13 @@
 .param last_n  = 0.09
 .param last_p  = 0.56
 * A switch unit's driver is f copies of one finger, with f set so that every
-* segment's finger is about 0.37 of a unit (0.341 to 0.396 with f = 2, 2, 2
-* and 5). With one finger a unit, the small segments' narrow fingers carry
-* relatively more fixed junction perimeter and their pulses ran late. A
-* segment whose finger is 15 % narrower than the others' gives pulses about
-* 10 ps narrower at slow_cold, and under 0.24 the smallest drv_pre device
-* falls below the kit's 0.15 um.
-.param finger  = 0.37
+* segment's finger is about 0.33 of a unit (0.312 to 0.355). With one finger
+* a unit, the small segments' narrow fingers carry relatively more fixed
+* junction perimeter and their pulses ran late. At 0.3 the last segment's
+* finger came out at 0.281 and its pulses ran 10 to 18 ps narrower than the
+* other segments' at slow_cold. Under 0.24 the smallest drv_pre device falls
+* below the kit's 0.15 um.
+.param finger  = 0.33
 .param f0      = {max(1, floor(s0/finger + 0.5))}
 .param f1      = {max(1, floor(s1/finger + 0.5))}
 .param f2      = {max(1, floor(s2/finger + 0.5))}
@@ -183,7 +183,7 @@ xpad_mid9           vss  mid9           cap_cmim  w=2.06u  l=7.75u
 xpad_mid_dummy9     vss  mid_dummy9     cap_cmim  w=2.06u  l=7.75u
 xpad_g11            vss  g11            cap_cmim  w=1.60u  l=2.34u
 xpad_gate_dummy11   vss  gate_dummy11   cap_cmim  w=1.60u  l=3.33u
-xpad_g12            vss  g12            cap_cmim  w=1.60u  l=6.96u
+xpad_g12            vss  g12            cap_cmim  w=1.60u  l=6.97u
 xpad_gate_dummy12   vss  gate_dummy12   cap_cmim  w=1.60u  l=7.68u
 xpad_mid12          vss  mid12          cap_cmim  w=1.60u  l=2.75u
 xpad_mid_dummy12    vss  mid_dummy12    cap_cmim  w=1.60u  l=2.80u
@@ -200,31 +200,29 @@ xpad_ind14          vss  ind14          cap_cmim  w=1.60u  l=7.13u
 xpad_mid14          vss  mid14          cap_cmim  w=2.79u  l=7.80u
 xpad_mid_dummy14    vss  mid_dummy14    cap_cmim  w=2.82u  l=7.80u
 xpad_g15            vss  g15            cap_cmim  w=1.60u  l=3.19u
-xpad_gate_dummy15   vss  gate_dummy15   cap_cmim  w=1.60u  l=4.18u
-xpad_g16            vss  g16            cap_cmim  w=1.85u  l=7.72u
-xpad_gate_dummy16   vss  gate_dummy16   cap_cmim  w=2.00u  l=7.74u
-xpad_in16           vss  in16           cap_cmim  w=1.60u  l=1.60u
-xpad_ind16          vss  ind16          cap_cmim  w=1.60u  l=1.60u
-xpad_mid16          vss  mid16          cap_cmim  w=1.60u  l=3.16u
-xpad_mid_dummy16    vss  mid_dummy16    cap_cmim  w=1.60u  l=3.20u
-xpad_g17            vss  g17            cap_cmim  w=4.38u  l=7.85u
-xpad_gate_dummy17   vss  gate_dummy17   cap_cmim  w=4.36u  l=7.85u
-xpad_in17           vss  in17           cap_cmim  w=1.60u  l=3.72u
-xpad_ind17          vss  ind17          cap_cmim  w=1.60u  l=3.71u
-xpad_mid17          vss  mid17          cap_cmim  w=1.60u  l=6.84u
-xpad_mid_dummy17    vss  mid_dummy17    cap_cmim  w=1.60u  l=6.86u
-xpad_g18            vss  g18            cap_cmim  w=9.29u  l=7.90u
-xpad_gate_dummy18   vss  gate_dummy18   cap_cmim  w=9.08u  l=7.90u
-xpad_in18           vss  in18           cap_cmim  w=1.60u  l=7.68u
-xpad_ind18          vss  ind18          cap_cmim  w=1.60u  l=7.65u
-xpad_mid18          vss  mid18          cap_cmim  w=3.13u  l=7.81u
-xpad_mid_dummy18    vss  mid_dummy18    cap_cmim  w=3.13u  l=7.81u
-xpad_g19            vss  g19            cap_cmim  w=19.10u  l=7.92u
-xpad_gate_dummy19   vss  gate_dummy19   cap_cmim  w=18.51u  l=7.92u
-xpad_in19           vss  in19           cap_cmim  w=3.43u  l=7.82u
-xpad_ind19          vss  ind19          cap_cmim  w=3.41u  l=7.82u
-xpad_mid19          vss  mid19          cap_cmim  w=6.50u  l=7.88u
-xpad_mid_dummy19    vss  mid_dummy19    cap_cmim  w=6.51u  l=7.88u
+xpad_gate_dummy15   vss  gate_dummy15   cap_cmim  w=1.60u  l=4.02u
+xpad_g16            vss  g16            cap_cmim  w=1.78u  l=7.72u
+xpad_gate_dummy16   vss  gate_dummy16   cap_cmim  w=1.87u  l=7.73u
+xpad_mid16          vss  mid16          cap_cmim  w=1.60u  l=2.23u
+xpad_mid_dummy16    vss  mid_dummy16    cap_cmim  w=1.60u  l=2.27u
+xpad_g17            vss  g17            cap_cmim  w=4.26u  l=7.85u
+xpad_gate_dummy17   vss  gate_dummy17   cap_cmim  w=4.14u  l=7.85u
+xpad_in17           vss  in17           cap_cmim  w=1.60u  l=2.69u
+xpad_ind17          vss  ind17          cap_cmim  w=1.60u  l=2.68u
+xpad_mid17          vss  mid17          cap_cmim  w=1.60u  l=5.52u
+xpad_mid_dummy17    vss  mid_dummy17    cap_cmim  w=1.60u  l=5.52u
+xpad_g18            vss  g18            cap_cmim  w=9.04u  l=7.90u
+xpad_gate_dummy18   vss  gate_dummy18   cap_cmim  w=8.63u  l=7.90u
+xpad_in18           vss  in18           cap_cmim  w=1.60u  l=5.92u
+xpad_ind18          vss  ind18          cap_cmim  w=1.60u  l=5.89u
+xpad_mid18          vss  mid18          cap_cmim  w=2.48u  l=7.78u
+xpad_mid_dummy18    vss  mid_dummy18    cap_cmim  w=2.48u  l=7.78u
+xpad_g19            vss  g19            cap_cmim  w=18.57u  l=7.92u
+xpad_gate_dummy19   vss  gate_dummy19   cap_cmim  w=17.60u  l=7.92u
+xpad_in19           vss  in19           cap_cmim  w=2.65u  l=7.79u
+xpad_ind19          vss  ind19          cap_cmim  w=2.64u  l=7.79u
+xpad_mid19          vss  mid19          cap_cmim  w=5.27u  l=7.87u
+xpad_mid_dummy19    vss  mid_dummy19    cap_cmim  w=5.28u  l=7.87u
 cpad_gate_dummy0    gate_dummy0    vss  2.56f
 cpad_in1            in1            vss  1.25f
 cpad_ind1           ind1           vss  1.20f
@@ -251,9 +249,11 @@ cpad_mid11          mid11          vss  3.44f
 cpad_mid_dummy11    mid_dummy11    vss  3.65f
 cpad_in12           in12           vss  4.62f
 cpad_ind12          ind12          vss  4.50f
-cpad_in15           in15           vss  2.39f
-cpad_ind15          ind15          vss  2.36f
-cpad_mid15          mid15          vss  3.80f
-cpad_mid_dummy15    mid_dummy15    vss  4.02f
+cpad_in15           in15           vss  1.81f
+cpad_ind15          ind15          vss  1.79f
+cpad_mid15          mid15          vss  2.70f
+cpad_mid_dummy15    mid_dummy15    vss  2.89f
+cpad_in16           in16           vss  3.68f
+cpad_ind16          ind16          vss  3.75f
 
 .ends drac_core
