@@ -10,7 +10,7 @@ XSCHEM_CELLS    := cascode_sw drv_pre drv_final cas_bias classe_net drv_rail
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 SCHEDULES       := $(patsubst benches/%.codes,build/benches/%.dsrc,$(wildcard benches/*.codes))
 
-.PHONY: all netlists rtl schedules extracted sim char linearize crossed plots check pytest signoff clean
+.PHONY: all netlists rtl schedules extracted sim char linearize crossed plots layout-plot check pytest signoff clean
 
 all: netlists rtl schedules layout extracted
 
@@ -111,6 +111,11 @@ crossed: all
 # datasheet plots from the last whole sign-off run
 plots:
 	$(PYTHON) -m boxtone.plots build/signoff/boxtone/spec --run-name "$(RUN)"
+
+# the layout plot of the datasheet, through the klayout module of the kit's Python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-plot: layout
+	$(KLAYOUT_PYTHON) boxtone/layout_plot.py build/layout/drac_core.gds doc/layout.png --height 300
 
 # segment scaling loop at tt, then the tt-frozen INL at every corner
 linearize: all

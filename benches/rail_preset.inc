@@ -16,9 +16,14 @@
 * which lie within 1 % of each other (2 % at slow, in dropout) because the
 * dummy loads draw the switch gate's charge. The values must follow
 * drac_core.
+* At slow_cold, where only the floor loop regulates, rail_loop's 6.13 pF
+* left the full bench's rail 10 to 11 mV high within its first 8 ns, and
+* every 1 % less load lowered it by 0.7 mV. 5.25 pF starts the rail where it
+* stays (0.9 mV from the reference rail), which puts the load under the real
+* drivers about 15 % below the figure of rail_loop, whose gate drive is ideal.
 .param f_rf             = 2e9
 .param c_switching_slow = 6.09p
-.param c_switching_cold = 6.13p
+.param c_switching_cold = 5.25p
 .param c_switching_tt   = 6.55p
 .param c_switching_fast = 6.90p
 

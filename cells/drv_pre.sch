@@ -16,7 +16,7 @@ C {devices/opin.sym} 40 -980 0 0 {name=p5 lab=out_dummy}
 C {devices/iopin.sym} 40 -950 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 40 -920 0 0 {name=p7 lab=vss}
 T {Latch enable, high while clk and clk_code are both low} 110 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -680 0 0 {name=Mnor_p1 l=0.13u w=3u ng=1 m=\{max(1,floor(copies/24+0.5))\} model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -680 0 0 {name=Mnor_p1 l=0.13u w=3u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_pmos spiceprefix=X}
 N 170 -730 170 -710 {lab=vdd}
 C {devices/lab_pin.sym} 170 -730 0 0 {name=l8 sig_type=std_logic lab=vdd}
 N 110 -680 130 -680 {lab=clk_code}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 170 -630 0 0 {name=l10 sig_type=std_logic lab=nor_mid}
 N 170 -680 290 -680 {lab=vdd}
 C {devices/lab_pin.sym} 290 -680 0 1 {name=l11 sig_type=std_logic lab=vdd}
 T {series pair, 3u each and one copy per 24 nand copies, so enable rises soon after clk falls} 340 -688 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -520 0 0 {name=Mnor_p2 l=0.13u w=3u ng=1 m=\{max(1,floor(copies/24+0.5))\} model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -520 0 0 {name=Mnor_p2 l=0.13u w=3u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_pmos spiceprefix=X}
 N 170 -570 170 -550 {lab=nor_mid}
 C {devices/lab_pin.sym} 170 -570 0 0 {name=l12 sig_type=std_logic lab=nor_mid}
 N 110 -520 130 -520 {lab=clk}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 170 -470 0 0 {name=l14 sig_type=std_logic lab=enable}
 N 170 -520 290 -520 {lab=vdd}
 C {devices/lab_pin.sym} 290 -520 0 1 {name=l15 sig_type=std_logic lab=vdd}
 T {series pair, 3u each and one copy per 24 nand copies, so enable rises soon after clk falls} 340 -528 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -360 0 0 {name=Mnor_n1 l=0.13u w=0.5u ng=1 m=\{max(1,floor(copies/24+0.5))\} model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -360 0 0 {name=Mnor_n1 l=0.13u w=0.5u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_nmos spiceprefix=X}
 N 170 -410 170 -390 {lab=enable}
 C {devices/lab_pin.sym} 170 -410 0 0 {name=l16 sig_type=std_logic lab=enable}
 N 110 -360 130 -360 {lab=clk}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 170 -310 0 0 {name=l18 sig_type=std_logic lab=vss}
 N 170 -360 290 -360 {lab=vss}
 C {devices/lab_pin.sym} 290 -360 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {small, sets how soon the latch closes} 340 -368 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -200 0 0 {name=Mnor_n2 l=0.13u w=0.5u ng=1 m=\{max(1,floor(copies/24+0.5))\} model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -200 0 0 {name=Mnor_n2 l=0.13u w=0.5u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_nmos spiceprefix=X}
 N 170 -250 170 -230 {lab=enable}
 C {devices/lab_pin.sym} 170 -250 0 0 {name=l20 sig_type=std_logic lab=enable}
 N 110 -200 130 -200 {lab=clk_code}
@@ -57,7 +57,7 @@ N 170 -200 290 -200 {lab=vss}
 C {devices/lab_pin.sym} 290 -200 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {small, sets how soon the latch closes} 340 -208 0 0 0.2 0.2 {}
 T {Static latch, pmos pair on the clocks, nmos on enable, clocked feedback} 1510 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -680 0 0 {name=Mpass_n l=0.13u w=1u ng=1 m=\{max(1,floor(copies/24+0.5))\} model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -680 0 0 {name=Mpass_n l=0.13u w=1u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_nmos spiceprefix=X}
 N 1570 -730 1570 -710 {lab=latch}
 C {devices/lab_pin.sym} 1570 -730 0 0 {name=l32 sig_type=std_logic lab=latch}
 N 1510 -680 1530 -680 {lab=enable}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 1570 -630 0 0 {name=l34 sig_type=std_logic lab=bit_buf}
 N 1570 -680 1690 -680 {lab=vss}
 C {devices/lab_pin.sym} 1690 -680 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {passes a falling bit once enable is high, one copy per 24 nand copies} 1740 -688 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1550 -520 0 0 {name=Mpass_p1 l=0.13u w=3u ng=1 m=\{max(1,floor(copies/24+0.5))\} model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 -520 0 0 {name=Mpass_p1 l=0.13u w=3u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_pmos spiceprefix=X}
 N 1570 -570 1570 -550 {lab=bit_buf}
 C {devices/lab_pin.sym} 1570 -570 0 0 {name=l36 sig_type=std_logic lab=bit_buf}
 N 1510 -520 1530 -520 {lab=clk_code}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 1570 -470 0 0 {name=l38 sig_type=std_logic lab=pass_mid}
 N 1570 -520 1690 -520 {lab=vdd}
 C {devices/lab_pin.sym} 1690 -520 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {gated by the clocks themselves, so the latch opens as clk falls and not an enable delay later} 1740 -528 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1550 -360 0 0 {name=Mlatch_p l=0.13u w=3u ng=1 m=\{max(1,floor(copies/24+0.5))\} model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 -360 0 0 {name=Mlatch_p l=0.13u w=3u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_pmos spiceprefix=X}
 N 1570 -410 1570 -390 {lab=vdd}
 C {devices/lab_pin.sym} 1570 -410 0 0 {name=l40 sig_type=std_logic lab=vdd}
 N 1510 -360 1530 -360 {lab=latch}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1570 -310 0 0 {name=l42 sig_type=std_logic lab=latch_n}
 N 1570 -360 1690 -360 {lab=vdd}
 C {devices/lab_pin.sym} 1690 -360 0 1 {name=l43 sig_type=std_logic lab=vdd}
 T {one copy per 24 nand copies, so the latch reaches the clock gates in half a clk low phase at slow_cold} 1740 -368 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -200 0 0 {name=Mlatch_n l=0.13u w=1.5u ng=1 m=\{max(1,floor(copies/24+0.5))\} model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -200 0 0 {name=Mlatch_n l=0.13u w=1.5u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_nmos spiceprefix=X}
 N 1570 -250 1570 -230 {lab=latch_n}
 C {devices/lab_pin.sym} 1570 -250 0 0 {name=l44 sig_type=std_logic lab=latch_n}
 N 1510 -200 1530 -200 {lab=latch}
@@ -209,7 +209,7 @@ N 3670 -360 3790 -360 {lab=vss}
 C {devices/lab_pin.sym} 3790 -360 0 1 {name=l87 sig_type=std_logic lab=vss}
 T {first taper stage toward the switch} 3840 -368 0 0 0.2 0.2 {}
 T {Bit input buffer} 810 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 120 0 0 {name=Min_p l=0.13u w=1u ng=1 m=\{max(1,floor(copies/24+0.5))\} model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 120 0 0 {name=Min_p l=0.13u w=1u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_pmos spiceprefix=X}
 N 870 70 870 90 {lab=vdd}
 C {devices/lab_pin.sym} 870 70 0 0 {name=l112 sig_type=std_logic lab=vdd}
 N 810 120 830 120 {lab=bit}
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 870 170 0 0 {name=l114 sig_type=std_logic lab=bit_n}
 N 870 120 990 120 {lab=vdd}
 C {devices/lab_pin.sym} 990 120 0 1 {name=l115 sig_type=std_logic lab=vdd}
 T {small, the bit settles long before the window} 1040 112 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 280 0 0 {name=Min_n l=0.13u w=0.5u ng=1 m=\{max(1,floor(copies/24+0.5))\} model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 280 0 0 {name=Min_n l=0.13u w=0.5u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_nmos spiceprefix=X}
 N 870 230 870 250 {lab=bit_n}
 C {devices/lab_pin.sym} 870 230 0 0 {name=l116 sig_type=std_logic lab=bit_n}
 N 810 280 830 280 {lab=bit}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 870 330 0 0 {name=l118 sig_type=std_logic lab=vss}
 N 870 280 990 280 {lab=vss}
 C {devices/lab_pin.sym} 990 280 0 1 {name=l119 sig_type=std_logic lab=vss}
 T {small, the bit settles long before the window} 1040 272 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 440 0 0 {name=Min_buf_p l=0.13u w=2u ng=1 m=\{max(1,floor(copies/24+0.5))\} model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 440 0 0 {name=Min_buf_p l=0.13u w=2u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_pmos spiceprefix=X}
 N 870 390 870 410 {lab=vdd}
 C {devices/lab_pin.sym} 870 390 0 0 {name=l120 sig_type=std_logic lab=vdd}
 N 810 440 830 440 {lab=bit_n}
@@ -239,7 +239,7 @@ C {devices/lab_pin.sym} 870 490 0 0 {name=l122 sig_type=std_logic lab=bit_buf}
 N 870 440 990 440 {lab=vdd}
 C {devices/lab_pin.sym} 990 440 0 1 {name=l123 sig_type=std_logic lab=vdd}
 T {charges the latch, scaled with it} 1040 432 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 600 0 0 {name=Min_buf_n l=0.13u w=1u ng=1 m=\{max(1,floor(copies/24+0.5))\} model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 600 0 0 {name=Min_buf_n l=0.13u w=1u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_nmos spiceprefix=X}
 N 870 550 870 570 {lab=bit_buf}
 C {devices/lab_pin.sym} 870 550 0 0 {name=l124 sig_type=std_logic lab=bit_buf}
 N 810 600 830 600 {lab=bit_n}
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 870 650 0 0 {name=l126 sig_type=std_logic lab=vss}
 N 870 600 990 600 {lab=vss}
 C {devices/lab_pin.sym} 990 600 0 1 {name=l127 sig_type=std_logic lab=vss}
 T {half the pmos} 1040 592 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1550 120 0 0 {name=Mpass_p2 l=0.13u w=3u ng=1 m=\{max(1,floor(copies/24+0.5))\} model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 120 0 0 {name=Mpass_p2 l=0.13u w=3u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_pmos spiceprefix=X}
 N 1570 70 1570 90 {lab=pass_mid}
 C {devices/lab_pin.sym} 1570 70 0 0 {name=l128 sig_type=std_logic lab=pass_mid}
 N 1510 120 1530 120 {lab=clk}
@@ -260,7 +260,7 @@ N 1570 120 1690 120 {lab=vdd}
 C {devices/lab_pin.sym} 1690 120 0 1 {name=l131 sig_type=std_logic lab=vdd}
 T {in series with Mpass_p1, same width} 1740 112 0 0 0.2 0.2 {}
 T {Buffers from the latch to the nand gates} 2210 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 120 0 0 {name=Mbuf_p l=0.13u w=\{2*wnand\} ng=1 m=\{max(1,floor(copies/4+0.5))\} model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 120 0 0 {name=Mbuf_p l=0.13u w=\{2*wnand\} ng=1 m=\{max(1,floor((copies+3)/4))\} model=sg13_lv_pmos spiceprefix=X}
 N 2270 70 2270 90 {lab=vdd}
 C {devices/lab_pin.sym} 2270 70 0 0 {name=l132 sig_type=std_logic lab=vdd}
 N 2210 120 2230 120 {lab=latch_n}
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 2270 170 0 0 {name=l134 sig_type=std_logic lab=on}
 N 2270 120 2390 120 {lab=vdd}
 C {devices/lab_pin.sym} 2390 120 0 1 {name=l135 sig_type=std_logic lab=vdd}
 T {one copy for every four nand copies, so it fans out about three} 2440 112 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 280 0 0 {name=Mbuf_n l=0.13u w=\{wnand\} ng=1 m=\{max(1,floor(copies/4+0.5))\} model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 280 0 0 {name=Mbuf_n l=0.13u w=\{wnand\} ng=1 m=\{max(1,floor((copies+3)/4))\} model=sg13_lv_nmos spiceprefix=X}
 N 2270 230 2270 250 {lab=on}
 C {devices/lab_pin.sym} 2270 230 0 0 {name=l136 sig_type=std_logic lab=on}
 N 2210 280 2230 280 {lab=latch_n}
@@ -280,7 +280,7 @@ C {devices/lab_pin.sym} 2270 330 0 0 {name=l138 sig_type=std_logic lab=vss}
 N 2270 280 2390 280 {lab=vss}
 C {devices/lab_pin.sym} 2390 280 0 1 {name=l139 sig_type=std_logic lab=vss}
 T {half the pmos} 2440 272 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 440 0 0 {name=Mbuf_dummy_p l=0.13u w=\{2*wnand\} ng=1 m=\{max(1,floor(copies/8+0.5))\} model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 440 0 0 {name=Mbuf_dummy_p l=0.13u w=\{2*wnand\} ng=1 m=\{max(1,floor((copies+7)/8))\} model=sg13_lv_pmos spiceprefix=X}
 N 2270 390 2270 410 {lab=vdd}
 C {devices/lab_pin.sym} 2270 390 0 0 {name=l140 sig_type=std_logic lab=vdd}
 N 2210 440 2230 440 {lab=on}
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 2270 490 0 0 {name=l142 sig_type=std_logic lab=off}
 N 2270 440 2390 440 {lab=vdd}
 C {devices/lab_pin.sym} 2390 440 0 1 {name=l143 sig_type=std_logic lab=vdd}
 T {half of Mbuf_p, the dummy gate may settle a cycle late} 2440 432 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 600 0 0 {name=Mbuf_dummy_n l=0.13u w=\{wnand\} ng=1 m=\{max(1,floor(copies/8+0.5))\} model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 600 0 0 {name=Mbuf_dummy_n l=0.13u w=\{wnand\} ng=1 m=\{max(1,floor((copies+7)/8))\} model=sg13_lv_nmos spiceprefix=X}
 N 2270 550 2270 570 {lab=off}
 C {devices/lab_pin.sym} 2270 550 0 0 {name=l144 sig_type=std_logic lab=off}
 N 2210 600 2230 600 {lab=on}

@@ -280,22 +280,23 @@ the first cut and both rows stay open with the figures of entry 11.
 19 Switch-gate stage starved at slow_cold
 -----------------------------------------
 
-The static replica of entry 18 left slow_cold at 0.83 V. drv_rail now has a
-second loop, which holds vrail at no less than 2.2 times the source-gate
-voltage of a diode-connected lv pmos (120/0.13 um) fed from the bias of
-VBIAS. Its own amplifier drives its own pass device (1000/0.13 um) in
-parallel with the main one, so the loop that asks for more sets the rail and
-the other's pass device turns off. A bare diode voltage could not serve,
-because the reference current moves against the pmos: 5.1 uA at slow_cold
-and 15 uA at fast, which left only 0.11 V between the two where the rail
-needs 0.19 V. The diode runs in weak inversion and the amplifier compares a
-1/2.2 tap of the bleed divider with it. The floor is 0.71 V at tt and 0.74 V
-at fast, 152 and 56 mV under the main loop, and sets slow_cold at 0.97 V.
-There the full bench on the schematic gave 13.1 dBm at 41.9 % (7.1 dBm and
-22.5 % before), and the switch gates peak at 1.01 to 1.03 V. rail_loop gives
-89.4 degrees for the floor loop at slow_cold, and 111.5 degrees at ss,
-11 C and 1.08 V, where both pass devices conduct (68 % in the floor loop).
-The floor adds 59 uW at tt.
+The static replica of entry 18 left slow_cold at 0.83 V. In the revision-3
+snapshot (commit fbee465, not in the product) drv_rail has a second loop,
+which holds vrail at no less than 2.2 times the source-gate voltage of a
+diode-connected lv pmos (120/0.13 um) fed from the bias of VBIAS. Its own
+amplifier drives its own pass device (1000/0.13 um) in parallel with the
+main one, so the loop that asks for more sets the rail and the other's pass
+device turns off. A bare diode voltage could not serve, because the
+reference current moves against the pmos: 5.1 uA at slow_cold and 15 uA at
+fast, which left only 0.11 V between the two where the rail needs 0.19 V.
+The diode runs in weak inversion and the amplifier compares a 1/2.2 tap of
+the bleed divider with it. The floor is 0.71 V at tt and 0.74 V at fast, 152
+and 56 mV under the main loop, and sets slow_cold at 0.97 V. There the full
+bench on the schematic gave 13.1 dBm at 41.9 % (7.1 dBm and 22.5 % before),
+and the switch gates peak at 1.01 to 1.03 V. rail_loop gives 89.4 degrees
+for the floor loop at slow_cold, and 111.5 degrees at ss, 11 C and 1.08 V,
+where both pass devices conduct (68 % in the floor loop). The floor adds 59
+uW at tt.
 
 20 Dummy gate missed the drain-side charge
 ------------------------------------------
@@ -318,15 +319,15 @@ and their drain peaks at 1.39 V at fast.
 21 Extracted core in the whole-circuit benches
 ----------------------------------------------
 
-Every bench first stopped because the drawn core did not match its
-schematic: the schematic's segment scales were passed down from boxtone,
-and the core's own defaults were 1. The frozen scales now stand on the
-drac_core line too, written there by make linearize, and the LVS netlist
-rule fails when the two lines differ. The stress benches then stopped on
-the probes of the middle nodes, because extraction names a net after the
-schematic only where the match is unique, and the parallel devices of bits
-14, 18 and 19 came out unnamed. The finger merge now names every node
-between a switch's lv and hv device by its schematic path.
+Every bench of the revision-3 snapshot first stopped because the drawn core
+did not match its schematic: the schematic's segment scales were passed down
+from boxtone, and the core's own defaults were 1. The frozen scales now
+stand on the drac_core line too, written there by make linearize, and the
+LVS netlist rule fails when the two lines differ. The stress benches then
+stopped on the probes of the middle nodes, because extraction names a net
+after the schematic only where the match is unique, and the parallel devices
+of bits 14, 18 and 19 came out unnamed. The finger merge now names every
+node between a switch's lv and hv device by its schematic path.
 
 22 Regulated design on the extracted core
 -----------------------------------------
@@ -463,4 +464,136 @@ copies drive the clock gates from the latch. The tt sweep then had no runt
 and no wrong step (INL 4.28 LSB), and at slow_cold the wrong step was gone
 (1307.2 to 1323.7 mV) with 2 runts left on g18, whose latch output still
 reaches the clock gate late. Bit 19's first pulse after it turns on is still
-dropped at slow and slow_cold. The sweeps at slow and fast were not run.
+dropped at slow and slow_cold. The sweeps of the snapshot (commit fbee465)
+at every corner then gave no wrong step anywhere, runt pulses only at
+slow_cold (2), and peak INL of 4.44, 15.5, 16.2 and 7.3 LSB at tt, slow,
+slow_cold and fast. At slow its rail row was not judged, because signoff
+takes a rail error of 0.22 mV against the 10 mV bound for a unit slip; the
+sweep bench of the snapshot needs as_printed for vrail_code_error_mv.
+
+28 Latch path longer than the clk low phase
+-------------------------------------------
+
+After the change of entry 27 the delay bench at slow_cold still gave one
+runt, the first pulse of bit 18 as it turned on. A probe of its drv_pre
+showed why: the window opened as rf_clk fell at 18.72 ns, and the bit
+reached the clock gates only at 19.03 ns, 10 ps before rf_clk rose again.
+The latch node took 130 ps to cross, because the keeper nmos, released by
+enable_n two gate delays after clk fell, held it against the pass pmos.
+Each of the two inverters that follow took a further 85 to 95 ps, because
+the latch inverter was fixed while the clock-gate buffer grew with the bit.
+A bench of drv_pre alone, with rf_clk through 50 ohm and 0.8 pF, puts the
+margin from the clock gates' input to the next rf_clk rise at -25 ps
+(turn on) and -72 ps (turn off) for bit 19 at slow_cold.
+
+The keeper nmos is now released by clk and clk_code themselves, through two
+parallel devices, so it never holds the latch against the pass gate, and
+the enable inverter is gone. The input buffers, pass gates, latch inverter
+and the nor that makes enable take one copy per 24 clock-gate copies (at
+least one), so bit 19 has four. The bench of drv_pre alone then gives bit
+19 a margin of 64 and 63 ps at slow_cold, 74 and 69 at slow, 155 and 158
+at tt and 206 and 209 at fast, and bit 0 84 ps at slow_cold. The added
+devices put about 11 % more load on rf_clk. With this change the delay
+bench at slow_cold gave no runt and no wrong step at either decoder delay,
+the sweep at slow_cold no runt and no wrong step (peak INL 15.7 LSB), and
+the full bench at tt 13.69 dBm at 44.1 %, against 13.68 dBm before.
+
+29 Gate wiring padded to the bit
+--------------------------------
+
+Entry 26 left every bit 0 of the extracted core late by up to 23 ps at tt
+and 32 ps at slow_cold. Fitting the extracted wiring of each driver net
+against the bit's weight W gave a part that does not scale: 5.2 fF on the
+switch gate, 1.85 fF on the driver's middle node and 0.97 fF on its input.
+Ideal capacitors to vss, added to an extracted netlist so that each net
+carried bit 0's wiring times W/W0, brought the edge spread to 2.9 ps at tt
+and 5.5 ps at slow_cold, with the pulse width then set by segment (190 to
+208 ps at slow_cold). The segments' driver fingers were 0.281 to 0.355 of
+a unit wide, and narrow fingers slow the fall more than the rise.
+
+The pads are now drawn. Each net of bits 1 to 19, on the switch side and
+on the dummy side, has a pad to vss that brings its extracted wiring to
+bit 0's times the bit's weight, within 0.3 fF after four rounds of
+extraction: 78 cap_cmim of 4.1 fF and more, and 31 Metal5 plates under the
+vss band for the smaller ones (drawn by the layout script from the `cpad`
+lines of drac_core and left out of its LVS netlist). They add about 2.5 pF,
+827 fF of it on the switch gates. Each dummy net is padded to its switch
+side's target, because a dummy padded to its own bit 0 left the rail
+current at codes 0 and 127 5.7 % apart (0.6 to 0.9 % now). drv_final
+brings out mid, mid_dummy and gate_dummy for the pads. A finger of 0.33 of
+a unit (f = 2, 2, 3 and 5) kept the per-copy driver fingers within 0.312
+to 0.355 of a unit for the scales of entry 22. The pads slow every chain to bit 0's speed, which cut
+the pulse to 180 ps and left 12.00 dBm at slow_cold, so the switch-gate
+stage leans to its pull-up (pmos 0.56, nmos 0.09 of the switch width).
+
+With the scales of entry 22, on the extracted core, the full bench then gave edge and width spreads of
+3.5 and 3.5 ps at tt, 3.6 and 3.8 at slow, 4.9 and 7.0 at slow_cold and
+4.4 and 2.7 at fast (22.7 to 32.1 and 4.8 to 18.5 ps before), at 13.63,
+13.19, 12.58 and 13.94 dBm. The supply at tt rose from 91.8 to 97.3 mW.
+
+After the scaling of entry 31 the pads were sized again by the same rule
+(three rounds of extraction, every net within 0.4 fF). With the new scales
+a finger of 0.33 gives f = 2, 2, 2 and 6 and fingers of 0.341, 0.344, 0.396
+and 0.306 of a unit, and segment 2, with the widest, gives pulses 5 to 8 ps
+wider than segments 0 and 1 at slow_cold (11 to 12 ps of spread). A finger
+of 0.37 (f = 2, 2, 2 and 5, 0.341 to 0.396) gave the same spread. The new
+scales also moved the substrate-tie strips of the switch and driver columns
+against the tie bus so that Magic cut their contacts 0.155 um from the bus
+contacts (56 Cnt.b errors); the column strips now keep their contacts out
+of the bus band.
+
+30 Rail replica mismatch under the INL samples
+----------------------------------------------
+
+With the fixes of entries 28 and 29 the inl bench at tt gave 2.85 to
+6.21 LSB over its eight mismatch samples, against 4.48 LSB in the sweep
+without mismatch. The full-code amplitude spread by 3 % (sigma 44 mV) and
+vrail by about 15 mV, and the peak INL followed vrail, smallest near
+0.845 V and largest at either end, as it does across the corners. The rail's
+replica was one sixteenth of a switch unit (1.31 um of lv width), whose
+threshold mismatch alone moves vrail by about 10 mV. The replica is now
+half a switch unit of eight fingers, fed eight times the current with its
+level-shift resistor eight times lower, so the loop gain is unchanged and
+0.45 mA more is drawn. The samples then gave 3.14 to 5.41 LSB, with vrail
+from 0.833 to 0.874 V, because the current mirrors, resistors and
+amplifier pair of drv_rail add mismatch of the same order. The scaling of
+entry 31 then lowered the typical INL under them.
+
+31 Segment endpoints balanced against the bow
+---------------------------------------------
+
+The scaling gave each segment a quarter of the full-code amplitude, which
+puts the segment endpoints on the endpoint line and leaves each segment's
+bow whole: at tt code 112 sat 3.5 LSB above the chord from 95 to 127,
+because the output compresses towards full code. The scaling step now
+chooses the INL at codes 31, 63 and 95 by a small linear program that
+minimises the largest INL at the endpoints and at the midpoints 16, 48, 80
+and 112, taking each midpoint's bow from its chord as fixed, and scales
+each segment to reach those endpoints. A linear law gives the old result,
+and a bow of 3.5 LSB in the top segment leaves 2.4 LSB. ``make
+linearize`` now draws and extracts the core before each pass, because the
+core follows the scales. On the design of entries 28 to 30 it ran five
+passes at tt (peak INL 3.92, 3.23, 2.81, 2.82 and 2.95 LSB) and froze
+s0 to s3 at 0.6827, 0.6877, 0.7924 and 1.8372, with the wiring pads of
+entry 29 sized again for them. Its sweep of every corner then gave 2.95,
+14.03, 4.04 and 11.63 LSB at tt, slow, slow_cold and fast, with no runt and
+no wrong step.
+
+32 Rail offset at slow_cold
+---------------------------
+
+At slow_cold, where the floor loop alone regulates, the rail of the full
+and sweep benches sat 9.5 to 11.5 mV above the reference rail, while the
+other corners stayed within 2.7 mV. In the sweep it rose by about 10 mV in
+the first 8 ns and then stayed flat to within 1 mV for 60 ns, far faster
+than the loop, whose crossover is 0.2 MHz. Neither 64 % more decoupling in
+drv_rail (10.1 mV), a 0.6 pF filter on the floor amplifier's divider tap
+(9.85 mV) nor the floor's compensation capacitor taken to vdd in place of
+vrail (16.5 mV) removed it. The preset load did: each 1 % less c_switching
+lowered it by 0.7 mV, and 5.25 pF in place of rail_loop's 6.13 pF starts
+the rail where it stays, 0.9 mV from the reference. The load under the
+real drivers at slow_cold is therefore about 15 % below the figure of
+rail_loop, whose gate drive is ideal. The bench had started the pass
+device for a load that it did not see, and the loop would have taken
+microseconds to pull the rail back. With the rail where it settles, the output power at
+slow_cold is 12.2 dBm in place of 12.7 dBm.

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the
-requirements and the plan, working by reading and calculation. A second
+The plan was reviewed before design work from the requirements and the
+plan alone, by reading and calculation. A second
 review of the plan added three cases, and the first transistor-level cut and
 revision 3 of the plan were reviewed in turn (findings 14 to 28). Each table
 gives the failing case, its severity, the fix or the reason for none, and the
@@ -159,12 +159,10 @@ The second review added the three cases below.
 
 The first cut's netlists, sign-off figures and waveforms were read at every
 corner, and revision 3 of the plan was reviewed by reading and calculation.
-Revision 3 was then built as a first cut (commit 6038751) and backed out of
-the product, because it missed rows that the first cut meets (design notes,
-entry 18). It was built again with a driver-PMOS floor on the rail, split
-dummy loads and the drawn core extracted (design notes, entries 19 to 22),
-and is kept as a snapshot out of the product for the same reason. The table
-gives where each finding stands in the product.
+Revision 3 is now the product, with its rail floor, split dummies, drawn
+and padded core, scaled latch path and balanced segment endpoints (design
+notes, entries 18 to 32). Figures are those of the CI run named in the
+README, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -179,43 +177,41 @@ gives where each finding stands in the product.
      - rho is 1.49 at tt, 0.46 at slow, 0.65 at slow_cold and 3.11 at fast,
        so the tt-frozen scaling leaves 14 to 19 LSB.
      - Serious
-     - Open. A rail regulated against a static replica with a driver-pmos
-       floor gave 4.0, 15.2, 15.8 and 7.6 LSB at tt, slow, slow_cold and
-       fast on the extracted core, because slow reaches rho 2.50 in dropout
-       against 1.49 at tt.
-     - ``sweep`` at every corner (``inl_peak``), pending ``driver_rail``
+     - Partly fixed. drv_rail holds a replica's on-resistance with a floor
+       for slow_cold, and the scaling balances each segment's bow: 3.1,
+       13.8, 4.3 and 11.5 LSB at tt, slow, slow_cold and fast, because slow
+       reaches rho 2.50 in dropout against 1.49 at tt.
+     - ``sweep`` at every corner (``inl_peak``), pending
    * - 15
      - The smallest gate pulse is 36 ps narrower than the largest at tt,
        because chains are clamped to minimum sizes and every gate carries
        8 fF of wire.
      - Serious
-     - Open in the product. Unit-chain drivers of single-finger copies gave
-       spreads of 5 to 8 ps on the schematic of revision 3, and 24 to 37 ps
-       of rising edge on its extracted core, whose gate wiring does not
-       scale with the bit. ``full`` prints both spreads.
-     - ``full`` (``gate_width_spread_ps``, ``gate_edge_spread_ps``),
-       pending ``driver_delay``
+     - Fixed at tt, slow and fast. Unit-chain drivers of single-finger
+       copies, and wiring pads that bring every driver net to bit 0's
+       wiring times the bit's weight: edge spread 2.5 to 4.3 ps, width
+       spread 2.5 to 4.4 ps, and 11 ps of width at slow_cold, where
+       segments with wider driver fingers give wider pulses.
+     - ``full`` (``gate_width_spread``, ``gate_edge_spread``), pending at
+       slow_cold
    * - 16
      - Output power at slow is 11.1 dBm, limited by the lv drive.
      - Serious
-     - Open. Revision 3 with the rail's floor gave 13.1 to 14.0 dBm at every
-       corner on the extracted core, and is out of the product for its runt
-       pulses and a wrong step at slow.
-     - ``full`` at slow (``pout_full``), pending
+     - Fixed. 12.5 to 14.0 dBm at every corner on the extracted core.
+     - ``full`` at every corner (``pout_full``)
    * - 17
      - R_L' set by C_m follows cap_cmim and moves rho by about 22 % against an
        rppd reference.
      - Serious
-     - Open in the product. A shunt L_m sets R_L' at 15 ohm in revision 3.
-     - pending ``network_shunt_inductor``
+     - Fixed. A shunt L_m sets R_L' at 15 ohm.
+     - ``full`` (``pout_full``, ``drain_eff_full``)
    * - 18
      - The stress rows pass by 10 mV (lv) and 56 mV (hv), because the
        off-state middle node follows VBIAS and the hv threshold.
      - Serious
-     - Open in the product. A divider with an hv diode in its lower leg is
-       designed and waits for the network's drain peak.
-     - ``vds_*`` rows on ``full`` and ``code32``, pending
-       ``cascode_bias_diode``
+     - Fixed. The divider has an hv diode in its lower leg; peaks of 1.534
+       V (lv) and 2.054 V (hv) at full code.
+     - ``vds_*`` rows on ``full`` and ``code32``
    * - 19
      - One fault run took 14 of 21 CI minutes, and the model, extraction and
        faults would put CI past 120 minutes on two cores.
@@ -226,8 +222,8 @@ gives where each finding stands in the product.
    * - 20
      - The drain rings down only to 0.7 to 0.8 V before turn-on.
      - Minor
-     - Open in the product. The revision 3 network turned on at 0.95 to
-       1.10 V at fast with a larger stack.
+     - Fixed with the revision-3 network and its larger stack, which turned
+       on at 0.95 to 1.10 V at fast.
      - ``full`` (``drain_eff_full``)
    * - 21
      - The decoder's minimum and maximum output delay were simulated once at
@@ -240,24 +236,23 @@ gives where each finding stands in the product.
      - The rail's load steps from nothing at code 0 to about 7 mA, which a
        slow amplifier cannot follow.
      - Serious
-     - Fixed in the revision-3 snapshot, not in the product. Dummies split
-       into a plain half and a half whose drain is refilled to vdd draw the
-       switch gate's charge within 1.8 % at every corner, and the sweep's
-       rail means lie within 8.8 mV of the settled rail.
-     - pending ``driver_rail``
+     - Fixed. Dummies split into a plain half and a half whose drain is
+       refilled to vdd, padded like their switch side, draw the switch
+       gate's charge within 1 %; the sweep's rail means lie within 2.7 mV
+       of the settled rail except at slow_cold (10.8 mV, entry 32).
+     - ``vrail_settled_sweep``, pending at slow_cold
    * - 23
      - slow cannot reach rho 1.0, so the target is slow's own rho in
        dropout.
      - Serious
-     - Open. On the extracted 15.75 um unit slow reaches 2.50 in dropout
-       and the replica holds tt at 1.49.
-     - pending ``driver_rail``
+     - Open. On the extracted unit slow reaches 2.50 in dropout and the
+       replica holds tt at 1.49.
+     - ``sweep`` (``inl_peak``), pending
    * - 24
      - Supply power recomputes to 99 to 105 mW at tt.
      - Serious
-     - Fixed in revision 3 by a pass device from VDD and a 1/16 replica:
-       91.6 mW at tt on its extracted core. The product's first cut draws
-       73.4 mW.
+     - Fixed. A pass device from VDD and a replica of half a switch unit:
+       98.7 mW at tt on the extracted core.
      - ``full`` at tt (``supply_power_full``)
    * - 25
      - Mismatch, four-corner sweeps, model runs and four faults reach 190 to
@@ -271,17 +266,19 @@ gives where each finding stands in the product.
      - Off-core decoupling is fed through a route that a C-only extraction
        never sees.
      - Minor
-     - In revision 3, 101 pF on vrail and 30 pF on vcas are drawn inside
-       drac_core.
-     - pending ``drac_core_layout``
+     - Fixed. 101 pF on vrail and 30 pF on vcas are drawn inside drac_core.
+     - ``signoff/drac_core.toml`` (extraction), every bench
    * - 27
      - The divider node follows VBIAS less the hv gate-source voltage.
      - Minor
-     - Open. The divider waits for the drain peak of the new network.
-     - pending ``cascode_bias_diode``
+     - Fixed. The divider's lower leg holds an hv diode.
+     - ``vds_*`` rows
    * - 28
      - Units at codes 16 to 32 carry 1.7 times the full-code current per
        unit.
      - Minor
-     - Open, to be checked on the regulated design at tt and fast.
-     - pending ``driver_rail``
+     - Not checked on the regulated design. A DC sweep of the whole array
+       at each corner's rail puts its knee between 0.24 and 0.27 A, against
+       a full-code peak of 0.18 A, so 1.7 times that current per unit would
+       current-limit; the transient check at codes 16 to 32 was not run.
+     - not covered

@@ -408,6 +408,20 @@ proc ptap_strip {x0 y0 x1 y1} {
     }
 }
 
+# A tie strip that runs into the bus tap keeps its contacts out of the bus,
+# because Magic cuts each contact tile on its own grid and two grids that
+# meet can land closer than Cnt.b allows.
+proc tap_column {x0 y0 x1 y1} {
+    global tap_y0 tap_y1
+    rect psd $x0 $y0 $x1 $y1
+    set spans [list [list [expr {$y0 + 0.2}] [expr {min($y1 - 0.2, $tap_y0 - 0.25)}]] \
+                    [list [expr {max($y0 + 0.2, $tap_y1 + 0.25)}] [expr {$y1 - 0.2}]]]
+    foreach span $spans {
+        lassign $span c0 c1
+        if {$c1 - $c0 >= 0.4} { rect psc [expr {$x0 + 0.08}] $c0 [expr {$x1 - 0.08}] $c1 }
+    }
+}
+
 proc ntap_strip {x0 y0 x1 y1} {
     rect nsd $x0 $y0 $x1 $y1
     rect nsc [expr {$x0 + 0.2}] [expr {$y0 + 0.08}] [expr {$x1 - 0.2}] [expr {$y1 - 0.08}]
@@ -606,7 +620,7 @@ proc switch_column {sw x0} {
     }
 
     # substrate ties on the left
-    ptap_strip [expr {$x0 + 0.15}] [expr {$tap_y0 + 0.1}] [expr {$x0 + 0.55}] 0.0
+    tap_column [expr {$x0 + 0.15}] [expr {$tap_y0 + 0.1}] [expr {$x0 + 0.55}] 0.0
     rect metal1 [expr {$x0 + 0.15}] [expr {$tap_y0 + 0.1}] [expr {$x0 + 0.55}] 0.0
 
     return [dict create x1 [expr {$bx1 + $right_margin}] gate_y0 $gate_y0 gate_y1 $gate_y1 \
@@ -653,7 +667,7 @@ proc driver_column {column x0 ports loads} {
         lassign [bar $n bottom] bar_y0 bar_y1
         rect metal1 [expr {$cx - $half + 0.05}] $join_y [expr {$cx + $half - 0.05}] $bar_y1
 
-        ptap_strip [expr {$x0 + 0.15}] [expr {$join_y + 0.8}] [expr {$x0 + 0.55}] [expr {$tap_y0 + 0.1}]
+        tap_column [expr {$x0 + 0.15}] [expr {$join_y + 0.8}] [expr {$x0 + 0.55}] [expr {$tap_y0 + 0.1}]
         rect metal1 [expr {$x0 + 0.15}] [expr {$join_y + 0.8}] [expr {$x0 + 0.55}] [expr {$tap_y0 + 0.1}]
     }
 

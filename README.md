@@ -21,7 +21,7 @@ linearization sizes each segment at the typical corner.
 ## Results
 
 The table below gives the figures of the CI run of 2026-12-20 on commit
-4bc4da7 (`.ci/run` in a fresh clone), which ended SIGNOFF OPEN. Every figure
+66b2fda (`.ci/run` in a fresh clone), which ended SIGNOFF OPEN. Every figure
 comes from the schematic (S), with junction areas and estimated wire loads.
 Nothing is drawn or extracted in the product yet, and the model is not built.
 Stress is the peak over the whole run at the fast process, the worst of
@@ -31,20 +31,20 @@ temperature -40 and 85 C and VBIAS 3.0 and 3.6 V.
 |--------------------------------------------|-------|-------|-----------|-------|-----------|--------|
 | Output power, code 127 (dBm)               | 14.6  | 11.1  | 12.2      | 16.1  | >= 12     | S      |
 | Drain efficiency, code 127 (%)             | 48.3  | 36.0  | 41.9      | 54.0  | >= 30     | S      |
-| Supply power, code 127 (mW)                | 73.4  |       |           |       | <= 100    | S      |
+| Supply power, code 127 (mW)                | 73.5  |       |           |       | <= 100    | S      |
 | Peak INL, sweep, scaling frozen at tt (LSB)| 3.5   | 17.7  | 14.3      | 18.8  | <= 5      | S      |
-| Peak INL, inl bench, 8 mismatch samples at tt (LSB) | 4.50 |  |         |       | <= 5      | S      |
+| Peak INL, inl bench, 8 mismatch samples at tt (LSB) | 4.49 |  |         |       | <= 5      | S      |
 | Wrong steps in the 16-code sweep           | 0     | 0     | 0         | 0     | 0         | S      |
 | Runt pulses in the sweep                   | 0     | 0     | 0         | 0     | 0         | S      |
 | Runt pulses and wrong steps, decoder delay 1 ps and 1.8 ns | 0 | 0 | 0   | 0     | 0         | S      |
-| Peak sg13_lv VDS, code 127 (V)             |       |       |           | 1.590 | <= 1.6    | S      |
-| Peak sg13_hv VDS, code 127 (V)             |       |       |           | 2.944 | <= 3.0    | S      |
-| Peak sg13_lv VDS, code 32 (V)              |       |       |           | 1.522 | <= 1.6    | S      |
+| Peak sg13_lv VDS, code 127 (V)             |       |       |           | 1.576 | <= 1.6    | S      |
+| Peak sg13_hv VDS, code 127 (V)             |       |       |           | 2.760 | <= 3.0    | S      |
+| Peak sg13_lv VDS, code 32 (V)              |       |       |           | 1.521 | <= 1.6    | S      |
 | Peak sg13_hv VDS, code 32 (V)              |       |       |           | 1.092 | <= 3.0    | S      |
-| Drain efficiency at code 63 (%), stretch   | 24.4  | 12.1  | 15.4      | 35.5  | >= 15     | S      |
+| Drain efficiency at code 63 (%), stretch   | 24.4  | 12.1  | 15.3      | 35.5  | >= 15     | S      |
 | Back-off of code 63 from code 127 (dB)     | 6.0   | 8.9   | 8.3       | 3.9   |           | S      |
-| Gate pulse width spread, code 127 (ps)     | 25.3  | 46.9  | 46.1      | 12.0  |           | S      |
-| Gate rising-edge spread, code 127 (ps)     | 26.7  | 35.0  | 32.2      | 23.7  |           | S      |
+| Gate pulse width spread, code 127 (ps)     | 25.3  | 46.9  | 45.9      | 12.0  |           | S      |
+| Gate rising-edge spread, code 127 (ps)     | 26.8  | 34.9  | 32.2      | 23.7  |           | S      |
 | vcas ripple at code 127 (mV)               | 39    | 26    | 27        | 56    |           | S      |
 
 The supply power is that of the transistor-level supplies (VDD_PA, VDD and
@@ -52,15 +52,21 @@ VBIAS). The decoder runs as RTL in the benches, and its power will be added
 from the flow's report once the flow is built. The back-off row holds code 63,
 which is 6 dB below code 127 only at tt because of the INL at the other
 corners. The INL bench visits the nine INL codes from reset, each held one
-clk_code period, and reads 4.25 LSB at tt without mismatch against the
+clk_code period, and reads 4.0 to 4.5 LSB over the samples at tt against the
 sweep's 3.5 LSB, because each of its steps spans 15 to 17 codes.
 
-Revision 3 of the design (a switch-gate rail regulated against a replica,
-driver chains built from one unit with dummy gate loads, a shunt-inductor
-match and a drawn core with clean DRC and LVS) was built as a first cut in
-commit 6038751. It met the output power at slow (13.3 dBm) but left slow_cold
-without output, so the product stays on the first cut. Design notes entry 18
-records it, and `signoff/pending` lists its parts.
+Revision 3 of the design regulates the supply of the switch-gate stage
+(drv_rail) against a replica, with a floor set by a driver-PMOS replica,
+builds every driver chain from one unit with dummy gate loads, matches the
+network with a shunt inductor and draws drac_core, with clean DRC and LVS.
+Its snapshot (commit fbee465), run on the extracted core, gave 13.1 to
+14.0 dBm and 39 to 46 % at every corner. Before the latch of drv_pre was
+buffered it had runt pulses and a wrong step at slow and slow_cold, and
+after it two runt pulses remain at slow_cold, which the first cut does not
+have, and its peak INL is 4.4, 15.5, 16.2 and 7.3 LSB, so the product stays
+on the first cut. Design notes entries 18 to 22,
+26 and 27 record it, entry 25 the crossed corners of `make crossed`, and
+`signoff/pending` lists its parts.
 
 The plots below come from the sign-off run of 2026-12-19 on commit d1e8cf2,
 whose circuit is the one above, and were drawn by
@@ -84,6 +90,7 @@ On a fresh machine with the tools below, from the project root:
 |--------------|---------------------------------------------------------------------|
 | `make sim`   | builds the netlists and runs the full-code bench at tt              |
 | `make check` | builds everything, runs the unit tests and `signoff run` on every configuration, then prints `signoff/pending` |
+| `make crossed` | runs the full bench at the three crossed corners of `signoff/crossed/crossed.toml`, outside CI |
 
 `make char` runs the stack characterization bench at each corner (on-resistance
 at the full-code current peak and the drain charge curve). `make linearize` repeats the segment scaling at tt until it converges and then
@@ -102,20 +109,24 @@ that failed is listed in `signoff/pending`.
 
 Each bench prints `wall_s_per_ns`, the wall time of its ngspice run per
 simulated nanosecond on one thread. The netlist has about 530 MOS devices
-(400 of them in the 20 drv_pre latches and gates). With eight runs sharing
-the 8 cores, the runs of the CI took 13 to 15 s per simulated ns, about twice
-the rate of a run alone. The benches simulate 23.5 ns (full), 12 ns (code32),
-26.5 ns (backoff), 67 ns (sweep), 37 ns (inl) and 21 ns (delay), because each
-code must be held a whole clk_code period of 4 ns.
+(400 of them in the 20 drv_pre latches and gates). The benches keep trtol at
+7 under XSPICE and integrate trapezoidally with KLU (design notes, entry
+24), and with eight runs sharing the 8 cores the runs of the CI took 4 to
+6 s per simulated ns. The benches simulate 23.5 ns (full), 12 ns (code32),
+26.5 ns (backoff), 67 ns (sweep), 37 ns (inl) and 21 ns (delay), because
+each code must be held a whole clk_code period of 4 ns.
 
-The CI run of 2026-12-20 on commit 4bc4da7, `.ci/run` in a fresh clone with
-an empty HOME, took 2683 s (44.7 minutes) on 8 cores. Its 38 ngspice runs add
-up to 264 CPU-minutes of wall time (from each run's deck to its log), over
-the 200 CPU-minutes that the plan budgets: the eight mismatch samples of inl
-take 64 and the eight delay runs 36. The spec phase took 2032 s and the
-planted fault, one sweep at tt, 629 s. On a 2-core machine the 1141 simulated
-ns should take about 70 minutes at the 6 to 7 s/ns of an uncontended run,
-which is an estimate and has not been run.
+The CI run of 2026-12-20 on commit 66b2fda, `.ci/run` in a fresh clone with
+an empty HOME, took 1223 s (20.4 minutes) on 8 cores. Its 38 ngspice runs
+add up to 120 CPU-minutes of wall time (from each run's deck to its log),
+within the 200 CPU-minutes that the plan budgets: the eight mismatch samples
+of inl take 30, the sweeps 30, the full runs 19, the delay runs 17, backoff
+14, code32 5 and the planted fault's sweep 5. The spec phase took 904 s and
+the faults phase 306 s, while other simulations shared the machine. A
+second run on commit 953f8ce, whose product files are those of 66b2fda, gave
+the same figures in 910 s with 80.5 CPU-minutes. On a 2-core machine the
+1141 simulated ns should take about 45 minutes, which is an estimate from
+that run and has not been run.
 
 ## Layout of the repository
 
