@@ -10,11 +10,13 @@ The code gates the phase-modulated RF clock into 20 cascoded switches that
 share one class-E network, so the output amplitude follows the number of
 switch units that conduct.
 
-The switch array has four thermometer segments of five binary-weighted
-switches. Each switch is one sg13_lv_nmos (L 0.13 um) under one sg13_hv_nmos
+The switch-gate stage runs from a rail regulated on the die (drv_rail),
+which holds the on-resistance of a replica switch and has a floor for the
+slow, cold corner. The switch array has four thermometer segments of five
+binary-weighted switches. Each switch is one sg13_lv_nmos (L 0.13 um) under one sg13_hv_nmos
 (L 0.45 um), with binary weights set by finger count. Piecewise AM-AM
-linearization scales the finger width of each segment so that every segment
-adds the same output amplitude at the typical corner. The scaling is frozen
+linearization scales the finger width of each segment so that the INL at
+the segment endpoints balances each segment's bow at the typical corner. The scaling is frozen
 there, and no trim is applied.
 
 2 Differences from the published design
@@ -73,33 +75,33 @@ at every corner, give no runt pulse and no wrong step at any corner.
 5 Electrical characteristics
 ----------------------------
 
-The table below gives the results of the run named in the README at each
-corner. Figures marked S come from the schematic with junction areas and
-estimated wire loads.
+The table below gives the results of the CI run named in the README at each
+corner, with drac_core taken from its capacitance-only extraction and the
+other blocks from their schematics.
 
 ==========================================  =====  =====  =========  =====  ========
 Parameter                                   tt     slow   slow_cold  fast   Limit
 ==========================================  =====  =====  =========  =====  ========
-Output power, code 127 (dBm)                14.6   11.1   12.2       16.1   >= 12
-Drain efficiency, code 127 (%)              48.3   36.0   41.9       54.0   >= 30
-Supply power, code 127 (mW)                 73.4                            <= 100
-Peak INL, scaling frozen at tt (LSB)        3.5    17.7   14.3       18.8   <= 5
-Peak INL, 8 mismatch samples at tt (LSB)    4.50                            <= 5
+Output power, code 127 (dBm)                13.6   13.2   12.2       13.9   >= 12
+Drain efficiency, code 127 (%)              43.4   36.4   41.0       41.3   >= 30
+Supply power, code 127 (mW)                 98.2                            <= 100
+Peak INL, scaling frozen at tt (LSB)        2.8    14.0   5.3        11.2   <= 5
+Peak INL, 8 mismatch samples at tt (LSB)    8.19                            <= 5
 Wrong steps in the 16-code sweep            0      0      0          0      0
 Runt pulses in the sweep                    0      0      0          0      0
-Peak sg13_lv VDS, code 127 (V)                                       1.590  <= 1.6
-Peak sg13_hv VDS, code 127 (V)                                       2.944  <= 3.0
-Peak sg13_lv VDS, code 32 (V)                                        1.522  <= 1.6
-Peak sg13_hv VDS, code 32 (V)                                        1.092  <= 3.0
-Drain efficiency at code 63 (%), stretch    24.4   12.1   15.4       35.5   >= 15
+Peak sg13_lv VDS, code 127 (V)                                       1.536  <= 1.6
+Peak sg13_hv VDS, code 127 (V)                                       2.036  <= 3.0
+Peak sg13_lv VDS, code 32 (V)                                        1.526  <= 1.6
+Peak sg13_hv VDS, code 32 (V)                                        1.069  <= 3.0
+Drain efficiency at code 63 (%), stretch    20.8   23.5   17.7       16.3   >= 15
 ==========================================  =====  =====  =========  =====  ========
 
 The corners are tt (1.2 V, 27 C, VBIAS 3.3 V), slow (ss, 1.08 V, 85 C,
 VBIAS 3.0 V), slow_cold (ss, 1.08 V, -40 C, VBIAS 3.0 V) and fast (ff,
 1.32 V, -40 C, VBIAS 3.6 V). Stress figures are the worst over the fast
 process at -40 and 85 C and VBIAS 3.0 and 3.6 V, taken over the whole run
-from reset. Output power at slow and the INL away from tt do not meet their
-limits yet.
+from reset. The INL away from tt and under mismatch does not meet its
+limit yet.
 
 6 Device stress
 ---------------

@@ -339,7 +339,7 @@ one run per bench and corner, before the changes of entries 23, 24, 26 and
 blocks as schematics.
 
 ==============================  ======  ======  =========  ======
-Regulated rail, floor, extracted  tt    slow    slow_cold  fast
+Rail with floor, extracted      tt      slow    slow_cold  fast
 ==============================  ======  ======  =========  ======
 vrail (V)                       0.857   1.057   0.971      0.790
 Output power, code 127 (dBm)    13.6    13.2    13.1       14.0
@@ -556,8 +556,9 @@ half a switch unit of eight fingers, fed eight times the current with its
 level-shift resistor eight times lower, so the loop gain is unchanged and
 0.45 mA more is drawn. The samples then gave 3.14 to 5.41 LSB, with vrail
 from 0.833 to 0.874 V, because the current mirrors, resistors and
-amplifier pair of drv_rail add mismatch of the same order. The scaling of
-entry 31 then lowered the typical INL under them.
+amplifier pair of drv_rail add mismatch of the same order. In the CI run
+of entry 33, with the scaling of entry 31, the samples gave 2.50 to 8.19
+LSB, two of them over 5.
 
 31 Segment endpoints balanced against the bow
 ---------------------------------------------
@@ -597,3 +598,27 @@ rail_loop, whose gate drive is ideal. The bench had started the pass
 device for a load that it did not see, and the loop would have taken
 microseconds to pull the rail back. With the rail where it settles, the output power at
 slow_cold is 12.2 dBm in place of 12.7 dBm.
+
+33 Revision 3 in the product
+----------------------------
+
+With the changes of entries 28 to 32, revision 3 replaced the first cut in
+the product. The CI run named in the README gave, on the extracted core:
+
+==============================  ======  ======  =========  ======
+Revision 3, CI run              tt      slow    slow_cold  fast
+==============================  ======  ======  =========  ======
+Output power, code 127 (dBm)    13.65   13.21   12.19      13.95
+Drain efficiency (%)            43.4    36.4    41.0       41.3
+Peak INL, sweep (LSB)           2.83    14.03   5.28       11.24
+Gate width spread (ps)          5.0     5.9     11.9       2.9
+Gate edge spread (ps)           4.5     3.2     5.0        6.3
+Rail to settled, full (mV)      -1.5    -0.6    0.9        0.4
+==============================  ======  ======  =========  ======
+
+This is the third recorded attempt at inl_peak (after the two levers of
+entry 11 on the first cut and the static replica of entry 18). It holds
+tt, misses slow_cold narrowly, and leaves slow and fast 11 to 14 LSB out,
+because the rho that the replica holds at tt is not the rho of slow in
+dropout or of fast (entry 22). Under mismatch at tt the rail moves by
+about 15 mV, and two of the eight samples exceed 5 LSB (entry 30).

@@ -25,13 +25,13 @@ The first review found the cases below.
      - Covered by
    * - 1
      - Segment scaling frozen at tt with resistive switches leaves about
-       6 LSB at tt (code 112), +16 LSB at fast and -12 LSB at slow, because
-       the on-resistance moves across corners while full-code amplitude is
-       pinned.
+       6 LSB at tt (code 112), +16 LSB at fast and -12 LSB at slow,
+       because the on-resistance moves across corners while full-code
+       amplitude is pinned.
      - Serious
      - The scaling script reports the tt-frozen INL at slow and fast. The
-       two levers (R_L/R_on and the current-limited share) are compared on
-       transistors in the design notes.
+       two levers (R_L/R_on and the current-limited share) are compared
+       on transistors in the design notes.
      - ``sweep`` at every corner (``inl_peak``), ``boxtone.scaling
        --report``, pending while unmet
    * - 2
@@ -49,8 +49,8 @@ The first review found the cases below.
        benches start from reset and take the peak over the whole run.
      - ``full`` and ``code32`` from reset, decoder bench pending
    * - 4
-     - Decoder clock-to-Q plus buffer (0.45 ns slow) lands inside the
-       110 to 350 ps NAND window and truncates pulses.
+     - Decoder clock-to-Q plus buffer (0.45 ns slow) lands inside the 110
+       to 350 ps NAND window and truncates pulses.
      - Serious
      - A latch in drv_pre holds each bit while the NAND is open.
      - ``runt_pulses`` project row on ``sweep``
@@ -77,12 +77,12 @@ The first review found the cases below.
      - ``sweep`` (``function_typical``, ``function_corners``),
        ``tests/test_measure.py``
    * - 8
-     - 320 to 360 devices and extra stress points put CI at about
-       48 minutes on 8 cores.
+     - 320 to 360 devices and extra stress points put CI at about 48
+       minutes on 8 cores.
      - Serious
      - Shorter benches, measured rate, wall time recorded in the README.
-       Each code must be held a whole clk_code period (4 ns), so the sweep
-       runs 67 ns, not 53 ns.
+       Each code must be held a whole clk_code period (4 ns), so the
+       sweep runs 67 ns, not 53 ns.
      - CI wall time in the README
    * - 9
      - 40 pF of decoupling gives 0.2 to 0.28 V of vcas ripple.
@@ -102,9 +102,9 @@ The first review found the cases below.
    * - 12
      - Four fan-out-4 stages cannot give equal delay from 4 fF to 0.9 pF.
      - Minor
-     - Drivers scale with their switch, and above 16 units the whole chain
-       scales. The spread left at tt is not yet removed, and ``full``
-       prints it.
+     - Drivers scale with their switch, and above 16 units the whole
+       chain scales. The spread left at tt is not yet removed, and
+       ``full`` prints it.
      - pending ``driver_delay``
    * - 13
      - The model's VDB_MAX of 1.6 V for sg13_hv contradicts the 12 V
@@ -129,21 +129,23 @@ The second review added the three cases below.
      - Covered by
    * - 1
      - Bits that arrive at an rf_clk rise, with the latch transparent in
-       every rf_clk-low phase, cut a pulse already begun or split a carry.
+       every rf_clk-low phase, cut a pulse already begun or split a
+       carry.
      - Serious
-     - The drv_pre latch opens only while both rf_clk and clk_code are low,
-       two nanoseconds after the decoder launches, and closes before the
-       NAND opens. clk_code must change while rf_clk is high.
+     - The drv_pre latch opens only while both rf_clk and clk_code are
+       low, two nanoseconds after the decoder launches, and closes before
+       the NAND opens. clk_code must change while rf_clk is high.
      - ``runt_pulses`` on ``sweep``, and ``delay_runt_pulses`` and
-       ``delay_wrong_steps`` at 1 ps and 1.8 ns of decoder delay, at every
-       corner
+       ``delay_wrong_steps`` at 1 ps and 1.8 ns of decoder delay, at
+       every corner
    * - 2
      - Code 112 misses 5 LSB even with perfect segment endpoints when the
        array works as a conductance, and a lower R_on makes it worse.
      - Serious
-     - Not fixed. On transistors the bow within segment 3 gives 3.5 LSB at
-       tt, but the stack resistance spans 1.2 to 4.3 ohm across corners and
-       both levers of the plan leave 10 to 19 LSB away from tt.
+     - Not fixed. On transistors the bow within segment 3 gives 3.5 LSB
+       at tt, but the stack resistance spans 1.2 to 4.3 ohm across
+       corners and both levers of the plan leave 10 to 19 LSB away from
+       tt.
      - ``sweep`` (``inl_peak``), pending
    * - 3
      - A 22 ns run ends long before vcas settles (1.8 us), so lv stress
@@ -174,13 +176,13 @@ README, on the extracted core.
      - Fix
      - Covered by
    * - 14
-     - rho is 1.49 at tt, 0.46 at slow, 0.65 at slow_cold and 3.11 at fast,
-       so the tt-frozen scaling leaves 14 to 19 LSB.
+     - rho is 1.49 at tt, 0.46 at slow, 0.65 at slow_cold and 3.11 at
+       fast, so the tt-frozen scaling leaves 14 to 19 LSB.
      - Serious
-     - Partly fixed. drv_rail holds a replica's on-resistance with a floor
-       for slow_cold, and the scaling balances each segment's bow: 3.1,
-       13.8, 4.3 and 11.5 LSB at tt, slow, slow_cold and fast, because slow
-       reaches rho 2.50 in dropout against 1.49 at tt.
+     - Partly fixed. drv_rail holds a replica's on-resistance with a
+       floor for slow_cold, and the scaling balances each segment's bow:
+       2.8, 14.0, 5.3 and 11.2 LSB at tt, slow, slow_cold and fast,
+       because slow reaches rho 2.50 in dropout against 1.49 at tt.
      - ``sweep`` at every corner (``inl_peak``), pending
    * - 15
      - The smallest gate pulse is 36 ps narrower than the largest at tt,
@@ -189,19 +191,19 @@ README, on the extracted core.
      - Serious
      - Fixed at tt, slow and fast. Unit-chain drivers of single-finger
        copies, and wiring pads that bring every driver net to bit 0's
-       wiring times the bit's weight: edge spread 2.5 to 4.3 ps, width
-       spread 2.5 to 4.4 ps, and 11 ps of width at slow_cold, where
+       wiring times the bit's weight: edge spread 3.2 to 6.3 ps, width
+       spread 2.9 to 5.9 ps, and 11.9 ps of width at slow_cold, where
        segments with wider driver fingers give wider pulses.
      - ``full`` (``gate_width_spread``, ``gate_edge_spread``), pending at
        slow_cold
    * - 16
      - Output power at slow is 11.1 dBm, limited by the lv drive.
      - Serious
-     - Fixed. 12.5 to 14.0 dBm at every corner on the extracted core.
+     - Fixed. 12.2 to 13.9 dBm at every corner on the extracted core.
      - ``full`` at every corner (``pout_full``)
    * - 17
-     - R_L' set by C_m follows cap_cmim and moves rho by about 22 % against an
-       rppd reference.
+     - R_L' set by C_m follows cap_cmim and moves rho by about 22 %
+       against an rppd reference.
      - Serious
      - Fixed. A shunt L_m sets R_L' at 15 ohm.
      - ``full`` (``pout_full``, ``drain_eff_full``)
@@ -209,38 +211,39 @@ README, on the extracted core.
      - The stress rows pass by 10 mV (lv) and 56 mV (hv), because the
        off-state middle node follows VBIAS and the hv threshold.
      - Serious
-     - Fixed. The divider has an hv diode in its lower leg; peaks of 1.534
-       V (lv) and 2.054 V (hv) at full code.
+     - Fixed. The divider has an hv diode in its lower leg; peaks of
+       1.536 V (lv) and 2.036 V (hv) at full code.
      - ``vds_*`` rows on ``full`` and ``code32``
    * - 19
-     - One fault run took 14 of 21 CI minutes, and the model, extraction and
-       faults would put CI past 120 minutes on two cores.
+     - One fault run took 14 of 21 CI minutes, and the model, extraction
+       and faults would put CI past 120 minutes on two cores.
      - Serious
-     - Mismatch samples run on the nine-code ``inl`` bench. The CPU time of
-       CI is recorded in the README.
+     - Mismatch samples run on the nine-code ``inl`` bench. The CPU time
+       of CI is recorded in the README.
      - ``inl`` (``inl_peak_mismatch``), README
    * - 20
      - The drain rings down only to 0.7 to 0.8 V before turn-on.
      - Minor
-     - Fixed with the revision-3 network and its larger stack, which turned
-       on at 0.95 to 1.10 V at fast.
+     - Fixed with the revision-3 network and its larger stack, which
+       turned on at 0.95 to 1.10 V at fast.
      - ``full`` (``drain_eff_full``)
    * - 21
-     - The decoder's minimum and maximum output delay were simulated once at
-       tt outside CI.
+     - The decoder's minimum and maximum output delay were simulated once
+       at tt outside CI.
      - Minor
-     - Fixed. ``delay`` steps the code at 1 ps and 1.8 ns of decoder delay,
-       which bracket 0.14 to 0.53 ns from the standard-cell Liberty.
+     - Fixed. ``delay`` steps the code at 1 ps and 1.8 ns of decoder
+       delay, which bracket 0.14 to 0.53 ns from the standard-cell
+       Liberty.
      - ``delay_runt_pulses`` and ``delay_wrong_steps`` at every corner
    * - 22
-     - The rail's load steps from nothing at code 0 to about 7 mA, which a
-       slow amplifier cannot follow.
+     - The rail's load steps from nothing at code 0 to about 7 mA, which
+       a slow amplifier cannot follow.
      - Serious
      - Fixed. Dummies split into a plain half and a half whose drain is
        refilled to vdd, padded like their switch side, draw the switch
-       gate's charge within 1 %; the sweep's rail means lie within 2.7 mV
-       of the settled rail except at slow_cold (10.8 mV, entry 32).
-     - ``vrail_settled_sweep``, pending at slow_cold
+       gate's charge within 1 %. The sweep's rail means lie within 2.6 mV
+       of the settled rail at every corner.
+     - ``vrail_settled_sweep``
    * - 23
      - slow cannot reach rho 1.0, so the target is slow's own rho in
        dropout.
@@ -252,21 +255,23 @@ README, on the extracted core.
      - Supply power recomputes to 99 to 105 mW at tt.
      - Serious
      - Fixed. A pass device from VDD and a replica of half a switch unit:
-       98.7 mW at tt on the extracted core.
+       98.2 mW at tt on the extracted core.
      - ``full`` at tt (``supply_power_full``)
    * - 25
-     - Mismatch, four-corner sweeps, model runs and four faults reach 190 to
-       410 CPU-minutes.
+     - Mismatch, four-corner sweeps, model runs and four faults reach 190
+       to 410 CPU-minutes.
      - Serious
-     - The benches keep trtol at 7 under XSPICE and integrate trapezoidally,
-       2.1 to 2.4 times faster at the same figures (design notes, entry 24).
-       The README gives the CPU time of the product's CI.
+     - The benches keep trtol at 7 under XSPICE and integrate
+       trapezoidally, 2.1 to 2.4 times faster at the same figures (design
+       notes, entry 24). The README gives the CPU time of the product's
+       CI.
      - README
    * - 26
-     - Off-core decoupling is fed through a route that a C-only extraction
-       never sees.
+     - Off-core decoupling is fed through a route that a C-only
+       extraction never sees.
      - Minor
-     - Fixed. 101 pF on vrail and 30 pF on vcas are drawn inside drac_core.
+     - Fixed. 101 pF on vrail and 30 pF on vcas are drawn inside
+       drac_core.
      - ``signoff/drac_core.toml`` (extraction), every bench
    * - 27
      - The divider node follows VBIAS less the hv gate-source voltage.
@@ -278,7 +283,8 @@ README, on the extracted core.
        unit.
      - Minor
      - Not checked on the regulated design. A DC sweep of the whole array
-       at each corner's rail puts its knee between 0.24 and 0.27 A, against
-       a full-code peak of 0.18 A, so 1.7 times that current per unit would
-       current-limit; the transient check at codes 16 to 32 was not run.
+       at each corner's rail puts its knee between 0.24 and 0.27 A,
+       against a full-code peak of 0.18 A, so 1.7 times that current per
+       unit would current-limit; the transient check at codes 16 to 32
+       was not run.
      - not covered
