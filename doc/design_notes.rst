@@ -622,3 +622,11 @@ tt, misses slow_cold narrowly, and leaves slow and fast 11 to 14 LSB out,
 because the rho that the replica holds at tt is not the rho of slow in
 dropout or of fast (entry 22). Under mismatch at tt the rail moves by
 about 15 mV, and two of the eight samples exceed 5 LSB (entry 30).
+
+``make crossed`` on the same design (outside CI) gave 14.75 dBm at 41.7 %
+at ff, 85 C and 1.08 V (rail in dropout at 1.064 V), 12.65 dBm at 40.4 %
+at ss, -40 C with the best-case passives, and 12.03 dBm at 38.0 % at ff,
+-40 C and 1.32 V with the worst-case passives, where the rppd reference
+puts vrail at 0.743 V. Every rail loop kept 83 degrees or more. The output
+power at the last crossing is 0.03 dB over its limit, and the gate width
+spread at ss, -40 C is 17.6 ps, as at slow_cold.
