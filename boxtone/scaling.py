@@ -71,30 +71,32 @@ def boundary_targets(table):
     inl = inl_endpoint(list(table), list(table.values()), list(ENDPOINTS) + inner)
 
     # variables: INL at codes 31, 63 and 95, then the peak
+    count = len(ENDPOINTS) - 2
     rows, bounds = [], []
-    for k in (1, 2, 3):
-        row = np.zeros(SEGMENTS)
-        row[k - 1], row[-1] = 1.0, -1.0
-        rows += [row, -row * [1, 1, 1, -1]]
-        bounds += [0.0, 0.0]
+
+    def within_peak(coefficients, offset):
+        rows.extend([np.append(coefficients, -1.0), np.append(-coefficients, -1.0)])
+        bounds.extend([-offset, offset])
+
+    for k in range(count):
+        within_peak(np.eye(count)[k], 0.0)
     for code in inner:
         k = int(np.searchsorted(ENDPOINTS, code)) - 1
         start, stop = ENDPOINTS[k], ENDPOINTS[k + 1]
         weight = (code - start) / (stop - start)
         bow = inl[code] - inl[start] - weight * (inl[stop] - inl[start])
-        row = np.zeros(SEGMENTS)
+        coefficients = np.zeros(count)
         if k > 0:
-            row[k - 1] = 1.0 - weight
-        if k < SEGMENTS - 1:
-            row[k] = weight
-        rows += [np.append(row[:-1], -1.0), np.append(-row[:-1], -1.0)]
-        bounds += [-bow, bow]
+            coefficients[k - 1] = 1.0 - weight
+        if k < count:
+            coefficients[k] = weight
+        within_peak(coefficients, bow)
 
-    result = linprog(c=[0, 0, 0, 1], A_ub=np.array(rows), b_ub=np.array(bounds),
-                     bounds=[(None, None)] * 3 + [(0, None)])
+    result = linprog(c=[0] * count + [1], A_ub=np.array(rows), b_ub=np.array(bounds),
+                     bounds=[(None, None)] * count + [(0, None)])
     if not result.success:
         raise ValueError(f"no balanced endpoints: {result.message}")
-    return dict(zip(ENDPOINTS[1:-1], result.x[:3])), float(result.x[3])
+    return dict(zip(ENDPOINTS[1:-1], result.x[:count])), float(result.x[count])
 
 
 def new_scales(table, scales):
