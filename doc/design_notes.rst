@@ -498,6 +498,15 @@ bench at slow_cold gave no runt and no wrong step at either decoder delay,
 the sweep at slow_cold no runt and no wrong step (peak INL 15.7 LSB), and
 the full bench at tt 13.69 dBm at 44.1 %, against 13.68 dBm before.
 
+The copy counts were first rounded to the nearest whole copy. After the
+scaling of entry 31 segment 2 took f = 2, so bit 14 had 32 clock-gate
+copies and one copy of the latch path, and the sign-off run gave a runt on
+g14 at slow_cold at both decoder delays. With a driver finger of 0.37,
+bit 15 had five copies and one buffer, and the delay bench gave a runt on
+g15. The latch path and its buffers are now rounded up (one copy per 24
+and one buffer per four clock-gate copies), and the CI run gave no runt
+in the delay bench at any corner.
+
 29 Gate wiring padded to the bit
 --------------------------------
 
