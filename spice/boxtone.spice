@@ -121,7 +121,7 @@ xp19  rf_clk  clk_code  bit19  in19  ind19  vdd  vss  drv_pre
 
 xbias   vbias   vcas   vss     cas_bias
 xrail   vbias   vdd    vcas  vrail  vss  drv_rail
-xnet    vdd_pa  drain  rf_out  vss  classe_net
+xnet    vdd_pa  drain_net  rf_out  vss  classe_net
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -130,7 +130,11 @@ xnet    vdd_pa  drain  rf_out  vss  classe_net
 * rf_clk and clk_code trees, 1 mm of Metal3 each
 cw_clk    rf_clk    vss  150f
 cw_code   clk_code  vss  150f
-* drain strap from core to the off-core network, 200 um of Metal5
-cw_drain  drain     vss  30f
+* drain strap from core to the off-core network, 200 um of Metal5, with its
+* capacitance split about its inductance
+cw_drain   drain        vss        15f
+lstrap     drain        strap_mid  0.15n
+rstrap     strap_mid    drain_net  0.05
+cw_network drain_net    vss        15f
 
 .ends boxtone
