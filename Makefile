@@ -10,9 +10,9 @@ XSCHEM_CELLS    := cascode_sw drv_pre drv_final cas_bias classe_net drv_rail
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 SCHEDULES       := $(patsubst benches/%.codes,build/benches/%.dsrc,$(wildcard benches/*.codes))
 
-.PHONY: all netlists rtl schedules extracted sim char linearize crossed plots layout-plot check pytest signoff clean
+.PHONY: all netlists rtl schedules extracted stress sim char linearize crossed plots layout-plot check pytest signoff clean
 
-all: netlists rtl schedules layout extracted
+all: netlists rtl schedules layout extracted stress
 
 netlists: $(XSCHEM_NETLISTS)
 rtl: build/rtl/seg_decoder.vvp
@@ -80,6 +80,21 @@ build/extracted/drac_core.spice: build/layout/drac_core.gds build/layout/drac_co
 
 build/extracted/drac_core.merged.spice: build/extracted/drac_core.spice boxtone/fingers.py
 	$(PYTHON) -m boxtone.fingers $< $@
+
+# ----------------------------------------------------------------------------
+# Stress probes
+# ----------------------------------------------------------------------------
+
+# Every lv and hv device under xdut, found in the netlists that the benches
+# simulate, with drac_core as its merged extraction. Writes the device list
+# for the post and the include that saves and reduces the drain-source nets.
+STRESS_NETLISTS := benches/harness.inc spice/sw_array.spice spice/boxtone.spice \
+  $(XSCHEM_NETLISTS) build/extracted/drac_core.merged.spice
+
+stress: build/benches/stress.inc
+
+build/benches/stress.inc: $(STRESS_NETLISTS) boxtone/stress.py
+	$(PYTHON) -m boxtone.stress --output build/benches/stress $(STRESS_NETLISTS)
 
 # ----------------------------------------------------------------------------
 # Simulation and checks
