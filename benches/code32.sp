@@ -20,4 +20,5 @@ tran 1p 12n 0 5p
 .endc
 
 .include $ROOT/benches/record.inc
+.include $ROOT/build/benches/stress.inc
 .end

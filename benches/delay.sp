@@ -5,7 +5,8 @@ boxtone decoder delay bench
 
 * output_delay replaces the decoder's typical delay. The sign-off runs it at
 * 1 ps and at 1.8 ns, which bracket the register and buffer delay of the
-* standard-cell Liberty at every corner (0.14 to 0.53 ns).
+* standard-cell Liberty at every corner (0.14 to 0.53 ns). Each code is held
+* one clk_code period, code 127 included, and measured at the end of it.
 
 .include $ROOT/benches/harness.inc
 .model codes d_source(input_file="$ROOT/build/benches/delay.dsrc")
@@ -18,7 +19,7 @@ boxtone decoder delay bench
 .control
 set num_threads=1
 set outfile = delay.dat
-tran 1p 21n 0 5p
+tran 1p 23n 0 5p
 .endc
 
 .include $ROOT/benches/record.inc

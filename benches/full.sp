@@ -4,7 +4,9 @@ boxtone full-code bench
 * ============================================================================
 
 * Ramps from reset to code 127 under the decoder's ramp limit. Full code
-* reaches the switches at 19.0 ns and is held to 23.5 ns.
+* reaches the switches at 19.0 ns and is held to 30.0 ns, so that power,
+* pulse and sideband figures are taken over the two whole clk_code periods
+* from 22.0 ns. Stress is the peak over the whole run.
 
 .include $ROOT/benches/harness.inc
 .model codes d_source(input_file="$ROOT/build/benches/full.dsrc")
@@ -16,8 +18,9 @@ boxtone full-code bench
 .control
 set num_threads=1
 set outfile = full.dat
-tran 1p 23.5n 0 5p
+tran 1p 30n 0 5p
 .endc
 
 .include $ROOT/benches/record.inc
+.include $ROOT/build/benches/stress.inc
 .end

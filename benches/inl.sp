@@ -5,7 +5,9 @@ boxtone INL bench
 
 * Segment endpoints and midpoints in rising order, each step within the
 * decoder's ramp limit. The mismatch samples run on this bench, so it holds
-* each code one clk_code period and no longer.
+* each code one clk_code period and no longer. Code 127 reaches the switches
+* at 35.0 ns and is held a whole period too, so that it is measured at the
+* same phase as the other codes.
 
 .include $ROOT/benches/harness.inc
 .model codes d_source(input_file="$ROOT/build/benches/inl.dsrc")
@@ -17,7 +19,7 @@ boxtone INL bench
 .control
 set num_threads=1
 set outfile = inl.dat
-tran 1p 37n 0 5p
+tran 1p 39n 0 5p
 .endc
 
 .include $ROOT/benches/record.inc

@@ -8,6 +8,7 @@ import numpy as np
 
 F0          = 2.0e9
 PERIOD      = 1.0 / F0
+CODE_PERIOD = 8 * PERIOD
 LOAD_OHM    = 50.0
 STEP_LIMIT  = 0.25
 
@@ -25,6 +26,22 @@ def whole_cycles(t_start, t_stop, period):
     if cycles < 1:
         raise ValueError(f"window {t_start:g} to {t_stop:g} s is under one period")
     return t_stop - cycles * period, t_stop
+
+
+def code_periods(t_start, t_stop, minimum):
+    """Whole clk_code periods ending at t_stop, at least minimum of them."""
+    periods = int(np.floor((t_stop - t_start) / CODE_PERIOD + 1e-9))
+    if periods < minimum:
+        raise ValueError(f"window {t_start:g} to {t_stop:g} s holds {max(periods, 0)} whole "
+                         f"clk_code periods, under the {minimum} required")
+    return t_stop - periods * CODE_PERIOD, t_stop
+
+
+def same_phase(first, second, period=CODE_PERIOD):
+    """Whether two windows have equal length and start at the same phase of the period."""
+    offset = (second[0] - first[0]) / period
+    return abs(offset - round(offset)) < 1e-6 and \
+        abs((second[1] - second[0]) - (first[1] - first[0])) < 1e-6 * period
 
 
 def window(t, x, t_start, t_stop):
@@ -52,6 +69,26 @@ def fundamental(t, v, f0, t_start, t_stop):
     # trapezoid error is (w h)^2 / 12, so steps up to 10 ps keep 0.1 % at 2 GHz
     kernel = np.exp(-2j * np.pi * f0 * times)
     return 2.0 * np.trapezoid(values * kernel, times) / (stop - start)
+
+
+def tone(t, v, frequency, t_start, t_stop):
+    """Phasor of one spectral line over a window that holds whole cycles of it."""
+    cycles = (t_stop - t_start) * frequency
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise ValueError(f"window {t_start:g} to {t_stop:g} s holds {cycles:.4f} cycles "
+                         f"of {frequency:g} Hz, not a whole number")
+    times, values = window(t, v, t_start, t_stop)
+    kernel = np.exp(-2j * np.pi * frequency * times)
+    return 2.0 * np.trapezoid(values * kernel, times) / (t_stop - t_start)
+
+
+def sidebands(t, v, carrier, offset, t_start, t_stop):
+    """Lines at carrier - offset and carrier + offset in dBc, in that order."""
+    reference = abs(tone(t, v, carrier, t_start, t_stop))
+    if not reference > 0:
+        raise ValueError(f"no line at {carrier:g} Hz to refer the sidebands to")
+    lines = [abs(tone(t, v, carrier + sign * offset, t_start, t_stop)) for sign in (-1, 1)]
+    return tuple(20.0 * np.log10(max(line, 1e-30) / reference) for line in lines)
 
 
 def average(t, x, t_start, t_stop):

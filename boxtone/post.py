@@ -4,17 +4,17 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from boxtone.decode import switch_word
-from boxtone.measure import (F0, LOAD_OHM, PERIOD, TIME_SLACK, average, code_table,
-                             edge_spread, endpoint_lsb, fundamental, high_pulses, inl_endpoint,
-                             peak_abs, power_dbm, pulse_timing, runt_count, whole_cycles, window,
-                             worst, wrong_steps)
+from boxtone.measure import (CODE_PERIOD, F0, LOAD_OHM, PERIOD, TIME_SLACK, average,
+                             code_periods, code_table, edge_spread, endpoint_lsb, fundamental,
+                             high_pulses, inl_endpoint, power_dbm, pulse_timing, runt_count,
+                             same_phase, sidebands, whole_cycles, window, worst, wrong_steps)
+from boxtone.stress import PEAKS, device_peaks
 from boxtone.waveform import read_wrdata
 
 SWITCHES        = 20
@@ -23,14 +23,12 @@ ON_TIME         = 0.375 * PERIOD
 RUNT_WIDTH      = 0.5 * ON_TIME
 VCAS_TOLERANCE  = 10.0
 VRAIL_TOLERANCE = 10.0
+FULL_PERIODS    = 2
 
-MIDS   = [f"mid{i}" for i in range(SWITCHES)]
-# parallel devices of a wide switch: mid19b, mid19c, ...
-EXTRA_MID = re.compile(r"mid\d+[b-z]")
 GATES  = [f"g{i}" for i in range(SWITCHES)]
 RAIL   = ["vrail", "vrail_reference"]
 POWER  = ["out", "vpa", "ipa"]
-FULL   = POWER + ["vdd", "idd", "vb", "ib", "vcas", "vcas_target", "drain"] + RAIL + MIDS + GATES
+FULL   = POWER + ["vdd", "idd", "vb", "ib", "vcas", "vcas_target"] + RAIL + GATES
 SWEEP  = ["out", "vdd"] + RAIL + GATES
 
 
@@ -58,25 +56,27 @@ def drain_efficiency(wave, start, stop):
 
 
 # ----------------------------------------------------------------------------
-# Stress figures over the whole record
+# Stress figures over the whole run
 # ----------------------------------------------------------------------------
 
-def middle_nodes(wave):
-    return MIDS + sorted(name for name in wave if EXTRA_MID.fullmatch(name))
+def stress(args):
+    """Worst lv and hv device from the peaks that the run wrote for the device list."""
+    peaks = args.folder / PEAKS
+    newer_than_deck(args.folder, peaks)
+    devices = device_peaks(args.devices, peaks)
+
+    worst_devices = {}
+    for kind in ("lv", "hv"):
+        named = {device: value for device, value in devices if device.kind == kind}
+        if not named:
+            raise ValueError(f"{args.devices}: no {kind} device")
+        worst_devices[kind] = worst(named)
+    return worst_devices
 
 
-def lv_peaks(wave):
-    t = wave["time"]
-    peaks = {mid: peak_abs(t, wave[mid]) for mid in middle_nodes(wave)}
-    for gate in GATES:
-        peaks[gate] = peak_abs(t, wave[gate])
-        peaks[f"vdd-{gate}"] = peak_abs(t, wave["vdd"] - wave[gate])
-    return peaks
-
-
-def hv_peaks(wave):
-    return {f"drain-{mid}": peak_abs(wave["time"], wave["drain"] - wave[mid])
-            for mid in middle_nodes(wave)}
+def stress_comment(figure_name, device, value):
+    return (f"# {figure_name} {value:.4f} V at {device.name} ({device.cell}), "
+            f"drain {device.drain}, source {device.source}")
 
 
 # ----------------------------------------------------------------------------
@@ -106,7 +106,10 @@ def gate_timing(wave, start, stop):
 # ----------------------------------------------------------------------------
 
 def full(wave, args):
-    start, stop = whole_cycles(*args.window, PERIOD)
+    if args.bench == "full":
+        start, stop = code_periods(*args.window, FULL_PERIODS)
+    else:
+        start, stop = whole_cycles(*args.window, PERIOD)
     t = wave["time"]
 
     supplies = [("vpa", "ipa"), ("vdd", "idd"), ("vb", "ib")]
@@ -115,21 +118,19 @@ def full(wave, args):
     _, vcas = window(t, wave["vcas"], start, stop)
     error = average(t, wave["vcas"] - wave["vcas_target"], start, stop)
     rail = rail_error(wave, start, stop)
-
-    lv_node, lv_peak = worst(lv_peaks(wave))
-    hv_node, hv_peak = worst(hv_peaks(wave))
+    worst_devices = stress(args)
 
     figure("pout_dbm", power_dbm(amplitude(wave, start, stop)))
     figure("drain_eff_pct", drain_efficiency(wave, start, stop))
     figure("supply_mw", 1e3 * supply)
-    figure("vds_lv_max_v", lv_peak)
-    figure("vds_hv_max_v", hv_peak)
+    figure("vds_lv_max_v", worst_devices["lv"][1])
+    figure("vds_hv_max_v", worst_devices["hv"][1])
     figure("vcas_ripple_mv", 1e3 * (vcas.max() - vcas.min()))
     figure("vcas_mean_error_mv", 1e3 * error)
     figure("vrail_mean_v", average(t, wave["vrail"], start, stop))
     figure("vrail_mean_error_mv", 1e3 * rail)
-    print(f"# vds_lv_max_v at {lv_node}")
-    print(f"# vds_hv_max_v at {hv_node}")
+    print(stress_comment("vds_lv_max_v", *worst_devices["lv"]))
+    print(stress_comment("vds_hv_max_v", *worst_devices["hv"]))
 
     if abs(1e3 * error) > args.vcas_tolerance:
         raise ValueError(f"vcas is {1e3 * error:.1f} mV off its target, over "
@@ -144,6 +145,12 @@ def full(wave, args):
 def full_code(wave, args):
     start, stop = full(wave, args)
 
+    # sidebands at the code clock over the same whole periods
+    low, high = sidebands(wave["time"], wave["out"], F0, 1.0 / CODE_PERIOD, start, stop)
+    figure("sideband_low_dbc", low)
+    figure("sideband_high_dbc", high)
+    figure("sideband_dbc", max(low, high))
+
     # every gate pulses at full code
     widths, edges = gate_timing(wave, start, stop)
     narrowest = min(widths, key=widths.get)
@@ -152,11 +159,16 @@ def full_code(wave, args):
     figure("gate_edge_spread_ps", 1e12 * edges)
     print(f"# gate pulse {1e12 * widths[narrowest]:.1f} ps at {narrowest}, "
           f"{1e12 * widths[widest]:.1f} ps at {widest}")
+    print(f"# figures over {1e9 * start:.2f} to {1e9 * stop:.2f} ns, "
+          f"{round((stop - start) / CODE_PERIOD)} clk_code periods")
 
 
 def backoff(wave, args):
     start, stop = whole_cycles(*args.window, PERIOD)
     reference = whole_cycles(*args.reference, PERIOD)
+    if not same_phase((start, stop), reference):
+        raise ValueError("the window and the reference sit at different phases of the "
+                         "clk_code period or differ in length")
 
     backed_off = amplitude(wave, start, stop)
     figure("drain_eff_pct", drain_efficiency(wave, start, stop))
@@ -165,10 +177,14 @@ def backoff(wave, args):
 
 
 def code_amplitudes(wave, args):
-    """Fundamental of each scheduled code over its last cycles, and the rail's worst mean error."""
+    """Fundamental of each scheduled code at one phase of its hold, and the rail's worst mean error."""
     applied, codes = read_schedule(args.schedule)
+    hold = common_hold(applied)
     effective = applied + 1e-9 * args.latency
-    ends = np.append(effective[1:], wave["time"][-1])
+
+    # every code ends its hold a whole number of clk_code periods after the one before,
+    # the last one included, so each is measured at the same phase
+    ends = np.append(effective[1:], effective[-1] + hold)
 
     # the first code is the state from reset, held from the start of the record
     effective[0] = wave["time"][0]
@@ -178,10 +194,27 @@ def code_amplitudes(wave, args):
         start, stop = whole_cycles(end - 1e-9 * args.span, end, PERIOD)
         if start < begin - TIME_SLACK:
             raise ValueError(f"code {code} is held under the span of {args.span:g} ns")
+        if stop > wave["time"][-1] + TIME_SLACK:
+            raise ValueError(f"code {code} is measured up to {1e9 * stop:g} ns, past the "
+                             f"record's end at {1e9 * wave['time'][-1]:g} ns")
         amplitudes.append(amplitude(wave, start, stop))
         rail = max(rail, abs(rail_error(wave, start, stop)))
         figure(f"amp_{code}_mv", 1e3 * amplitudes[-1])
     return codes, amplitudes, rail
+
+
+def common_hold(applied):
+    """The one spacing of the codes after the first, a whole number of clk_code periods."""
+    spacings = np.diff(applied[1:])
+    if spacings.size == 0:
+        raise ValueError("the schedule holds under two codes after reset")
+    hold = float(spacings[0])
+    periods = hold / CODE_PERIOD
+    if np.any(abs(spacings - hold) > 1e-3 * CODE_PERIOD) or \
+            abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise ValueError("the codes are not each held the same whole number of clk_code "
+                         "periods, so they would be measured at different phases")
+    return hold
 
 
 def steps(wave, args):
@@ -260,6 +293,7 @@ def parse(argv):
     for name in ("full", "code32"):
         bench = benches.add_parser(name)
         bench.add_argument("--window", nargs=2, type=float, required=True, metavar=("T0", "T1"))
+        bench.add_argument("--devices", required=True, metavar="LIST")
         bench.add_argument("--vcas-tolerance", type=float, default=VCAS_TOLERANCE, metavar="MV")
         bench.add_argument("--vrail-tolerance", type=float, default=VRAIL_TOLERANCE, metavar="MV")
 
@@ -290,11 +324,14 @@ def main(argv=None):
 
 def wall_rate(folder, bench, stop):
     """Wall time from the deck being written to the record being written, per simulated ns."""
-    started = (folder / "run.sp").stat().st_mtime
-    finished = (folder / f"{bench}.dat").stat().st_mtime
-    if finished <= started:
-        raise ValueError(f"{folder}: the record is not newer than the deck")
-    return (finished - started) / (stop * 1e9)
+    record = folder / f"{bench}.dat"
+    newer_than_deck(folder, record)
+    return (record.stat().st_mtime - (folder / "run.sp").stat().st_mtime) / (stop * 1e9)
+
+
+def newer_than_deck(folder, path):
+    if path.stat().st_mtime <= (folder / "run.sp").stat().st_mtime:
+        raise ValueError(f"{path} is not newer than the deck")
 
 
 if __name__ == "__main__":

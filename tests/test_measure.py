@@ -8,9 +8,9 @@ import numpy as np
 import pytest
 
 from boxtone.decode import switch_word, units
-from boxtone.measure import (average, edge_spread, fundamental, high_pulses, inl_endpoint,
-                             peak_abs, power_dbm, pulse_timing, runt_count, whole_cycles, worst,
-                             wrong_steps)
+from boxtone.measure import (average, code_periods, edge_spread, fundamental, high_pulses,
+                             inl_endpoint, peak_abs, power_dbm, pulse_timing, runt_count,
+                             same_phase, sidebands, tone, whole_cycles, worst, wrong_steps)
 from boxtone.waveform import read_wrdata
 
 CASES  = Path(__file__).parent / "cases"
@@ -50,6 +50,62 @@ def test_fundamental_of_one_volt_sine():
     phasor = fundamental(t, np.sin(OMEGA * t), F0, 2e-9, 9e-9)
     assert abs(phasor) == pytest.approx(1.0, rel=1e-3)
     assert np.angle(phasor) == pytest.approx(-np.pi / 2, abs=2e-3)
+
+
+# ----------------------------------------------------------------------------
+# clk_code periods and sidebands
+# ----------------------------------------------------------------------------
+
+CODE_F = 250e6
+
+
+def test_code_periods_end_at_stop():
+    assert code_periods(22e-9, 30e-9, 2) == pytest.approx((22e-9, 30e-9))
+    assert code_periods(21.5e-9, 30e-9, 2) == pytest.approx((22e-9, 30e-9))
+    assert code_periods(18e-9, 30e-9, 2) == pytest.approx((18e-9, 30e-9))
+
+
+@pytest.mark.parametrize("window", [(22.0e-9, 23.5e-9), (22.5e-9, 30e-9), (26e-9, 30e-9)])
+def test_window_under_two_code_periods_fails(window):
+    with pytest.raises(ValueError, match="under the 2 required"):
+        code_periods(*window, 2)
+
+
+def test_same_phase_of_code_period():
+    assert same_phase((13.45e-9, 14.95e-9), (25.45e-9, 26.95e-9))
+    assert not same_phase((13.5e-9, 15.0e-9), (25.0e-9, 26.5e-9))
+    assert not same_phase((13.45e-9, 14.95e-9), (25.45e-9, 27.45e-9))
+
+
+def two_tone(t, low, high):
+    carrier = 2 * np.pi * F0 * t
+    return (0.9 * np.cos(carrier + 0.4) + 0.2 * np.cos(3 * carrier)
+            + low * np.cos(2 * np.pi * (F0 - CODE_F) * t - 1.0)
+            + high * np.cos(2 * np.pi * (F0 + CODE_F) * t + 2.0))
+
+
+def test_sidebands_of_known_two_tone():
+    t = uneven_grid(12e-9, seed=3)
+    low, high = sidebands(t, two_tone(t, 0.09, 0.0225), F0, CODE_F, 2e-9, 10e-9)
+
+    # 0.1 and 0.025 of the carrier, so a factor of 2 or swapped sides is 6 dB or more off
+    assert low == pytest.approx(-20.0, abs=0.01)
+    assert high == pytest.approx(20 * np.log10(0.025), abs=0.01)
+
+
+def test_sidebands_swapped_tones_swap():
+    t = uneven_grid(12e-9, seed=4)
+    low, high = sidebands(t, two_tone(t, 0.0225, 0.09), F0, CODE_F, 2e-9, 10e-9)
+    assert low == pytest.approx(20 * np.log10(0.025), abs=0.01)
+    assert high == pytest.approx(-20.0, abs=0.01)
+
+
+def test_tone_needs_whole_cycles():
+    t = uneven_grid(12e-9, seed=3)
+    with pytest.raises(ValueError, match="not a whole number"):
+        tone(t, two_tone(t, 0.1, 0.1), F0 - CODE_F, 2e-9, 9e-9)
+    with pytest.raises(ValueError, match="not a whole number"):
+        sidebands(t, two_tone(t, 0.1, 0.1), F0, CODE_F, 2e-9, 8.5e-9)
 
 
 def test_average():

@@ -12,12 +12,13 @@ import numpy as np
 import pytest
 
 from boxtone.decode import units
+from boxtone.stress import PEAKS, Device, read_list, write
 
 ROOT   = Path(__file__).parent.parent
 F0     = 2.0e9
 OMEGA  = 2 * np.pi * F0
 GATES  = [f"g{i}" for i in range(20)]
-MIDS   = [f"mid{i}" for i in range(20)]
+CODE   = 4e-9
 
 
 # ----------------------------------------------------------------------------
@@ -65,6 +66,8 @@ def run_post(folder, *args, wall_seconds=12.0):
 # ----------------------------------------------------------------------------
 
 RAIL_V = 0.8
+LOW    = 2 * np.pi * (F0 - 1 / CODE)
+HIGH   = 2 * np.pi * (F0 + 1 / CODE)
 
 
 def pulse_train(t, first_rise, width, period=1 / F0, edge=10e-12, high=RAIL_V):
@@ -76,13 +79,14 @@ def pulse_train(t, first_rise, width, period=1 / F0, edge=10e-12, high=RAIL_V):
     return np.interp(t, corners, levels)
 
 
-def full_record(vcas_offset=0.003, gate_dip=True, rail_offset=0.004):
-    t = uneven_grid(6e-9)
+def full_record(vcas_offset=0.003, rail_offset=0.004):
+    t = uneven_grid(10e-9)
     phase = OMEGA * t
     flat = np.ones_like(t)
     columns = {
         "time":        t,
-        "out":         1.0 * np.cos(phase) + 0.1 * np.cos(3 * phase),
+        "out":         1.0 * np.cos(phase) + 0.1 * np.cos(3 * phase)
+                       + 0.02 * np.cos(LOW * t + 0.3) + 0.005 * np.cos(HIGH * t - 1.1),
         "vpa":         1.2 * flat,
         "ipa":         0.020 + 0.010 * np.sin(phase),
         "vdd":         1.2 * flat,
@@ -91,58 +95,95 @@ def full_record(vcas_offset=0.003, gate_dip=True, rail_offset=0.004):
         "ib":          50e-6 * flat,
         "vcas":        2.145 + vcas_offset + 0.005 * np.sin(phase),
         "vcas_target": 2.145 * flat,
-        "drain":       1.2 + 2.0 * np.maximum(0, np.sin(phase)),
         "vrail":           RAIL_V + rail_offset + 0.02 * np.sin(phase),
         "vrail_reference": RAIL_V * flat,
     }
     columns["vcas"][t < 1e-9] = 1.9
-    columns["drain"][at(t, 1e-9)] = 3.8
     for i in range(20):
-        columns[MIDS[i]] = (0.5 + 0.01 * i) * flat
         columns[GATES[i]] = pulse_train(t, 20e-12, 187.5e-12)
 
     # g3 12 ps narrow, g7 rising 7 ps late, g11 rising 5 ps early
     columns["g3"] = pulse_train(t, 20e-12, 175.5e-12)
     columns["g7"] = pulse_train(t, 27e-12, 187.5e-12)
     columns["g11"] = pulse_train(t, 15e-12, 187.5e-12)
-    columns["mid7"][at(t, 2e-9)] = 1.45
-    if gate_dip:
-        columns["g5"][at(t, 1.5e-9)] = -0.35
     return columns
+
+
+STRESS_DEVICES = [
+    Device("xdut.xcore.x1",          "drac_core", "lv", "xdut.xcore.xarray.xb7.mid", "0"),
+    Device("xdut.xcore.x2",          "drac_core", "lv", "xdut.xcore.g5", "xdut.vrail"),
+    Device("xdut.xcore.x3",          "drac_core", "hv", "xdut.drain", "xdut.xcore.xarray.xb7.mid"),
+    Device("xdut.xrail.xmfloor_ref", "drv_rail",  "hv", "xdut.xrail.floor", "vbias"),
+]
+STRESS_PEAKS = [1.45, 1.55, 2.35, 3.27]
+
+
+def stress_run(folder, devices=STRESS_DEVICES, peaks=STRESS_PEAKS, drop=None):
+    """Device list as make writes it, and the peaks file as the run's include writes it."""
+    pairs = write(devices, folder / "stress")
+    _, stamp = read_list(folder / "stress.csv")
+    values = {tuple(sorted((device.drain, device.source))): peak
+              for device, peak in zip(devices, peaks)}
+    lines = [f"stress {stamp} {len(pairs)}"] + [
+        f"{number} {values[pair]}" for number, pair in enumerate(pairs) if number != drop]
+    (folder / PEAKS).write_text("\n".join(lines) + "\n")
+    return str(folder / "stress.csv")
+
+
+def run_full(folder, bench="full", window=("1.9e-9", "10e-9"), **options):
+    devices = stress_run(folder)
+    return run_post(folder, bench, "--window", *window, "--devices", devices, **options)
 
 
 def test_full_figures(tmp_path):
     write_wrdata(tmp_path / "full.dat", full_record())
 
-    # 4.2 cycles offered, 4 used
-    result, figures, comments = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9")
+    # 2.025 clk_code periods offered, 2 used
+    result, figures, comments = run_full(tmp_path)
 
     assert result.returncode == 0, result.stderr
     assert figures["pout_dbm"] == pytest.approx(10.0, abs=1e-3)
     assert figures["drain_eff_pct"] == pytest.approx(100 * 10 / 24, rel=1e-3)
     assert figures["supply_mw"] == pytest.approx(24 + 12 + 0.165, rel=1e-4)
     assert figures["vds_lv_max_v"] == pytest.approx(1.55)
-    assert figures["vds_hv_max_v"] == pytest.approx(3.3)
+    assert figures["vds_hv_max_v"] == pytest.approx(3.27)
     assert figures["vcas_ripple_mv"] == pytest.approx(10.0, abs=0.01)
     assert figures["vcas_mean_error_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["vrail_mean_v"] == pytest.approx(RAIL_V + 0.004, abs=1e-5)
     assert figures["vrail_mean_error_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["sideband_low_dbc"] == pytest.approx(20 * np.log10(0.02), abs=0.01)
+    assert figures["sideband_high_dbc"] == pytest.approx(20 * np.log10(0.005), abs=0.01)
+    assert figures["sideband_dbc"] == figures["sideband_low_dbc"]
     assert figures["gate_width_spread_ps"] == pytest.approx(12.0, abs=0.05)
     assert figures["gate_edge_spread_ps"] == pytest.approx(12.0, abs=0.05)
-    assert comments[:2] == ["# vds_lv_max_v at vdd-g5", "# vds_hv_max_v at drain-mid0"]
+    assert comments[:2] == [
+        "# vds_lv_max_v 1.5500 V at xdut.xcore.x2 (drac_core), drain xdut.xcore.g5, "
+        "source xdut.vrail",
+        "# vds_hv_max_v 3.2700 V at xdut.xrail.xmfloor_ref (drv_rail), drain xdut.xrail.floor, "
+        "source vbias"]
     assert re.fullmatch(r"# gate pulse 175\.\d ps at g3, 187\.\d ps at g\d+", comments[2])
+    assert comments[3] == "# figures over 2.00 to 10.00 ns, 2 clk_code periods"
+
+
+def test_full_window_under_two_code_periods_fails(tmp_path):
+    write_wrdata(tmp_path / "full.dat", full_record())
+    result, figures, _ = run_full(tmp_path, window=("3e-9", "10e-9"))
+
+    assert result.returncode != 0
+    assert "1 whole clk_code periods, under the 2 required" in result.stderr
+    assert figures == {}
 
 
 def test_full_gate_edges_across_period_boundary(tmp_path):
     # every edge near the end of a period, g2 just past it: the spread stays 8 ps
-    record = full_record(gate_dip=False)
+    record = full_record()
     t = record["time"]
     for gate in GATES:
         record[gate] = pulse_train(t, 497e-12, 187.5e-12)
     record["g2"] = pulse_train(t, 505e-12, 187.5e-12)
     write_wrdata(tmp_path / "full.dat", record)
 
-    result, figures, _ = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9")
+    result, figures, _ = run_full(tmp_path)
 
     assert result.returncode == 0, result.stderr
     assert figures["gate_edge_spread_ps"] == pytest.approx(8.0, abs=0.05)
@@ -150,11 +191,11 @@ def test_full_gate_edges_across_period_boundary(tmp_path):
 
 
 def test_full_gate_without_pulse_fails(tmp_path):
-    record = full_record(gate_dip=False)
+    record = full_record()
     record["g13"] = np.zeros_like(record["time"])
     write_wrdata(tmp_path / "full.dat", record)
 
-    result, _, _ = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9")
+    result, _, _ = run_full(tmp_path)
 
     assert result.returncode == 1
     assert "no whole pulse" in result.stderr
@@ -162,53 +203,66 @@ def test_full_gate_without_pulse_fails(tmp_path):
 
 def test_full_unsettled_rail_fails_after_figures(tmp_path):
     write_wrdata(tmp_path / "full.dat", full_record(rail_offset=-0.012))
-    result, figures, _ = run_post(tmp_path, "full", "--window", "4e-9", "6e-9")
+    result, figures, _ = run_full(tmp_path)
 
     assert result.returncode == 1
     assert figures["vrail_mean_error_mv"] == pytest.approx(-12.0, abs=0.01)
     assert "rail has not settled" in result.stderr
 
 
-def test_full_parallel_device_middle_node(tmp_path):
-    record = full_record(gate_dip=False)
-    t = record["time"]
-    record["mid19b"] = 0.4 * np.ones_like(t)
-    record["mid19b"][at(t, 2.5e-9)] = 1.7
-    write_wrdata(tmp_path / "full.dat", record)
-
-    result, figures, comments = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9")
+def test_code32_takes_a_short_window(tmp_path):
+    write_wrdata(tmp_path / "code32.dat", full_record())
+    result, figures, comments = run_full(tmp_path, "code32", ("8e-9", "10e-9"))
 
     assert result.returncode == 0, result.stderr
-    assert figures["vds_lv_max_v"] == pytest.approx(1.7)
-    assert figures["vds_hv_max_v"] == pytest.approx(3.4)
-    assert comments[:2] == ["# vds_lv_max_v at mid19b", "# vds_hv_max_v at drain-mid19b"]
+    assert figures["vds_lv_max_v"] == pytest.approx(1.55)
+    assert figures["vds_hv_max_v"] == pytest.approx(3.27)
+    assert "sideband_dbc" not in figures
+    assert comments[1].startswith("# vds_hv_max_v 3.2700 V at xdut.xrail.xmfloor_ref")
 
 
-def test_full_lv_peak_on_middle_node(tmp_path):
-    write_wrdata(tmp_path / "code32.dat", full_record(gate_dip=False))
-    result, figures, comments = run_post(tmp_path, "code32", "--window", "4e-9", "6e-9")
+def test_full_peak_missing_from_run_fails(tmp_path):
+    write_wrdata(tmp_path / "full.dat", full_record())
+    devices = stress_run(tmp_path, drop=2)
+    result, figures, _ = run_post(tmp_path, "full", "--window", "1.9e-9", "10e-9",
+                                  "--devices", devices)
 
-    assert result.returncode == 0, result.stderr
-    assert figures["vds_lv_max_v"] == pytest.approx(1.45)
-    assert comments[0] == "# vds_lv_max_v at mid7"
+    assert result.returncode != 0
+    assert "no peak for pair 2" in result.stderr
+    assert "vds_lv_max_v" not in figures
+
+
+def test_full_stale_peaks_fail(tmp_path):
+    write_wrdata(tmp_path / "full.dat", full_record())
+    devices = stress_run(tmp_path)
+    old = (tmp_path / "full.dat").stat().st_mtime - 60
+    os.utime(tmp_path / PEAKS, (old, old))
+    result, _, _ = run_post(tmp_path, "full", "--window", "1.9e-9", "10e-9", "--devices", devices)
+
+    assert result.returncode != 0
+    assert "not newer than the deck" in result.stderr
 
 
 def test_full_unsettled_bias_fails_after_figures(tmp_path):
     write_wrdata(tmp_path / "full.dat", full_record(vcas_offset=-0.015))
-    result, figures, _ = run_post(tmp_path, "full", "--window", "4e-9", "6e-9")
+    result, figures, _ = run_full(tmp_path)
 
     assert result.returncode == 1
     assert figures["vcas_mean_error_mv"] == pytest.approx(-15.0, abs=0.01)
     assert "not settled" in result.stderr
 
 
-def test_backoff_figures(tmp_path):
-    t = uneven_grid(6e-9)
+def backoff_record(tmp_path):
+    t = uneven_grid(8e-9)
     amplitude = np.where(t < 3.5e-9, 0.5, 1.0)
     write_wrdata(tmp_path / "backoff.dat", {"time": t, "out": amplitude * np.cos(OMEGA * t),
                                             "vpa": np.full_like(t, 1.0), "ipa": np.full_like(t, 0.01)})
+
+
+def test_backoff_figures(tmp_path):
+    backoff_record(tmp_path)
     result, figures, _ = run_post(tmp_path, "backoff", "--window", "1e-9", "3e-9",
-                                  "--reference", "4e-9", "6e-9")
+                                  "--reference", "5e-9", "7e-9")
 
     assert result.returncode == 0, result.stderr
     assert figures["pout_dbm"] == pytest.approx(10.0 - 6.0206, abs=1e-3)
@@ -216,12 +270,22 @@ def test_backoff_figures(tmp_path):
     assert figures["backoff_db"] == pytest.approx(6.0206, abs=1e-3)
 
 
+def test_backoff_reference_at_another_phase_fails(tmp_path):
+    backoff_record(tmp_path)
+    result, figures, _ = run_post(tmp_path, "backoff", "--window", "1e-9", "3e-9",
+                                  "--reference", "4e-9", "6e-9")
+
+    assert result.returncode != 0
+    assert "different phases" in result.stderr
+    assert figures == {}
+
+
 # ----------------------------------------------------------------------------
 # Code sweep
 # ----------------------------------------------------------------------------
 
 SWEEP_CODES  = [0, 15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112, 127]
-HOLD         = 2e-9
+HOLD         = 4e-9
 LATENCY      = 0.3e-9
 UNIT_V       = 2e-3
 SETTLE       = 50e-12
@@ -234,8 +298,9 @@ def sweep_amplitude(code):
     return amplitude + planted.get(code, 0.0)
 
 
-def sweep_record(tmp_path, bench="sweep", codes=SWEEP_CODES, rail_step=0.006):
-    applied = 0.5e-9 + HOLD * np.arange(len(codes))
+def sweep_record(tmp_path, bench="sweep", codes=SWEEP_CODES, rail_step=0.006, holds=None,
+                 cut=0.0):
+    applied = 0.5e-9 + np.append(0.0, np.cumsum(holds or [HOLD] * (len(codes) - 1)))
     schedule = "# apply_ns code\n" + "".join(f"{1e9 * time:.3f} {code}  # hold\n"
                                              for time, code in zip(applied, codes))
     (tmp_path / "schedule.txt").write_text(schedule)
@@ -247,7 +312,7 @@ def sweep_record(tmp_path, bench="sweep", codes=SWEEP_CODES, rail_step=0.006):
     corners = [edge for trains in pulses.values() for start, width in trains
                for edge in (start, start + 10e-12, start + width, start + width + 10e-12)]
     effective = applied + LATENCY
-    stop = effective[-1] + HOLD
+    stop = effective[-1] + HOLD - cut
     t = uneven_grid(stop, [corner for corner in corners if 0 <= corner < stop] + list(effective))
 
     # each code settles from the last one and holds up to the next effective time
@@ -344,13 +409,38 @@ def test_delay_bench_needs_endpoints(tmp_path):
 
 
 def test_sweep_missing_inl_code_fails(tmp_path):
-    sweep_record(tmp_path)
-    schedule = tmp_path / "schedule.txt"
-    schedule.write_text("".join(line for line in schedule.read_text().splitlines(True)
-                                if line.split()[1] != "80"))
-    result, _, _ = run_post(tmp_path, "sweep", "--schedule", str(schedule), "--latency", "0.3")
+    sweep_record(tmp_path, codes=[code for code in SWEEP_CODES if code != 80])
+    result, _, _ = run_post(tmp_path, "sweep", "--schedule", str(tmp_path / "schedule.txt"),
+                            "--latency", "0.3")
     assert result.returncode != 0
     assert "80" in result.stderr
+
+
+def test_unequal_holds_fail(tmp_path):
+    holds = [HOLD] * 7 + [2 * HOLD] + [HOLD] * 7
+    sweep_record(tmp_path, holds=holds)
+    result, _, _ = run_post(tmp_path, "sweep", "--schedule", str(tmp_path / "schedule.txt"),
+                            "--latency", "0.3")
+    assert result.returncode != 0
+    assert "different phases" in result.stderr
+
+
+def test_hold_of_part_of_a_code_period_fails(tmp_path):
+    sweep_record(tmp_path, "inl", INL_BENCH_CODES, holds=[HOLD / 2] * 8)
+    result, _, _ = run_post(tmp_path, "inl", "--schedule", str(tmp_path / "schedule.txt"),
+                            "--latency", "0.3")
+    assert result.returncode != 0
+    assert "different phases" in result.stderr
+
+
+def test_last_code_cut_short_fails(tmp_path):
+    # the record ends 2 ns into the last hold, as the inl bench once did
+    sweep_record(tmp_path, "inl", INL_BENCH_CODES, cut=2e-9)
+    result, figures, _ = run_post(tmp_path, "inl", "--schedule", str(tmp_path / "schedule.txt"),
+                                  "--latency", "0.3")
+    assert result.returncode != 0
+    assert "code 127 is measured up to" in result.stderr
+    assert "inl_peak_lsb" not in figures
 
 
 # ----------------------------------------------------------------------------
@@ -358,7 +448,7 @@ def test_sweep_missing_inl_code_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_missing_file_fails(tmp_path):
-    result, figures, _ = run_post(tmp_path, "full", "--window", "4e-9", "6e-9")
+    result, figures, _ = run_full(tmp_path)
     assert result.returncode != 0
     assert figures == {}
 
@@ -367,29 +457,30 @@ def test_missing_column_fails(tmp_path):
     columns = full_record()
     del columns["vcas_target"]
     write_wrdata(tmp_path / "full.dat", columns)
-    result, figures, _ = run_post(tmp_path, "full", "--window", "4e-9", "6e-9")
+    result, figures, _ = run_full(tmp_path)
     assert result.returncode != 0
     assert "vcas_target" in result.stderr
     assert figures == {}
 
 
-def test_unset_folder_fails():
+def test_unset_folder_fails(tmp_path):
     env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, "-m", "boxtone.post", "full", "--window", "4e-9",
-                             "6e-9"], cwd=ROOT, env=env, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "boxtone.post", "full", "--window", "2e-9",
+                             "10e-9", "--devices", stress_run(tmp_path)], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
 
 
 def test_wall_rate_from_file_times(tmp_path):
     write_wrdata(tmp_path / "full.dat", full_record())
-    result, figures, _ = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9", wall_seconds=30.0)
+    result, figures, _ = run_full(tmp_path, wall_seconds=30.0)
     assert result.returncode == 0, result.stderr
-    assert figures["wall_s_per_ns"] == pytest.approx(30.0 / 6.0, rel=1e-3)
+    assert figures["wall_s_per_ns"] == pytest.approx(30.0 / 10.0, rel=1e-3)
 
 
 def test_missing_deck_fails(tmp_path):
     write_wrdata(tmp_path / "full.dat", full_record())
-    result, _, _ = run_post(tmp_path, "full", "--window", "3.9e-9", "6e-9", wall_seconds=None)
+    result, _, _ = run_full(tmp_path, wall_seconds=None)
     assert result.returncode != 0
     assert "run.sp" in result.stderr
