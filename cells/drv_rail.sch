@@ -64,15 +64,15 @@ N 220 -540 340 -540 {lab=vss}
 C {devices/lab_pin.sym} 340 -540 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {hv diode so Msink matches its threshold} 390 -548 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -400 0 0 {name=Msink w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 220 -450 220 -430 {lab=ptail}
-C {devices/lab_pin.sym} 220 -450 0 0 {name=l21 sig_type=std_logic lab=ptail}
+N 220 -450 220 -430 {lab=sink}
+C {devices/lab_pin.sym} 220 -450 0 0 {name=l21 sig_type=std_logic lab=sink}
 N 160 -400 180 -400 {lab=nbias}
 C {devices/lab_pin.sym} 160 -400 0 0 {name=l22 sig_type=std_logic lab=nbias}
 N 220 -350 220 -370 {lab=vss}
 C {devices/lab_pin.sym} 220 -350 0 0 {name=l23 sig_type=std_logic lab=vss}
 N 220 -400 340 -400 {lab=vss}
 C {devices/lab_pin.sym} 340 -400 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {hv, its drain sits one hv threshold under vbias} 390 -408 0 0 0.2 0.2 {}
+T {under Mcascode_sink} 390 -408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=Mptail w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 220 -210 220 -230 {lab=ptail}
 C {devices/lab_pin.sym} 220 -210 0 0 {name=l25 sig_type=std_logic lab=ptail}
@@ -205,16 +205,16 @@ C {devices/lab_pin.sym} 1300 -310 0 0 {name=l73 sig_type=std_logic lab=vrail}
 N 1300 -230 1300 -210 {lab=vss}
 C {devices/lab_pin.sym} 1300 -210 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {212 pF, the rest sits in drac_core} 1350 -268 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -1100 0 0 {name=Mfloor_ref w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1100 0 0 {name=Mfloor_ref w=1.2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -1050 2420 -1070 {lab=floor}
 C {devices/lab_pin.sym} 2420 -1050 0 0 {name=l75 sig_type=std_logic lab=floor}
-N 2360 -1100 2380 -1100 {lab=ptail}
-C {devices/lab_pin.sym} 2360 -1100 0 0 {name=l76 sig_type=std_logic lab=ptail}
-N 2420 -1150 2420 -1130 {lab=vbias}
-C {devices/lab_pin.sym} 2420 -1150 0 0 {name=l77 sig_type=std_logic lab=vbias}
-N 2420 -1100 2540 -1100 {lab=vbias}
-C {devices/lab_pin.sym} 2540 -1100 0 1 {name=l78 sig_type=std_logic lab=vbias}
-T {equal to Mptail, from vbias for headroom at vdd 1.08 V} 2590 -1108 0 0 0.2 0.2 {}
+N 2360 -1100 2380 -1100 {lab=pbias}
+C {devices/lab_pin.sym} 2360 -1100 0 0 {name=l76 sig_type=std_logic lab=pbias}
+N 2420 -1150 2420 -1130 {lab=vdd}
+C {devices/lab_pin.sym} 2420 -1150 0 0 {name=l77 sig_type=std_logic lab=vdd}
+N 2420 -1100 2540 -1100 {lab=vdd}
+C {devices/lab_pin.sym} 2540 -1100 0 1 {name=l78 sig_type=std_logic lab=vdd}
+T {0.6 of Mcopy_amp, from vdd so that no device spans vbias to the floor node} 2590 -1108 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -960 0 0 {name=Mfloor_diode w=120u l=0.13u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -910 2420 -930 {lab=vss}
 C {devices/lab_pin.sym} 2420 -910 0 0 {name=l79 sig_type=std_logic lab=vss}
@@ -285,6 +285,16 @@ C {devices/lab_pin.sym} 2420 -170 0 0 {name=l105 sig_type=std_logic lab=vdd}
 N 2420 -120 2540 -120 {lab=vdd}
 C {devices/lab_pin.sym} 2540 -120 0 1 {name=l106 sig_type=std_logic lab=vdd}
 T {9.5 mA at slow_cold full code with 0.11 V dropout, gate at 0.35 V} 2590 -128 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 20 0 0 {name=Mcascode_sink w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2420 -30 2420 -10 {lab=ptail}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l111 sig_type=std_logic lab=ptail}
+N 2360 20 2380 20 {lab=vcas}
+C {devices/lab_pin.sym} 2360 20 0 0 {name=l112 sig_type=std_logic lab=vcas}
+N 2420 70 2420 50 {lab=sink}
+C {devices/lab_pin.sym} 2420 70 0 0 {name=l113 sig_type=std_logic lab=sink}
+N 2420 20 2540 20 {lab=vss}
+C {devices/lab_pin.sym} 2540 20 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {gate on vcas holds Msink under 1.5 V, also while vdd is down and vbias is up} 2590 12 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3500 -1100 0 0 {name=Rbleed_bottom w=1u l=13.6u b=0 m=1 model=rppd spiceprefix=X body=vss}
 N 3500 -1150 3500 -1130 {lab=floor_sense}
 C {devices/lab_pin.sym} 3500 -1150 0 0 {name=l107 sig_type=std_logic lab=floor_sense}
