@@ -25,8 +25,9 @@ xdec  clk_code rst_n c0 c1 c2 c3 c4 c5 c6
 * code schedule, one file a bench
 acode  [c0 c1 c2 c3 c4 c5 c6]  codes
 
-* unloaded replica of the bias, the target for the mean of vcas
-xreference  vbias  vcas_reference  0  cas_bias
+* unloaded replica of the bias, the target for the mean of vcas, on its own
+* copy of vbias from rail_preset.inc
+xreference  vbias_reference  vcas_reference  0  cas_bias
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -2,33 +2,34 @@
 * rail_preset.inc   Settled start of the rail and cascode bias
 * ============================================================================
 
-* Included by a whole-circuit bench after harness.inc, which gives the nodes
-* vdd, vbias and vcas_reference and the instance xdut, and after the bench's
-* own vcas_lift.
+* Included by a whole-circuit bench after harness.inc, or after its own
+* xdut, rf_clk source and vcas_lift. Its control block runs ahead of the
+* bench's own.
+
+* ----------------------------------------------------------------------------
+* Reference supplies
+* ----------------------------------------------------------------------------
+
+* The references draw from their own sources, so that vpa, vdr and vb carry
+* the circuit's current alone.
+vdr_reference  vdd_reference    0  {vdd}
+vb_reference   vbias_reference  0  {vbias}
 
 * ----------------------------------------------------------------------------
 * Switching load per RF cycle
 * ----------------------------------------------------------------------------
 
 * The switch-gate stages take a charge C vrail from the rail every cycle, so
-* their mean current is 2 GHz times c_switching times vrail. Each value is
-* i_switching from rail_loop over f_rf and vrail, the mean of codes 0 and 127,
-* which lie within 1 % of each other (2 % at slow, in dropout) because the
-* dummy loads draw the switch gate's charge. The values must follow
-* drac_core.
-* At slow_cold, where only the floor loop regulates, rail_loop's 6.13 pF
-* left the full bench's rail 10 to 11 mV high within its first 8 ns, and
-* every 1 % less load lowered it by 0.7 mV. 5.25 pF starts the rail where it
-* stays (0.9 mV from the reference rail), which puts the load under the real
-* drivers about 15 % below the figure of rail_loop, whose gate drive is ideal.
-.param f_rf             = 2e9
-.param c_switching_slow = 6.09p
-.param c_switching_cold = 5.25p
-.param c_switching_tt   = 6.55p
-.param c_switching_fast = 6.90p
+* their mean current is 2 GHz times c_switching times vrail. The control
+* block below measures c_switching on the circuit itself before the bench
+* runs, and sets it as the voltage of vc_switching in pF. The value here
+* only seeds that measurement.
+.param f_rf = 2e9
+vc_switching  c_switching  0  6.5
 
-* vdd selects the process and temper the slow corner
-.func c_switching() {vdd < 1.14 ? (temper > 20 ? c_switching_slow : c_switching_cold) : (vdd < 1.26 ? c_switching_tt : c_switching_fast)}
+* the rail is held through rhold_preset only while the load is measured
+vhold_preset  rail_hold  0  0.9
+rhold_preset  rail_hold  xdut.vrail  1e15
 
 * ----------------------------------------------------------------------------
 * Reference rail
@@ -36,8 +37,8 @@
 
 * A replica of drv_rail under the mean switching load gives the settled vrail
 * at any corner, in dropout too, where an unloaded rail would sit 30 mV high.
-xrail_reference  vbias  vdd  vcas_reference  vrail_reference  0  drv_rail
-breference       vrail_reference  0  i = f_rf*c_switching()*v(vrail_reference)
+xrail_reference  vbias_reference  vdd_reference  vcas_reference  vrail_reference  0  drv_rail
+breference       vrail_reference  0  i = f_rf*1e-12*v(c_switching)*v(vrail_reference)
 
 * ----------------------------------------------------------------------------
 * Preset of the rail under test
@@ -46,9 +47,9 @@ breference       vrail_reference  0  i = f_rf*c_switching()*v(vrail_reference)
 * The same mean load hangs on xdut.vrail for the operating point only, so the
 * loop solves its pass gate and vrail under load before the first RF edge.
 * The gate's error would otherwise move vrail by about 10 mV per mV within
-* the bench, and no expression in vdd and vbias holds it to a millivolt.
+* the bench.
 vpreset  preset_on  0  pwl(0 1 1p 0)
-bpreset  xdut.vrail  0  i = v(preset_on)*f_rf*c_switching()*v(xdut.vrail)
+bpreset  xdut.vrail  0  i = v(preset_on)*f_rf*1e-12*v(c_switching)*v(xdut.vrail)
 
 * ----------------------------------------------------------------------------
 * Preset of the cascode bias
@@ -60,3 +61,48 @@ bpreset  xdut.vrail  0  i = v(preset_on)*f_rf*c_switching()*v(xdut.vrail)
 * resistance. A bench's own .ic on xdut.vcas overrides it.
 .param r_bias_thevenin = {vdd < 1.14 ? 17.5k : (vdd < 1.26 ? 15.9k : 14.3k)}
 blift  0  xdut.vcas  i = v(preset_on)*vcas_lift/r_bias_thevenin
+
+* ----------------------------------------------------------------------------
+* Load measurement
+* ----------------------------------------------------------------------------
+
+* A second ngspice process runs the same deck up to this block: it solves
+* vrail under the seed load, holds it there for 1 ns of the running
+* circuit and takes the mean current of the last RF cycle. The pass devices
+* keep delivering the seed load, because their gates sit on the slow
+* amplifiers, so the hold source carries only the difference. The dummy
+* gates make the load the same at every code, and the charge scales with
+* vrail, so one pass is enough.
+* The measurement cannot run in this process, because the co-simulated
+* decoder serves one analysis only, and a reset loses it.
+.save i(vhold_preset) v(c_switching) v(xdut.vrail)
+
+.control
+set num_threads=1
+if $?preset_child
+  op
+  let rail_seed = v(xdut.vrail)
+  let c_seed = v(c_switching)
+  set rail_seed = "$&rail_seed"
+  set c_seed = "$&c_seed"
+  alter vhold_preset dc = $rail_seed
+  alter rhold_preset = 10m
+  tran 1p 1n 0 5p
+  meas tran hold_current avg i(vhold_preset) from=0.5n to=1n
+  let c_measured = $c_seed - 1e12*hold_current/(2e9*$rail_seed)
+  write preset.raw c_measured
+  quit 0
+end
+
+shell rm -f preset.raw
+shell ngspice -b -D preset_child=1 -o preset.log $inputdir/run.sp
+let c_measured = vector(2)*0
+load preset.raw
+let c_load = c_measured[0]
+if c_load < 1 | c_load > 20
+  echo "preset: no plausible switching load, see preset.log"
+  quit 1
+end
+echo "preset_c_switching_pf = $&c_load"
+alter vc_switching dc = $&c_load
+.endc
