@@ -1,0 +1,168 @@
+boxtone rail burst bench
+* ============================================================================
+* burst.sp   Switch-gate rail when rf_clk starts
+* ============================================================================
+
+.include $ROOT/spice/sw_array.spice
+.include $ROOT/spice/drac_core.spice
+
+* ----------------------------------------------------------------------------
+* Rail, bias, core and load
+* ----------------------------------------------------------------------------
+
+vpa  vdd_pa  0  {vdd}
+vdr  vdd     0  {vdd}
+vb   vbias   0  {vbias}
+
+xbias  vbias  vcas  0  cas_bias
+xrail  vbias  vdd   vcas  vrail  0  drv_rail
+xcore  in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 in19
++      ind0 ind1 ind2 ind3 ind4 ind5 ind6 ind7 ind8 ind9 ind10 ind11 ind12 ind13 ind14 ind15 ind16 ind17 ind18 ind19
++      vcas drain vdd vrail 0  drac_core
+xnet   vdd_pa  drain  rf_out  0  classe_net
+rload  rf_out  0  50
+
+* ----------------------------------------------------------------------------
+* Full code from a stopped clock
+* ----------------------------------------------------------------------------
+
+* rf_clk 2.0 GHz, 37.5 % high, through 50 ohm to every switch pair's input.
+* The dummy inputs rest low, so every pair drives its switch.
+.param t_start = 1n
+vclk  clk_source  0  pulse(0 {vdd} {t_start} 25p 25p 162.5p 500p)
+rin0   clk_source  in0   50
+rin1   clk_source  in1   50
+rin2   clk_source  in2   50
+rin3   clk_source  in3   50
+rin4   clk_source  in4   50
+rin5   clk_source  in5   50
+rin6   clk_source  in6   50
+rin7   clk_source  in7   50
+rin8   clk_source  in8   50
+rin9   clk_source  in9   50
+rin10  clk_source  in10  50
+rin11  clk_source  in11  50
+rin12  clk_source  in12  50
+rin13  clk_source  in13  50
+rin14  clk_source  in14  50
+rin15  clk_source  in15  50
+rin16  clk_source  in16  50
+rin17  clk_source  in17  50
+rin18  clk_source  in18  50
+rin19  clk_source  in19  50
+rind0   0  ind0   50
+rind1   0  ind1   50
+rind2   0  ind2   50
+rind3   0  ind3   50
+rind4   0  ind4   50
+rind5   0  ind5   50
+rind6   0  ind6   50
+rind7   0  ind7   50
+rind8   0  ind8   50
+rind9   0  ind9   50
+rind10  0  ind10  50
+rind11  0  ind11  50
+rind12  0  ind12  50
+rind13  0  ind13  50
+rind14  0  ind14  50
+rind15  0  ind15  50
+rind16  0  ind16  50
+rind17  0  ind17  50
+rind18  0  ind18  50
+rind19  0  ind19  50
+
+* ----------------------------------------------------------------------------
+* Running value of the rail
+* ----------------------------------------------------------------------------
+
+* The held rail gives the switching stages' mean current, and an operating
+* point under that mean load gives the rail's settled running value. Both
+* elements are idle in the burst run.
+.param f_rf        = 2e9
+.param c_mean      = 6.5p
+.param load_on     = 1
+.param hold_on     = 0
+.param vrail_hold  = 0.9
+vhold  rail_hold  0  {vrail_hold}
+rhold  rail_hold  vrail  {hold_on > 0 ? 10m : 1e15}
+bmean  vrail  0  i = load_on*f_rf*c_mean*v(vrail)
+
+.options method=gear reltol=1e-4
+.save v(vrail) i(vhold)
+
+* ----------------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+
+* mean load on the held rail, clock from time 0
+op
+let rail_seed = v(vrail)
+set rail_seed = "$&rail_seed"
+alterparam vrail_hold = $rail_seed
+alterparam hold_on = 1
+alterparam load_on = 0
+alterparam t_start = 0
+reset
+tran 1p 1.5n 0 5p
+meas tran hold_current avg i(vhold) from=1n to=1.5n
+if hold_current >= 0
+  echo "burst: no switching current on the held rail"
+  quit 1
+end
+let c_running = -hold_current/(2e9*$rail_seed)
+set c_running = "$&c_running"
+
+* settled running value under that mean load
+alterparam c_mean = $c_running
+alterparam hold_on = 0
+alterparam load_on = 1
+reset
+op
+let rail_running = v(vrail)
+set rail_running = "$&rail_running"
+
+* idle rail from its operating point, then rf_clk from 1 ns
+alterparam load_on = 0
+alterparam t_start = 1n
+reset
+tran 1p 40n 0 5p
+
+* Every figure uses the mean over each RF cycle, because the per-cycle
+* ripple alone is about 20 mV.
+meas tran rail_idle avg v(vrail) from=0 to=1n
+let cycle = 0
+let last_off = 0
+let lowest = rail_idle
+while cycle < 78
+  let start = 1n + cycle*0.5n
+  let stop = start + 0.5n
+  meas tran cycle_mean avg v(vrail) from=$&start to=$&stop
+  if cycle_mean < lowest
+    let lowest = cycle_mean
+  end
+  if abs(cycle_mean - $rail_running) > 0.01
+    let last_off = stop
+  end
+  let cycle = cycle + 1
+end
+
+let droop_mv = 1e3*($rail_running - lowest)
+echo "vrail_idle_v = $&rail_idle"
+echo "vrail_running_v = $rail_running"
+echo "vrail_droop_mv = $&droop_mv"
+
+* the last 4 ns must lie within 10 mV, or the run is too short to judge
+if last_off > 36n
+  echo "burst: vrail not settled within the run"
+  quit 1
+end
+let recovery_ns = 1e9*(last_off - 1n)
+if last_off = 0
+  let recovery_ns = 0
+end
+echo "vrail_recovery_ns = $&recovery_ns"
+.endc
+.end
