@@ -76,19 +76,23 @@ rind19  0  ind19  50
 * ----------------------------------------------------------------------------
 
 * The held rail gives the switching stages' mean current, and an operating
-* point under that mean load gives the rail's settled running value. Both
-* elements are idle in the burst run.
+* point under that mean load gives the rail's settled running value. The
+* mean load acts in the operating point only, so the pass devices keep
+* delivering it while the rail is held through 10 mohm, and the hold
+* carries the difference. Both elements are idle in the burst run.
 .param f_rf        = 2e9
 .param c_mean      = 6.5p
 .param load_on     = 1
 .param hold_on     = 0
 .param vrail_hold  = 0.9
+vload  load_gate  0  pwl(0 {load_on} 1p 0)
+bmean  vrail  0  i = v(load_gate)*f_rf*c_mean*v(vrail)
 vhold  rail_hold  0  {vrail_hold}
-rhold  rail_hold  vrail  {hold_on > 0 ? 10m : 1e15}
-bmean  vrail  0  i = load_on*f_rf*c_mean*v(vrail)
+bhold  vrail  0  i = hold_on*(1 - v(load_gate))*100*(v(vrail) - v(rail_hold))
+.csparam c_seed = {c_mean}
 
 .options method=gear reltol=1e-4
-.save v(vrail) i(vhold)
+.save v(vrail) v(rail_hold)
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -103,22 +107,21 @@ let rail_seed = v(vrail)
 set rail_seed = "$&rail_seed"
 alterparam vrail_hold = $rail_seed
 alterparam hold_on = 1
-alterparam load_on = 0
 alterparam t_start = 0
 reset
-tran 1p 1.5n 0 5p
-meas tran hold_current avg i(vhold) from=1n to=1.5n
-if hold_current >= 0
-  echo "burst: no switching current on the held rail"
+tran 1p 1n 0 5p
+let hold_draw = 100*(v(vrail) - v(rail_hold))
+meas tran hold_current avg hold_draw from=0.5n to=1n
+let c_running = c_seed - hold_current/(2e9*$rail_seed)
+if c_running < 1e-12 | c_running > 20e-12
+  echo "burst: switching load not plausible"
   quit 1
 end
-let c_running = -hold_current/(2e9*$rail_seed)
 set c_running = "$&c_running"
 
 * settled running value under that mean load
 alterparam c_mean = $c_running
 alterparam hold_on = 0
-alterparam load_on = 1
 reset
 op
 let rail_running = v(vrail)
