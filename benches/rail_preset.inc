@@ -27,9 +27,11 @@ vb_reference   vbias_reference  0  {vbias}
 .param f_rf = 2e9
 vc_switching  c_switching  0  6.5
 
-* the rail is held through rhold_preset only while the load is measured
-vhold_preset  rail_hold  0  0.9
-rhold_preset  rail_hold  xdut.vrail  1e15
+* The rail is held through 10 mohm only while the load is measured, and only
+* after the operating point, which the stiff hold would leave ill-conditioned.
+vhold_preset   rail_hold    0  0.9
+vhold_enable   hold_enable  0  0
+bhold_preset   xdut.vrail   0  i = v(hold_enable)*(1 - v(preset_on))*100*(v(xdut.vrail) - v(rail_hold))
 
 * ----------------------------------------------------------------------------
 * Reference rail
@@ -70,12 +72,12 @@ blift  0  xdut.vcas  i = v(preset_on)*vcas_lift/r_bias_thevenin
 * vrail under the seed load, holds it there for 1 ns of the running
 * circuit and takes the mean current of the last RF cycle. The pass devices
 * keep delivering the seed load, because their gates sit on the slow
-* amplifiers, so the hold source carries only the difference. The dummy
+* amplifiers, so the hold carries only the difference. The dummy
 * gates make the load the same at every code, and the charge scales with
 * vrail, so one pass is enough.
 * The measurement cannot run in this process, because the co-simulated
 * decoder serves one analysis only, and a reset loses it.
-.save i(vhold_preset) v(c_switching) v(xdut.vrail)
+.save v(rail_hold) v(c_switching) v(xdut.vrail)
 
 .control
 set num_threads=1
@@ -86,9 +88,10 @@ if $?preset_child
   set rail_seed = "$&rail_seed"
   set c_seed = "$&c_seed"
   alter vhold_preset dc = $rail_seed
-  alter rhold_preset = 10m
+  alter vhold_enable dc = 1
   tran 1p 1n 0 5p
-  meas tran hold_current avg i(vhold_preset) from=0.5n to=1n
+  let hold_draw = 100*(v(xdut.vrail) - v(rail_hold))
+  meas tran hold_current avg hold_draw from=0.5n to=1n
   let c_measured = $c_seed - 1e12*hold_current/(2e9*$rail_seed)
   write preset.raw c_measured
   quit 0
