@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 1300 -310 0 0 {name=l73 sig_type=std_logic lab=vrail}
 N 1300 -230 1300 -210 {lab=vss}
 C {devices/lab_pin.sym} 1300 -210 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {212 pF, the rest sits in drac_core} 1350 -268 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1100 0 0 {name=Mfloor_ref w=1.2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1100 0 0 {name=Mfloor_ref w=2.2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -1050 2420 -1070 {lab=floor}
 C {devices/lab_pin.sym} 2420 -1050 0 0 {name=l75 sig_type=std_logic lab=floor}
 N 2360 -1100 2380 -1100 {lab=pbias}
@@ -214,7 +214,7 @@ N 2420 -1150 2420 -1130 {lab=vdd}
 C {devices/lab_pin.sym} 2420 -1150 0 0 {name=l77 sig_type=std_logic lab=vdd}
 N 2420 -1100 2540 -1100 {lab=vdd}
 C {devices/lab_pin.sym} 2540 -1100 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {0.6 of Mcopy_amp, from vdd so that no device spans vbias to the floor node} 2590 -1108 0 0 0.2 0.2 {}
+T {from vdd, so no device spans vbias to the floor node, and 1.1 of Mcopy_amp for a 1.0 V floor at slow_cold} 2590 -1108 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -960 0 0 {name=Mfloor_diode w=120u l=0.13u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -910 2420 -930 {lab=vss}
 C {devices/lab_pin.sym} 2420 -910 0 0 {name=l79 sig_type=std_logic lab=vss}
