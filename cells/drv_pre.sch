@@ -9,13 +9,14 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} 40 -1100 0 0 {name=p1 lab=clk}
-C {devices/ipin.sym} 40 -1070 0 0 {name=p2 lab=clk_code}
-C {devices/ipin.sym} 40 -1040 0 0 {name=p3 lab=bit}
-C {devices/opin.sym} 40 -1010 0 0 {name=p4 lab=out}
-C {devices/opin.sym} 40 -980 0 0 {name=p5 lab=out_dummy}
-C {devices/iopin.sym} 40 -950 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} 40 -920 0 0 {name=p7 lab=vss}
-T {Latch enable, high while clk and clk_code are both low} 110 -800 0 0 0.3 0.3 {}
+C {devices/ipin.sym} 40 -1070 0 0 {name=p8 lab=clk_latch}
+C {devices/ipin.sym} 40 -1040 0 0 {name=p2 lab=clk_code}
+C {devices/ipin.sym} 40 -1010 0 0 {name=p3 lab=bit}
+C {devices/opin.sym} 40 -980 0 0 {name=p4 lab=out}
+C {devices/opin.sym} 40 -950 0 0 {name=p5 lab=out_dummy}
+C {devices/iopin.sym} 40 -920 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} 40 -890 0 0 {name=p7 lab=vss}
+T {Latch enable, high while clk_latch and clk_code are both low} 110 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -680 0 0 {name=Mnor_p1 l=0.13u w=3u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_pmos spiceprefix=X}
 N 170 -730 170 -710 {lab=vdd}
 C {devices/lab_pin.sym} 170 -730 0 0 {name=l8 sig_type=std_logic lab=vdd}
@@ -25,22 +26,22 @@ N 170 -650 170 -630 {lab=nor_mid}
 C {devices/lab_pin.sym} 170 -630 0 0 {name=l10 sig_type=std_logic lab=nor_mid}
 N 170 -680 290 -680 {lab=vdd}
 C {devices/lab_pin.sym} 290 -680 0 1 {name=l11 sig_type=std_logic lab=vdd}
-T {series pair, 3u each and one copy per 24 nand copies, so enable rises soon after clk falls} 340 -688 0 0 0.2 0.2 {}
+T {series pair, 3u each and one copy per 24 nand copies, so enable rises soon after clk_latch falls} 340 -688 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -520 0 0 {name=Mnor_p2 l=0.13u w=3u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_pmos spiceprefix=X}
 N 170 -570 170 -550 {lab=nor_mid}
 C {devices/lab_pin.sym} 170 -570 0 0 {name=l12 sig_type=std_logic lab=nor_mid}
-N 110 -520 130 -520 {lab=clk}
-C {devices/lab_pin.sym} 110 -520 0 0 {name=l13 sig_type=std_logic lab=clk}
+N 110 -520 130 -520 {lab=clk_latch}
+C {devices/lab_pin.sym} 110 -520 0 0 {name=l13 sig_type=std_logic lab=clk_latch}
 N 170 -490 170 -470 {lab=enable}
 C {devices/lab_pin.sym} 170 -470 0 0 {name=l14 sig_type=std_logic lab=enable}
 N 170 -520 290 -520 {lab=vdd}
 C {devices/lab_pin.sym} 290 -520 0 1 {name=l15 sig_type=std_logic lab=vdd}
-T {series pair, 3u each and one copy per 24 nand copies, so enable rises soon after clk falls} 340 -528 0 0 0.2 0.2 {}
+T {series pair, 3u each and one copy per 24 nand copies, so enable rises soon after clk_latch falls} 340 -528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 -360 0 0 {name=Mnor_n1 l=0.13u w=0.5u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_nmos spiceprefix=X}
 N 170 -410 170 -390 {lab=enable}
 C {devices/lab_pin.sym} 170 -410 0 0 {name=l16 sig_type=std_logic lab=enable}
-N 110 -360 130 -360 {lab=clk}
-C {devices/lab_pin.sym} 110 -360 0 0 {name=l17 sig_type=std_logic lab=clk}
+N 110 -360 130 -360 {lab=clk_latch}
+C {devices/lab_pin.sym} 110 -360 0 0 {name=l17 sig_type=std_logic lab=clk_latch}
 N 170 -330 170 -310 {lab=vss}
 C {devices/lab_pin.sym} 170 -310 0 0 {name=l18 sig_type=std_logic lab=vss}
 N 170 -360 290 -360 {lab=vss}
@@ -76,7 +77,7 @@ N 1570 -490 1570 -470 {lab=pass_mid}
 C {devices/lab_pin.sym} 1570 -470 0 0 {name=l38 sig_type=std_logic lab=pass_mid}
 N 1570 -520 1690 -520 {lab=vdd}
 C {devices/lab_pin.sym} 1690 -520 0 1 {name=l39 sig_type=std_logic lab=vdd}
-T {gated by the clocks themselves, so the latch opens as clk falls and not an enable delay later} 1740 -528 0 0 0.2 0.2 {}
+T {gated by the clocks themselves, so the latch opens as clk_latch falls and not an enable delay later} 1740 -528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1550 -360 0 0 {name=Mlatch_p l=0.13u w=3u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_pmos spiceprefix=X}
 N 1570 -410 1570 -390 {lab=vdd}
 C {devices/lab_pin.sym} 1570 -410 0 0 {name=l40 sig_type=std_logic lab=vdd}
@@ -120,13 +121,13 @@ T {minimum, off while transparent} 2440 -528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -360 0 0 {name=Mkeep_n2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2270 -410 2270 -390 {lab=latch}
 C {devices/lab_pin.sym} 2270 -410 0 0 {name=l56 sig_type=std_logic lab=latch}
-N 2210 -360 2230 -360 {lab=clk}
-C {devices/lab_pin.sym} 2210 -360 0 0 {name=l57 sig_type=std_logic lab=clk}
+N 2210 -360 2230 -360 {lab=clk_latch}
+C {devices/lab_pin.sym} 2210 -360 0 0 {name=l57 sig_type=std_logic lab=clk_latch}
 N 2270 -330 2270 -310 {lab=keep_n}
 C {devices/lab_pin.sym} 2270 -310 0 0 {name=l58 sig_type=std_logic lab=keep_n}
 N 2270 -360 2390 -360 {lab=vss}
 C {devices/lab_pin.sym} 2390 -360 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {minimum, off while clk is low} 2440 -368 0 0 0.2 0.2 {}
+T {minimum, off while clk_latch is low} 2440 -368 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 280 0 0 {name=Mkeep_n3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1570 230 1570 250 {lab=latch}
 C {devices/lab_pin.sym} 1570 230 0 0 {name=l148 sig_type=std_logic lab=latch}
@@ -252,8 +253,8 @@ T {half the pmos} 1040 592 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1550 120 0 0 {name=Mpass_p2 l=0.13u w=3u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_pmos spiceprefix=X}
 N 1570 70 1570 90 {lab=pass_mid}
 C {devices/lab_pin.sym} 1570 70 0 0 {name=l128 sig_type=std_logic lab=pass_mid}
-N 1510 120 1530 120 {lab=clk}
-C {devices/lab_pin.sym} 1510 120 0 0 {name=l129 sig_type=std_logic lab=clk}
+N 1510 120 1530 120 {lab=clk_latch}
+C {devices/lab_pin.sym} 1510 120 0 0 {name=l129 sig_type=std_logic lab=clk_latch}
 N 1570 150 1570 170 {lab=latch}
 C {devices/lab_pin.sym} 1570 170 0 0 {name=l130 sig_type=std_logic lab=latch}
 N 1570 120 1690 120 {lab=vdd}
@@ -362,3 +363,4 @@ N 3670 440 3790 440 {lab=vss}
 C {devices/lab_pin.sym} 3790 440 0 1 {name=l111 sig_type=std_logic lab=vss}
 T {equal to Mout_n} 3840 432 0 0 0.2 0.2 {}
 T {Every device from the nand on is built of equal single-finger copies (m), so its junctions scale with its width. The kit computes junction areas from w and ng.} 40 760 0 0 0.25 0.25 {}
+T {The NOR, the pass gate and the keeper take clk_latch from clk_buf. Their load on the clock changes with clk_code, and on rf_clk it modulated the switch-gate pulses at 250 MHz through the source resistance. The clock gates keep rf_clk, whose load does not follow clk_code.} 40 820 0 0 0.25 0.25 {}

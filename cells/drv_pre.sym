@@ -19,11 +19,14 @@ L 7 -90 -30 -70 -30 {}
 B 5 -92.5 -32.5 -87.5 -27.5 {name=clk dir=in}
 T {clk} -65 -36 0 0 0.2 0.2 {}
 L 7 -90 -10 -70 -10 {}
-B 5 -92.5 -12.5 -87.5 -7.5 {name=clk_code dir=in}
-T {clk_code} -65 -16 0 0 0.2 0.2 {}
+B 5 -92.5 -12.5 -87.5 -7.5 {name=clk_latch dir=in}
+T {clk_latch} -65 -16 0 0 0.2 0.2 {}
 L 7 -90 10 -70 10 {}
-B 5 -92.5 7.5 -87.5 12.5 {name=bit dir=in}
-T {bit} -65 4 0 0 0.2 0.2 {}
+B 5 -92.5 7.5 -87.5 12.5 {name=clk_code dir=in}
+T {clk_code} -65 4 0 0 0.2 0.2 {}
+L 7 -90 30 -70 30 {}
+B 5 -92.5 27.5 -87.5 32.5 {name=bit dir=in}
+T {bit} -65 24 0 0 0.2 0.2 {}
 L 7 70 -30 90 -30 {}
 B 5 87.5 -32.5 92.5 -27.5 {name=out dir=out}
 T {out} 65 -36 0 1 0.2 0.2 {}

@@ -36,22 +36,28 @@ xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16
 + vcas drain vdd vrail vss drac_core
 
 * ----------------------------------------------------------------------------
+* Latch clock
+* ----------------------------------------------------------------------------
+
+xclk  rf_clk  clk_latch  vdd  vss  clk_buf
+
+* ----------------------------------------------------------------------------
 * Latch and clock gates, segment 0
 * ----------------------------------------------------------------------------
 
-xp0   rf_clk  clk_code  bit0   in0   ind0   vdd  vss  drv_pre
+xp0   rf_clk  clk_latch  clk_code  bit0   in0   ind0   vdd  vss  drv_pre
 + wnand={nand_n*s0*wu_lv/f0}  wpnand={nand_p*s0*wu_lv/f0}  wn={pre_n*s0*wu_lv/f0}  wp={pre_p*s0*wu_lv/f0}
 + copies={1*f0}
-xp1   rf_clk  clk_code  bit1   in1   ind1   vdd  vss  drv_pre
+xp1   rf_clk  clk_latch  clk_code  bit1   in1   ind1   vdd  vss  drv_pre
 + wnand={nand_n*s0*wu_lv/f0}  wpnand={nand_p*s0*wu_lv/f0}  wn={pre_n*s0*wu_lv/f0}  wp={pre_p*s0*wu_lv/f0}
 + copies={2*f0}
-xp2   rf_clk  clk_code  bit2   in2   ind2   vdd  vss  drv_pre
+xp2   rf_clk  clk_latch  clk_code  bit2   in2   ind2   vdd  vss  drv_pre
 + wnand={nand_n*s0*wu_lv/f0}  wpnand={nand_p*s0*wu_lv/f0}  wn={pre_n*s0*wu_lv/f0}  wp={pre_p*s0*wu_lv/f0}
 + copies={4*f0}
-xp3   rf_clk  clk_code  bit3   in3   ind3   vdd  vss  drv_pre
+xp3   rf_clk  clk_latch  clk_code  bit3   in3   ind3   vdd  vss  drv_pre
 + wnand={nand_n*s0*wu_lv/f0}  wpnand={nand_p*s0*wu_lv/f0}  wn={pre_n*s0*wu_lv/f0}  wp={pre_p*s0*wu_lv/f0}
 + copies={8*f0}
-xp4   rf_clk  clk_code  bit4   in4   ind4   vdd  vss  drv_pre
+xp4   rf_clk  clk_latch  clk_code  bit4   in4   ind4   vdd  vss  drv_pre
 + wnand={nand_n*s0*wu_lv/f0}  wpnand={nand_p*s0*wu_lv/f0}  wn={pre_n*s0*wu_lv/f0}  wp={pre_p*s0*wu_lv/f0}
 + copies={16*f0}
 
@@ -59,19 +65,19 @@ xp4   rf_clk  clk_code  bit4   in4   ind4   vdd  vss  drv_pre
 * Latch and clock gates, segment 1
 * ----------------------------------------------------------------------------
 
-xp5   rf_clk  clk_code  bit5   in5   ind5   vdd  vss  drv_pre
+xp5   rf_clk  clk_latch  clk_code  bit5   in5   ind5   vdd  vss  drv_pre
 + wnand={nand_n*s1*wu_lv/f1}  wpnand={nand_p*s1*wu_lv/f1}  wn={pre_n*s1*wu_lv/f1}  wp={pre_p*s1*wu_lv/f1}
 + copies={1*f1}
-xp6   rf_clk  clk_code  bit6   in6   ind6   vdd  vss  drv_pre
+xp6   rf_clk  clk_latch  clk_code  bit6   in6   ind6   vdd  vss  drv_pre
 + wnand={nand_n*s1*wu_lv/f1}  wpnand={nand_p*s1*wu_lv/f1}  wn={pre_n*s1*wu_lv/f1}  wp={pre_p*s1*wu_lv/f1}
 + copies={2*f1}
-xp7   rf_clk  clk_code  bit7   in7   ind7   vdd  vss  drv_pre
+xp7   rf_clk  clk_latch  clk_code  bit7   in7   ind7   vdd  vss  drv_pre
 + wnand={nand_n*s1*wu_lv/f1}  wpnand={nand_p*s1*wu_lv/f1}  wn={pre_n*s1*wu_lv/f1}  wp={pre_p*s1*wu_lv/f1}
 + copies={4*f1}
-xp8   rf_clk  clk_code  bit8   in8   ind8   vdd  vss  drv_pre
+xp8   rf_clk  clk_latch  clk_code  bit8   in8   ind8   vdd  vss  drv_pre
 + wnand={nand_n*s1*wu_lv/f1}  wpnand={nand_p*s1*wu_lv/f1}  wn={pre_n*s1*wu_lv/f1}  wp={pre_p*s1*wu_lv/f1}
 + copies={8*f1}
-xp9   rf_clk  clk_code  bit9   in9   ind9   vdd  vss  drv_pre
+xp9   rf_clk  clk_latch  clk_code  bit9   in9   ind9   vdd  vss  drv_pre
 + wnand={nand_n*s1*wu_lv/f1}  wpnand={nand_p*s1*wu_lv/f1}  wn={pre_n*s1*wu_lv/f1}  wp={pre_p*s1*wu_lv/f1}
 + copies={16*f1}
 
@@ -79,19 +85,19 @@ xp9   rf_clk  clk_code  bit9   in9   ind9   vdd  vss  drv_pre
 * Latch and clock gates, segment 2
 * ----------------------------------------------------------------------------
 
-xp10  rf_clk  clk_code  bit10  in10  ind10  vdd  vss  drv_pre
+xp10  rf_clk  clk_latch  clk_code  bit10  in10  ind10  vdd  vss  drv_pre
 + wnand={nand_n*s2*wu_lv/f2}  wpnand={nand_p*s2*wu_lv/f2}  wn={pre_n*s2*wu_lv/f2}  wp={pre_p*s2*wu_lv/f2}
 + copies={1*f2}
-xp11  rf_clk  clk_code  bit11  in11  ind11  vdd  vss  drv_pre
+xp11  rf_clk  clk_latch  clk_code  bit11  in11  ind11  vdd  vss  drv_pre
 + wnand={nand_n*s2*wu_lv/f2}  wpnand={nand_p*s2*wu_lv/f2}  wn={pre_n*s2*wu_lv/f2}  wp={pre_p*s2*wu_lv/f2}
 + copies={2*f2}
-xp12  rf_clk  clk_code  bit12  in12  ind12  vdd  vss  drv_pre
+xp12  rf_clk  clk_latch  clk_code  bit12  in12  ind12  vdd  vss  drv_pre
 + wnand={nand_n*s2*wu_lv/f2}  wpnand={nand_p*s2*wu_lv/f2}  wn={pre_n*s2*wu_lv/f2}  wp={pre_p*s2*wu_lv/f2}
 + copies={4*f2}
-xp13  rf_clk  clk_code  bit13  in13  ind13  vdd  vss  drv_pre
+xp13  rf_clk  clk_latch  clk_code  bit13  in13  ind13  vdd  vss  drv_pre
 + wnand={nand_n*s2*wu_lv/f2}  wpnand={nand_p*s2*wu_lv/f2}  wn={pre_n*s2*wu_lv/f2}  wp={pre_p*s2*wu_lv/f2}
 + copies={8*f2}
-xp14  rf_clk  clk_code  bit14  in14  ind14  vdd  vss  drv_pre
+xp14  rf_clk  clk_latch  clk_code  bit14  in14  ind14  vdd  vss  drv_pre
 + wnand={nand_n*s2*wu_lv/f2}  wpnand={nand_p*s2*wu_lv/f2}  wn={pre_n*s2*wu_lv/f2}  wp={pre_p*s2*wu_lv/f2}
 + copies={16*f2}
 
@@ -99,19 +105,19 @@ xp14  rf_clk  clk_code  bit14  in14  ind14  vdd  vss  drv_pre
 * Latch and clock gates, segment 3
 * ----------------------------------------------------------------------------
 
-xp15  rf_clk  clk_code  bit15  in15  ind15  vdd  vss  drv_pre
+xp15  rf_clk  clk_latch  clk_code  bit15  in15  ind15  vdd  vss  drv_pre
 + wnand={nand_n*s3*wu_lv/f3}  wpnand={nand_p*s3*wu_lv/f3}  wn={pre_n*s3*wu_lv/f3}  wp={pre_p*s3*wu_lv/f3}
 + copies={1*f3}
-xp16  rf_clk  clk_code  bit16  in16  ind16  vdd  vss  drv_pre
+xp16  rf_clk  clk_latch  clk_code  bit16  in16  ind16  vdd  vss  drv_pre
 + wnand={nand_n*s3*wu_lv/f3}  wpnand={nand_p*s3*wu_lv/f3}  wn={pre_n*s3*wu_lv/f3}  wp={pre_p*s3*wu_lv/f3}
 + copies={2*f3}
-xp17  rf_clk  clk_code  bit17  in17  ind17  vdd  vss  drv_pre
+xp17  rf_clk  clk_latch  clk_code  bit17  in17  ind17  vdd  vss  drv_pre
 + wnand={nand_n*s3*wu_lv/f3}  wpnand={nand_p*s3*wu_lv/f3}  wn={pre_n*s3*wu_lv/f3}  wp={pre_p*s3*wu_lv/f3}
 + copies={4*f3}
-xp18  rf_clk  clk_code  bit18  in18  ind18  vdd  vss  drv_pre
+xp18  rf_clk  clk_latch  clk_code  bit18  in18  ind18  vdd  vss  drv_pre
 + wnand={nand_n*s3*wu_lv/f3}  wpnand={nand_p*s3*wu_lv/f3}  wn={pre_n*s3*wu_lv/f3}  wp={pre_p*s3*wu_lv/f3}
 + copies={8*f3}
-xp19  rf_clk  clk_code  bit19  in19  ind19  vdd  vss  drv_pre
+xp19  rf_clk  clk_latch  clk_code  bit19  in19  ind19  vdd  vss  drv_pre
 + wnand={nand_n*s3*wu_lv/f3}  wpnand={nand_p*s3*wu_lv/f3}  wn={pre_n*s3*wu_lv/f3}  wp={pre_p*s3*wu_lv/f3}
 + copies={16*f3}
 
@@ -127,9 +133,10 @@ xnet    vdd_pa  drain  rf_out  vss  classe_net
 * Wire loads
 * ----------------------------------------------------------------------------
 
-* rf_clk and clk_code trees, 1 mm of Metal3 each
-cw_clk    rf_clk    vss  150f
-cw_code   clk_code  vss  150f
+* rf_clk, clk_latch and clk_code trees, 1 mm of Metal3 each
+cw_clk    rf_clk     vss  150f
+cw_latch  clk_latch  vss  150f
+cw_code   clk_code   vss  150f
 * drain strap from core to the off-core network, 200 um of Metal5
 cw_drain  drain     vss  30f
 
