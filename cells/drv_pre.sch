@@ -57,6 +57,16 @@ C {devices/lab_pin.sym} 170 -150 0 0 {name=l22 sig_type=std_logic lab=vss}
 N 170 -200 290 -200 {lab=vss}
 C {devices/lab_pin.sym} 290 -200 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {small, sets how soon the latch closes} 340 -208 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -40 0 0 {name=Mnor_cap l=1u w=1u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_nmos spiceprefix=X}
+N 170 -90 170 -70 {lab=vss}
+C {devices/lab_pin.sym} 170 -90 0 0 {name=l300 sig_type=std_logic lab=vss}
+N 110 -40 130 -40 {lab=nor_mid}
+C {devices/lab_pin.sym} 110 -40 0 0 {name=l301 sig_type=std_logic lab=nor_mid}
+N 170 -10 170 10 {lab=vss}
+C {devices/lab_pin.sym} 170 10 0 0 {name=l302 sig_type=std_logic lab=vss}
+N 170 -40 290 -40 {lab=vss}
+C {devices/lab_pin.sym} 290 -40 0 1 {name=l303 sig_type=std_logic lab=vss}
+T {gate capacitor, holds nor_mid within 1.6 V of enable when clk_code rises over a floating node} 340 -48 0 0 0.2 0.2 {}
 T {Static latch, pmos pair on the clocks, nmos on enable, clocked feedback} 1510 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -680 0 0 {name=Mpass_n l=0.13u w=1u ng=1 m=\{max(1,floor((copies+23)/24))\} model=sg13_lv_nmos spiceprefix=X}
 N 1570 -730 1570 -710 {lab=latch}
