@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-XSCHEM_CELLS    := cascode_sw drv_pre drv_final cas_bias classe_net drv_rail
+XSCHEM_CELLS    := cascode_sw drv_pre drv_final cas_bias classe_net drv_rail rail_keep
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 SCHEDULES       := $(patsubst benches/%.codes,build/benches/%.dsrc,$(wildcard benches/*.codes))
 
