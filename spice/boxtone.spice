@@ -121,6 +121,7 @@ xp19  rf_clk  clk_code  bit19  in19  ind19  vdd  vss  drv_pre
 
 xbias   vbias   vcas   vss     cas_bias
 xrail   vbias   vdd    vcas  vrail  vss  drv_rail
+xkeep   rf_clk  vdd    vrail  vss   rail_keep
 xnet    vdd_pa  drain_net  rf_out  vss  classe_net
 
 * ----------------------------------------------------------------------------
