@@ -22,6 +22,10 @@ xcore  in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in1
 xnet   vdd_pa  drain  rf_out  0  classe_net
 rload  rf_out  0  50
 
+* keep-alive on the rail, its current read through a 0 V source
+vkeep_sense  vrail      keep_rail  0
+xkeep        keep_clk   vdd        keep_rail  0  rail_keep
+
 * ----------------------------------------------------------------------------
 * Full code from a stopped clock
 * ----------------------------------------------------------------------------
@@ -70,6 +74,7 @@ rind16  0  ind16  50
 rind17  0  ind17  50
 rind18  0  ind18  50
 rind19  0  ind19  50
+rkeep_clk  clk_source  keep_clk  50
 
 * ----------------------------------------------------------------------------
 * Running value of the rail
@@ -80,6 +85,10 @@ rind19  0  ind19  50
 * mean load acts in the operating point only, so the pass devices keep
 * delivering it while the rail is held through 10 mohm, and the hold
 * carries the difference. Both elements are idle in the burst run.
+* Both operating points hold the keep-alive's idle node low, so the
+* keep-alive is off as it is once the clock runs, and the pass devices carry
+* the mean load alone. Plain op ignores .ic, so each is the first point of a
+* short transient. The burst run starts with the keep-alive on.
 .param f_rf        = 2e9
 .param c_mean      = 6.5p
 .param load_on     = 1
@@ -90,9 +99,11 @@ bmean  vrail  0  i = v(load_gate)*f_rf*c_mean*v(vrail)
 vhold  rail_hold  0  {vrail_hold}
 bhold  vrail  0  i = hold_on*(1 - v(load_gate))*100*(v(vrail) - v(rail_hold))
 .csparam c_seed = {c_mean}
+.param idle_on = 0
+.ic v(xkeep.idle) = {idle_on*vdd}
 
 .options method=gear reltol=1e-4
-.save v(vrail) v(rail_hold)
+.save v(vrail) v(rail_hold) v(xkeep.idle) i(vkeep_sense)
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -102,8 +113,8 @@ bhold  vrail  0  i = hold_on*(1 - v(load_gate))*100*(v(vrail) - v(rail_hold))
 set num_threads=1
 
 * mean load on the held rail, clock from time 0
-op
-let rail_seed = v(vrail)
+tran 1p 2p
+meas tran rail_seed find v(vrail) at=0
 set rail_seed = "$&rail_seed"
 alterparam vrail_hold = $rail_seed
 alterparam hold_on = 1
@@ -123,12 +134,13 @@ set c_running = "$&c_running"
 alterparam c_mean = $c_running
 alterparam hold_on = 0
 reset
-op
-let rail_running = v(vrail)
+tran 1p 2p
+meas tran rail_running find v(vrail) at=0
 set rail_running = "$&rail_running"
 
 * idle rail from its operating point, then rf_clk from 1 ns
 alterparam load_on = 0
+alterparam idle_on = 1
 alterparam t_start = 1n
 reset
 tran 1p 40n 0 5p
@@ -136,6 +148,8 @@ tran 1p 40n 0 5p
 * Every figure uses the mean over each RF cycle, because the per-cycle
 * ripple alone is about 20 mV.
 meas tran rail_idle avg v(vrail) from=0 to=1n
+meas tran keep_idle avg i(vkeep_sense) from=0 to=1n
+meas tran idle_peak max v(xkeep.idle) from=2n to=40n
 let cycle = 0
 let last_off = 0
 let lowest = rail_idle
@@ -156,6 +170,15 @@ let droop_mv = 1e3*($rail_running - lowest)
 echo "vrail_idle_v = $&rail_idle"
 echo "vrail_running_v = $rail_running"
 echo "vrail_droop_mv = $&droop_mv"
+
+* keep-alive against the switching load
+let keep_idle_ma = 1e3*keep_idle
+let c_keep_pf = 1e12*keep_idle/(2e9*rail_idle)
+let c_running_pf = 1e12*$c_running
+echo "keep_idle_ma = $&keep_idle_ma"
+echo "keep_c_equivalent_pf = $&c_keep_pf"
+echo "c_running_pf = $&c_running_pf"
+echo "keep_idle_peak_v = $&idle_peak"
 
 * the last 4 ns must lie within 10 mV, or the run is too short to judge
 if last_off > 36n
