@@ -29,8 +29,12 @@ vc_switching  c_switching  0  6.5
 
 * The rail is held through 10 mohm only while the load is measured, and only
 * after the operating point, which the stiff hold would leave ill-conditioned.
-vhold_preset   rail_hold    0  0.9
-vhold_enable   hold_enable  0  0
+* rail_hold takes xdut.vrail's value in the operating point and keeps it.
+* rsample only keeps the node defined before preset_on is solved.
+bsample        0            rail_hold  i = v(preset_on)*1e-3*(v(xdut.vrail) - v(rail_hold))
+csample        rail_hold    0          1
+rsample        rail_hold    0          1g
+vhold_enable   hold_enable  0          0
 bhold_preset   xdut.vrail   0  i = v(hold_enable)*(1 - v(preset_on))*100*(v(xdut.vrail) - v(rail_hold))
 
 * ----------------------------------------------------------------------------
@@ -52,6 +56,12 @@ breference       vrail_reference  0  i = f_rf*1e-12*v(c_switching)*v(vrail_refer
 * the bench.
 vpreset  preset_on  0  pwl(0 1 1p 0)
 bpreset  xdut.vrail  0  i = v(preset_on)*f_rf*1e-12*v(c_switching)*v(xdut.vrail)
+
+* rf_clk rests low in the operating point, where rail_keep would add its own
+* load to this one. Its idle node starts low instead, as it is once the clock
+* has run, so the loop solves for the switching load once. Plain op ignores
+* the .ic, so no operating point here comes from op.
+.ic v(xdut.xkeep.idle) = 0
 
 * ----------------------------------------------------------------------------
 * Preset of the cascode bias
@@ -82,17 +92,13 @@ blift  0  xdut.vcas  i = v(preset_on)*vcas_lift/r_bias_thevenin
 .control
 set num_threads=1
 if $?preset_child
-  op
-  let rail_seed = v(xdut.vrail)
-  let c_seed = v(c_switching)
-  set rail_seed = "$&rail_seed"
-  set c_seed = "$&c_seed"
-  alter vhold_preset dc = $rail_seed
   alter vhold_enable dc = 1
   tran 1p 1n 0 5p
+  meas tran rail_seed find v(rail_hold) at=0
+  meas tran c_seed find v(c_switching) at=0
   let hold_draw = 100*(v(xdut.vrail) - v(rail_hold))
   meas tran hold_current avg hold_draw from=0.5n to=1n
-  let c_measured = $c_seed - 1e12*hold_current/(2e9*$rail_seed)
+  let c_measured = c_seed - 1e12*hold_current/(2e9*rail_seed)
   write preset.raw c_measured
   quit 0
 end
