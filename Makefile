@@ -109,19 +109,25 @@ char: all
 	  signoff sim signoff/boxtone.toml stack --corner $$corner || exit 1; \
 	done
 
-# crossed corners of the specification's ranges, run outside CI and recorded
-# in the design notes; the temperature and bias are pinned so that the stress
-# rows' combinations are not replayed
-CROSSED := fast_hot_low:85:3.0 slow_cold_bcs:-40:3.0 fast_wcs:-40:3.6
+# crossed corners of the specification's ranges, each block's shortest bench
+# and the whole circuit, run outside CI and recorded in the design notes; the
+# temperature and bias are pinned so that the stress rows' combinations are
+# not replayed
+CROSSED        := fast_hot_low:85:3.0 slow_cold_bcs:-40:3.0 fast_wcs:-40:3.6
+CROSSED_BENCHES := rail_loop rail_start burst full delay
+CROSSED_JOBS   ?= 6
 
 crossed: all
+	@mkdir -p build/signoff/crossed
 	@for case in $(CROSSED); do \
-	  set -- $$(echo $$case | tr : ' '); \
-	  for bench in rail_loop full; do \
-	    signoff sim signoff/crossed/crossed.toml $$bench --corner $$1 --samples 0 \
-	      --at temp=$$2 --at vbias=$$3 --out build/signoff/crossed/$$bench.$$1; \
-	  done; \
-	done
+	  for bench in $(CROSSED_BENCHES); do echo "$$case:$$bench"; done; \
+	done | xargs -P $(CROSSED_JOBS) -I CASE sh -c ' \
+	  set -- $$(echo CASE | tr : " "); \
+	  signoff sim signoff/crossed/crossed.toml $$4 --corner $$1 --samples 0 \
+	    --at temp=$$2 --at vbias=$$3 --out build/signoff/crossed/$$4.$$1 \
+	    > build/signoff/crossed/$$4.$$1.log 2>&1 \
+	  || echo "crossed: $$4 at $$1 did not run, see build/signoff/crossed/$$4.$$1.log"'
+	@grep -h -e "^row" -e " temp=" build/signoff/crossed/*.log
 
 # datasheet plots from the last whole sign-off run
 plots:
