@@ -37,10 +37,10 @@ three things.
 The pins of the ``boxtone`` level are listed below. The decoder
 (``seg_decoder``) sits in front of it and drives ``bit0`` to ``bit19``.
 
-=============  =========  =====================================================
+=============  =========  ==========================================================================================
 Pin            Direction  Function
-=============  =========  =====================================================
-rf_clk         input      RF clock, 2.0 GHz, 37.5 % high, 0 to VDD
+=============  =========  ==========================================================================================
+rf_clk         input      RF clock, 2.0 GHz, 37.5 % high, 0 to VDD, rests low when stopped, 0.69 to 0.73 pF
 clk_code       input      code clock, 250 MHz, rf_clk divided by 8
 bit0..bit19    input      switch word from the decoder, 5 bits per segment
 vdd_pa         supply     drain supply, 1.08 to 1.32 V
@@ -48,7 +48,7 @@ vdd            supply     driver and decoder supply, 1.08 to 1.32 V
 vbias          supply     cascode bias rail, 3.0 to 3.6 V
 rf_out         output     RF output into 50 ohms
 vss            supply     ground
-=============  =========  =====================================================
+=============  =========  ==========================================================================================
 
 4 Operation
 -----------
@@ -63,11 +63,14 @@ decoded code by at most 32 codes per clk_code period, so a step from 0 to
 127 takes four periods. A code presented 0.4 ns before a clk_code edge reaches
 the switch word one period after that edge. Reset clears every bit.
 
-Each switch has a latch that takes its bit only while both rf_clk and
-clk_code are low, two nanoseconds after the decoder launches, and holds it
+Each switch has a latch that takes its bit only while both rf_clk, buffered
+on the die by clk_buf, and clk_code are low, two nanoseconds after the decoder launches, and holds it
 while the NAND gates rf_clk. A bit therefore never changes while a switch
 pulse is in progress. clk_code must change while rf_clk is high, and the
-decoder's output delay must stay under half a clk_code period. Steps of the
+decoder's output delay must stay under half a clk_code period. The rf_clk
+input capacitance (0.69 pF with rf_clk high and 0.73 pF low at tt, wire
+included) does not change with clk_code, because only the NAND clock inputs
+and the clock buffer hang on it. Steps of the
 code with a decoder output delay of 1 ps and of 1.8 ns, which bracket the
 0.14 to 0.53 ns that the standard-cell Liberty gives for register and buffer
 at every corner, give no runt pulse and no wrong step at any corner.
@@ -106,7 +109,36 @@ limit yet.
 6 Device stress
 ---------------
 
-Stress rows judge the peak drain-source voltage of each device against the
-kit model's VDS_MAX (1.6 V for sg13_lv, 3.0 V for sg13_hv). The kit's model
+Stress rows judge the peak drain-source voltage of every sg13_lv and sg13_hv
+device of the circuit (drv_pre, clk_buf, drv_final and its dummies, the
+switches, drv_rail, rail_keep and cas_bias) against the kit model's
+VDS_MAX (1.6 V for sg13_lv, 3.0 V for sg13_hv). The device list is taken
+from the simulated netlists when the benches are built, and each bench log
+names the worst device. The kit's model
 also lists VDB_MAX = 1.6 V for sg13_hv, which the process specification's
 12 V junction breakdown contradicts, so drain-bulk voltage is not judged.
+
+7 Switch-gate rail
+------------------
+
+The switch-gate rail (vrail) is regulated by drv_rail and needs no external
+decoupling. While rf_clk is stopped, rail_keep loads the rail with about the
+current that the switch-gate stages draw while it runs, so the rail holds
+its running value between bursts. The table below gives the rail's
+behaviour when rf_clk starts on an idle rail, from the burst bench
+(drv_rail, rail_keep and cas_bias from their schematics, drac_core from
+its extraction).
+
+==========================================  =====  =====  =========  =====  ========
+Parameter                                   tt     slow   slow_cold  fast   Limit
+==========================================  =====  =====  =========  =====  ========
+Rail droop after rf_clk starts (mV)         6.4    4.8    5.9        6.5    <= 10
+Recovery to within 10 mV (ns)               0      0      0          0      <= 16
+Idle current from VDD, rf_clk stopped (mA)  11.6   12.6   11.9       12.0
+==========================================  =====  =====  =========  =====  ========
+
+rf_clk must rest low while it is stopped, because rail_keep takes its idle
+state from a node that every rf_clk pulse discharges. The supplies may come
+up in either order: with VBIAS at 3.6 V and VDD at 0, no device of drv_rail
+or cas_bias sees more than 2.56 V of drain-source voltage (operating point at
+the fast process).

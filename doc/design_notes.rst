@@ -639,3 +639,148 @@ at ss, -40 C with the best-case passives, and 12.03 dBm at 38.0 % at ff,
 puts vrail at 0.743 V. Every rail loop kept 83 degrees or more. The output
 power at the last crossing is 0.03 dB over its limit, and the gate width
 spread at ss, -40 C is 17.6 ps, as at slow_cold.
+
+34 Output modulated at the code clock
+-------------------------------------
+
+Over whole clk_code periods the full bench of revision 3 gave 11.17 dBm at
+38.1 % at slow_cold, with sidebands of -18.5 dBc at 1.75 GHz and -26.1 dBc at
+2.25 GHz, while its 1.5 ns window had read 12.19 dBm. The latch devices of
+drv_pre took their clock from rf_clk, and their load changed with clk_code,
+so the 50 ohm source gave edges that moved at 250 MHz. The gate pulses ran
+147 to 233 ps within a period, and the input capacitance of rf_clk moved
+between 822 and 970 fF at tt. clk_buf, two inverters on VDD, now drives
+the NOR, the pass gate and the keeper of every drv_pre, and the NAND clock
+inputs stay on rf_clk. Its input capacitance is 689 to 734 fF at tt with the
+wire, and it no longer follows clk_code. In steady state the pulses hold
+219.5 to 220.3 ps at slow_cold and the sidebands are -64 dBc there and
+-71 dBc or lower at tt and fast (throwaway analysis of full runs extended to
+27.5 ns). The full bench now takes every figure over two whole periods from
+22 ns and prints the sidebands, and every other bench measures each code at
+the same phase of its period, code 127 included. The NAND clock inputs were
+not buffered, because a delayed NAND clock would move against the
+unbuffered clk_code, which falls 87.5 ps after rf_clk rises.
+
+35 Latch window after the clock buffer
+--------------------------------------
+
+The buffer delays clk_latch by 133 to 143 ps at slow_cold and 72 to 75 ps at
+fast. The latch opens that much later in the low phase, and at slow_cold
+the new bit reaches the NAND 45 to 77 ps after rf_clk rises, so the code
+reaches the switches one RF cycle later than before. The delay bench shows
+no runt and no wrong step at either decoder delay at any corner.
+The sweep at slow_cold on the buffered clock, before the change of entry
+41, showed two wrong steps: the repeated words 63 to 64 and 95 to 96 moved
+by -0.31 and -0.26 LSB, over the quarter-LSB limit. Doubling the latch
+path's copies moved the new bit by as little, because clk_latch slowed by as
+much. With the rail of entry 41 the sweep at slow_cold shows no wrong step
+(63 to 64 moves by -0.03 mV), and the cause of the two steps was not
+isolated further.
+
+36 Stress on every device
+-------------------------
+
+The stress figures read only the switch stacks. Read over every sg13_lv and
+sg13_hv device of the circuit (1033 lv and 41 hv devices, listed from the
+simulated netlists at build time), the full and code32 benches found
+XMfloor_ref of drv_rail at 3.27 V at fast, -40 C, VBIAS 3.6 V and at 3.40 V
+at 85 C, over the 3.0 V hv rating. It was an hv pmos from VBIAS into the floor
+node at about 0.33 V. The floor node is now fed from VDD by an lv pmos on the
+bias mirror. With VBIAS up and VDD at 0, XMsink saw 3.44 V, and an hv
+cascode with its gate on vcas now holds it at 1.85 V, so either power-up
+order is safe. The same reading found the NOR of drv_pre bootstrapped above
+VDD: at each rising edge of clk_code its series node floats at VDD and the
+gate overlap of Mnor_p1 lifts it, to 1.61 V across Mnor_p2 at fast, -40 C,
+VBIAS 3.0 V with the buffered latch clock. A 1/1 um gate capacitor on that
+node holds it to 1.567 V at the same point, where the worst lv device is now a dummy NAND's
+lower nmos. The kit's safe-operating-area warnings agree with
+the figures in a design run.
+
+37 A start-up check that could not fail
+---------------------------------------
+
+rail_start compared vrail with a second drv_rail ramped by the same
+supplies, so a rail latched by swapped floor inputs read 0 %. At the end of
+the ramp each loop is now judged by its own condition: its inputs agree,
+its pass device is off, or it is in dropout and asking for more. vrail is
+compared with an operating point solved at the final supplies before the
+ramp. With the floor amplifier's inputs swapped the rail latches at
+1.167 V at tt and the bench reads 68.9 %, which the planted fault
+floor_inputs_swapped now checks.
+
+38 Bench references on the circuit's supplies
+---------------------------------------------
+
+The reference rail and the cas_bias replica of the benches hung on the
+sources that the supply figure sums, and drew 14.6 mW at tt. They now run
+from their own copies of the supplies, and the full bench reads 83.6 mW at
+tt in place of 98.2 mW on the same circuit.
+
+39 Rail preset from a table of corners
+--------------------------------------
+
+The preset took the rail's switching load from a table keyed by the four
+locked corners, so a bench at any other point of the ranges started off its
+settled rail. The load is now measured on the circuit before each run: a
+second ngspice process runs the same deck with vrail held for 1 ns and
+returns the mean current. It must run in a second process, because the
+co-simulated decoder serves one analysis and a reset loses it (entry 3).
+The first version read 0.019 pF, because the pass devices keep delivering
+the operating point's seed load while the rail is held, and the seed is now
+added back. A 10 mohm hold present in the operating point failed it at fast,
+so the hold switches in after 1 ps.
+
+40 Rail collapse when rf_clk starts
+-----------------------------------
+
+When rf_clk started on an idle rail, vrail fell by 181 to 208 mV and did not
+recover within the 40 ns burst bench, because the pass devices idled on the
+bleed's 0.1 mA and needed about 0.2 V more gate drive for the switching
+load, which the slow amplifiers cannot give in time. rail_keep now holds
+the rail's load while rf_clk is stopped: an idle node, discharged by every
+clock pulse through a small nmos and recharged through 20 kohm of rppd, turns
+on a 120 um nmos in series with about 70 ohm of rppd from vrail. The burst
+bench reads a droop of 6.4, 4.8, 5.6 and 6.5 mV at tt, slow, slow_cold and
+fast, with no recovery time. With Mkeep at 60 um its on-resistance at ss
+left the idle load 12 to 17 % under the switching load and slow_cold
+drooped 8.9 mV. The idle load draws 11.6 to 12.6 mA from VDD through the
+rail while rf_clk is stopped, and rf_clk must rest low when stopped. Plain
+``op`` ignores ``.ic``, so the operating points that would have counted the
+idle load and the preset load together are now taken from the first point
+of a transient, with the idle node held low.
+
+41 Output power at slow_cold over whole periods
+-----------------------------------------------
+
+With the buffered clock, the drain strap's 0.15 nH and the whole-period
+window, slow_cold gave 11.79 dBm, under the 12 dBm row. The strap costs
+0.66 dB there: the same run with its inductance at 1 pH gave 12.45 dBm.
+Moving the network's shunt capacitor to the core's end of the strap, with
+L_s shortened by the strap's 0.15 nH, detuned the network and gave 11.13 dBm,
+so the network was left as solved. The rail at slow_cold is set by the floor
+loop at 0.97 V. The floor's reference current was raised from 0.6 to 1.1 of
+the amplifier's mirror, which puts the rail at 1.00 V and the output at
+12.20 dBm (full bench, slow_cold, extracted core). At tt the floor stays
+0.12 V below the replica loop's rail and its pass device is off. The higher
+rail raises rho at slow_cold, and the sweep's peak INL there rose from 5.5
+to 27.1 LSB, so slow_cold now joins slow and fast among the corners that
+the control of rho must close. The same change is the third recorded
+attempt at gate_width_spread, whose figure at slow_cold fell from 11.8 to
+8.8 ps, because the faster switch-gate edges at the higher rail narrow the
+difference between segments.
+
+42 Rail mismatch is not what spreads the INL samples
+----------------------------------------------------
+
+The third attempt at inl_peak_mismatch took the next lever named in entry
+30: every device on drv_rail's bias mirror at four times the area (W and L
+doubled, so the current ratios stay) and the replica amplifier's input pair
+at four times the area. The eight samples of the inl bench at tt gave 4.18
+to 8.15 LSB, against 2.50 to 8.19 LSB before. Across the samples the peak
+INL does not follow the rail's offset from the bench's reference rail,
+which draws its own mismatch: the sample at 27.5 mV gave 4.72 LSB, and the
+one at 3.3 mV gave 8.15 LSB. The rail is therefore unlikely to be the main
+source, and the array and its drivers are the next suspects. The kit draws length and width mismatch once per instance whatever
+its finger count (2 nm of length on 130 nm for sg13_lv), so a whole switch
+or driver moves as one device, but the share of that against the threshold
+mismatch was not separated. The larger mirror was not kept.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work from the requirements and the
 plan alone, by reading and calculation. A second
 review of the plan added three cases, and the first transistor-level cut and
-revision 3 of the plan were reviewed in turn (findings 14 to 28). Each table
+revision 3 of the plan were reviewed in turn (findings 14 to 28), and then
+revision 3 as built (findings 29 to 40). Each table
 gives the failing case, its severity, the fix or the reason for none, and the
 run or test that covers it. A row marked pending names its entry in
 ``signoff/pending``.
@@ -288,3 +289,130 @@ README, on the extracted core.
        unit would current-limit; the transient check at codes 16 to 32
        was not run.
      - not covered
+
+4 Review of revision 3 as built
+-------------------------------
+
+Revision 3 as landed was read from its netlists, bench decks and
+measurement code, with single runs at single corners where a doubt
+needed a figure (findings 29 to 40). The repairs below are revision 3.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - XMfloor_ref in drv_rail, an hv pmos from VBIAS to the floor node at
+       about 0.33 V, carries 3.27 V at fast, -40 C, VBIAS 3.6 V and
+       3.40 V at 85 C, over the 3.0 V rating, and no row saw it because
+       the stress figures read only the switch stacks.
+     - Serious
+     - Fixed. The floor node is fed from VDD by an lv pmos on the bias
+       mirror. Stress is read over every lv and hv device of the circuit
+       (1035 and 41, listed from the simulated netlists), with the worst
+       device named. The same reading found the NOR of drv_pre
+       bootstrapped to 1.61 V across Mnor_p2, now held by a gate
+       capacitor on its series node.
+     - ``vds_*`` rows on ``full`` and ``code32`` at fast, both
+       temperatures and both ends of VBIAS
+   * - 30
+     - rf_clk reaches the 20 drv_pre cells through the source's 50 ohms,
+       and the latch devices load it differently while clk_code is high
+       and low. At slow_cold the gate pulses run 147 to 233 ps within a
+       code period, and over whole periods the output is 11.17 dBm with
+       sidebands of -18.5 dBc, while the 1.5 ns window read 12.19 dBm.
+     - Serious
+     - Fixed. clk_buf drives the latch controls, so rf_clk carries
+       only loads that do not follow clk_code. full takes every figure over
+       two whole code periods and prints the sidebands, and the floor's
+       reference current was raised to hold slow_cold's output at 12.2 dBm
+       over whole periods.
+     - ``full`` at every corner over two whole code periods
+       (``pout_full``, ``clk_code_sidebands``), ``delay`` at both
+       decoder delays
+   * - 31
+     - rail_start compared vrail with a second drv_rail ramped by the same
+       supplies, so a rail latched by swapped floor inputs read 0 %.
+     - Serious
+     - Fixed. rail_start judges each loop by its own condition (inputs
+       agreeing, pass device off, or dropout) and vrail against an
+       operating point solved at the final supplies. With swapped floor
+       inputs it reads 68.9 %.
+     - ``rail_start`` at every corner (``rail_startup``), planted fault
+       ``floor_inputs_swapped``
+   * - 32
+     - Starting rf_clk on an idle rail drops vrail from 0.863 to 0.612 V,
+       and it recovers within 10 mV only after 1.3 us.
+     - Serious
+     - Fixed. rail_keep holds the rail's load while rf_clk is stopped,
+       and the burst bench reads a droop of 4.8 to 6.5 mV with no recovery
+       time. The idle load draws about 12 mA, and rf_clk must rest low.
+     - ``burst`` at every corner (``rail_burst_droop``, ``rail_burst_recovery``)
+   * - 33
+     - The rail's replica regulates DC resistance while rho follows the
+       pulse shape and the cap corner, so rho is not held across corners.
+     - Serious
+     - Open. A control of rho that sees what the array sees is the
+       subject of revision 4, after the specification stands.
+     - ``sweep`` at every corner (``inl_peak``), pending
+   * - 34
+     - The drain strap to the off-core network was modelled as 30 fF
+       alone.
+     - Minor
+     - Fixed. 0.15 nH and 0.05 ohm stand between two halves of its
+       capacitance in boxtone.
+     - ``full`` and ``code32`` (``vds_*``, ``pout_full``)
+   * - 35
+     - The inl bench held code 127 for 2 ns and measured it at another
+       phase than the other codes (3.03 against 2.84 LSB at tt).
+     - Minor
+     - Fixed. Every code of inl, sweep and delay is held a whole number of code
+       periods and measured at the same phase, code 127 included, and the
+       measurement fails otherwise.
+     - ``inl`` (``inl_peak_mismatch``), ``sweep``
+   * - 36
+     - With VBIAS up and VDD at 0, XMsink sees 3.44 V and XMfloor_ref
+       3.60 V.
+     - Minor
+     - Fixed. An hv cascode on vcas guards XMsink, and with VBIAS up and
+       VDD at 0 no device exceeds 2.56 V (operating point), so either
+       power-up order is safe.
+     - not covered by a row
+   * - 37
+     - rail_loop loads the rail from a copy of the core driven by ideal
+       gates, which draws about 15 % more than the real drivers at
+       slow_cold.
+     - Minor
+     - None. The margin is 86 to 90 degrees, and a 15 % lighter load moves
+       the loop's output pole by as much.
+     - ``rail_loop`` at every corner (``rail_stability``)
+   * - 38
+     - The rail preset took its load from a table keyed to the four locked
+       corners, so a bench elsewhere in the ranges started off its settled
+       rail and stopped.
+     - Minor
+     - Fixed. The switching load is measured on the circuit before every
+       run, with the rail held for 1 ns in a second ngspice process.
+     - every whole-circuit bench, ``make crossed``
+   * - 39
+     - The supply figure summed the bench's sources, which also fed the
+       reference rail and the cas_bias replica (14.6 mW at tt).
+     - Serious
+     - Fixed. The references run from their own copies of the supplies.
+       The full bench reads 83.6 mW at tt on the circuit that read
+       98.2 mW.
+     - ``full`` at tt (``supply_power_full``)
+   * - 40
+     - The series C_0 of the network (about 55 ohms against R_L' of 15
+       ohms) makes rho follow the cap corner, +34.7 % at wcs and -9.5 % at
+       bcs at tt.
+     - Serious
+     - Open. A network whose series branch carries a small reactance is
+       the subject of revision 4, after the specification stands.
+     - ``sweep`` at every corner with its cap corner (``inl_peak``),
+       pending

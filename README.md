@@ -16,11 +16,13 @@ which is drawn by a Magic script and simulated from its extraction.
  code[6:0] --> seg_decoder --> bit[19:0] --> 20 x drv_pre --> drac_core ----------------> drain --+-- L_dc --- VDD_PA (1.2 V)
  clk_code      (SV, 250 MHz,                 (latch, NAND,    (drawn: 20 x drv_final,              +-- C_s
  rst_n          ramp limit)                   inverter)        20 x cascode_sw, wiring pads,       +-- L_s + C_0 --+-- rf_out (50 ohm)
-                                                ^   ^          vrail and vcas decoupling)                           +-- L_m
- rf_clk (2.0 GHz, 37.5 % high) -----------------+   |               ^          ^
- clk_code (250 MHz) --------------------------------+               |          |
- VDD, VBIAS --> drv_rail (replica, amplifier, pmos pass, floor) -> vrail        |
- VBIAS (3.3 V) --> cas_bias (rppd divider with hv diode) --------------------> vcas
+                                              ^   ^   ^        vrail and vcas decoupling)                           +-- L_m
+ rf_clk (2.0 GHz, 37.5 % high) --+------------+   |   |  NAND clock     ^          ^
+                                 +--> clk_buf ----+   |  latch clock    |          |
+ clk_code (250 MHz) ----------------------------------+                 |          |
+ VDD, VBIAS --> drv_rail (replica, amplifier, pmos pass, floor) --------+ vrail    |
+ rf_clk, VDD --> rail_keep (holds the rail's load while rf_clk is stopped) -> vrail|
+ VBIAS (3.3 V) --> cas_bias (rppd divider with hv diode) -------------------------> vcas
 ```
 
 ## Results
