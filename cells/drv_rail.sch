@@ -96,13 +96,13 @@ T {tail 9 uA at tt, sets the amplifier gm} 390 -128 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 20 0 0 {name=Mreplica_hv w=\{8*whv\} l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 220 -30 220 -10 {lab=drain_rep}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l33 sig_type=std_logic lab=drain_rep}
-N 160 20 180 20 {lab=vcas}
-C {devices/lab_pin.sym} 160 20 0 0 {name=l34 sig_type=std_logic lab=vcas}
+N 160 20 180 20 {lab=vcas_filtered}
+C {devices/lab_pin.sym} 160 20 0 0 {name=l34 sig_type=std_logic lab=vcas_filtered}
 N 220 70 220 50 {lab=mid_rep}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l35 sig_type=std_logic lab=mid_rep}
 N 220 20 340 20 {lab=vss}
 C {devices/lab_pin.sym} 340 20 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {half a switch unit, hv gate at vcas, wide so that its threshold mismatch moves vrail little} 390 12 0 0 0.2 0.2 {}
+T {half a switch unit, hv gate at the filtered vcas, wide so that its threshold mismatch moves vrail little} 390 12 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=Mreplica_lv w=\{8*wlv\} l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 110 220 130 {lab=mid_rep}
 C {devices/lab_pin.sym} 220 110 0 0 {name=l37 sig_type=std_logic lab=mid_rep}
@@ -307,6 +307,18 @@ C {devices/lab_pin.sym} 3500 -1010 0 0 {name=l109 sig_type=std_logic lab=floor_g
 N 3500 -930 3500 -910 {lab=vrail}
 C {devices/lab_pin.sym} 3500 -910 0 0 {name=l110 sig_type=std_logic lab=vrail}
 T {equal to Ccomp, crossover 0.2 MHz at slow_cold} 3550 -968 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 -820 0 0 {name=Rfilter w=1u l=192u b=0 m=1 model=rppd spiceprefix=X body=vss}
+N 3500 -870 3500 -850 {lab=vcas}
+C {devices/lab_pin.sym} 3500 -870 0 0 {name=l200 sig_type=std_logic lab=vcas}
+N 3500 -790 3500 -770 {lab=vcas_filtered}
+C {devices/lab_pin.sym} 3500 -770 0 0 {name=l201 sig_type=std_logic lab=vcas_filtered}
+T {about 50 kohm, the replica sees the mean of vcas and not its switching ripple} 3550 -828 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 -680 0 0 {name=Cfilter w=20e-6 l=20e-6 m=1 model=cap_cmim spiceprefix=X}
+N 3500 -730 3500 -710 {lab=vcas_filtered}
+C {devices/lab_pin.sym} 3500 -730 0 0 {name=l202 sig_type=std_logic lab=vcas_filtered}
+N 3500 -650 3500 -630 {lab=vss}
+C {devices/lab_pin.sym} 3500 -630 0 0 {name=l203 sig_type=std_logic lab=vss}
+T {0.6 pF, 30 ns with Rfilter} 3550 -688 0 0 0.2 0.2 {}
 T {The loop holds the replica's on-resistance at Rref, both fed the same mirror current} 40 1000 0 0 0.25 0.25 {}
 T {Both amplifiers run from vbias, and an output cannot rise above its tail node (1.8 to 2.3 V), which turns off either pass device at any vdd} 40 1040 0 0 0.25 0.25 {}
 T {The floor loop keeps vrail at or above 2.2 times the source-gate voltage of Mfloor_diode, which rises with the switch-gate PMOS threshold at ss and cold} 40 1080 0 0 0.25 0.25 {}

@@ -123,8 +123,10 @@ also lists VDB_MAX = 1.6 V for sg13_hv, which the process specification's
 
 The switch-gate rail (vrail) is regulated by drv_rail and needs no external
 decoupling. While rf_clk is stopped, rail_keep loads the rail with about the
-current that the switch-gate stages draw while it runs, so the rail holds
-its running value between bursts. The table below gives the rail's
+current that the switch-gate stages draw while it runs, so the rail starts
+a burst at its running value. The rail's excursion when rf_clk stops, and
+the time rail_keep takes to turn on (about 4 ns by estimate), have not been
+simulated. The table below gives the rail's
 behaviour when rf_clk starts on an idle rail, from the burst bench
 (drv_rail, rail_keep and cas_bias from their schematics, drac_core from
 its extraction).
