@@ -126,7 +126,7 @@ crossed: all
 	  signoff sim signoff/crossed/crossed.toml $$4 --corner $$1 --samples 0 \
 	    --at temp=$$2 --at vbias=$$3 --out build/signoff/crossed/$$4.$$1 \
 	    > build/signoff/crossed/$$4.$$1.log 2>&1 \
-	  || echo "crossed: $$4 at $$1 did not run, see build/signoff/crossed/$$4.$$1.log"'
+	  || echo "crossed: $$4 at $$1 missed a row or did not run, see build/signoff/crossed/$$4.$$1.log"'
 	@grep -h -e "^row" -e " temp=" build/signoff/crossed/*.log
 
 # datasheet plots from the last whole sign-off run

@@ -12,7 +12,9 @@ switch units that conduct.
 
 The switch-gate stage runs from a rail regulated on the die (drv_rail),
 which holds the on-resistance of a replica switch and has a floor for the
-slow, cold corner. The switch array has four thermometer segments of five
+slow, cold corner. rail_keep loads the rail while rf_clk is stopped, and
+clk_buf drives the latch clocks of the code latches, so the load on rf_clk
+does not follow the code clock. The switch array has four thermometer segments of five
 binary-weighted switches. Each switch is one sg13_lv_nmos (L 0.13 um) under one sg13_hv_nmos
 (L 0.45 um), with binary weights set by finger count. Piecewise AM-AM
 linearization scales the finger width of each segment so that the INL at
@@ -80,31 +82,35 @@ at every corner, give no runt pulse and no wrong step at any corner.
 
 The table below gives the results of the CI run named in the README at each
 corner, with drac_core taken from its capacitance-only extraction and the
-other blocks from their schematics.
+other blocks from their schematics (E and S in the table). Output power,
+efficiency, supply power and sidebands are taken over two whole clk_code
+periods at full code.
 
-==========================================  =====  =====  =========  =====  ========
-Parameter                                   tt     slow   slow_cold  fast   Limit
-==========================================  =====  =====  =========  =====  ========
-Output power, code 127 (dBm)                13.6   13.2   12.2       13.9   >= 12
-Drain efficiency, code 127 (%)              43.4   36.4   41.0       41.3   >= 30
-Supply power, code 127 (mW)                 98.2                            <= 100
-Peak INL, scaling frozen at tt (LSB)        2.8    14.0   5.3        11.2   <= 5
-Peak INL, 8 mismatch samples at tt (LSB)    8.19                            <= 5
-Wrong steps in the 16-code sweep            0      0      0          0      0
-Runt pulses in the sweep                    0      0      0          0      0
-Peak sg13_lv VDS, code 127 (V)                                       1.536  <= 1.6
-Peak sg13_hv VDS, code 127 (V)                                       2.036  <= 3.0
-Peak sg13_lv VDS, code 32 (V)                                        1.526  <= 1.6
-Peak sg13_hv VDS, code 32 (V)                                        1.069  <= 3.0
-Drain efficiency at code 63 (%), stretch    20.8   23.5   17.7       16.3   >= 15
-==========================================  =====  =====  =========  =====  ========
+==========================================  =====  =====  =========  =====  ========  ======
+Parameter                                   tt     slow   slow_cold  fast   Limit     Source
+==========================================  =====  =====  =========  =====  ========  ======
+Output power, code 127 (dBm)                13.10  12.28  12.18      13.73  >= 12     E, S
+Drain efficiency, code 127 (%)              44.7   34.9   43.2       43.1   >= 30     E, S
+Supply power, code 127 (mW)                 77.7                            <= 100    E, S
+Sidebands at 1.75 and 2.25 GHz (dBc)        -76.3  -90.1  -69.8      -65.0  <= -40    E, S
+Peak INL, scaling frozen at tt (LSB)        8.4    24.1   26.7       6.3    <= 5      E, S
+Peak INL, 8 mismatch samples at tt (LSB)    10.01                           <= 5      E, S
+Wrong steps in the 16-code sweep            0      0      0          0      0         E, S
+Runt pulses in the sweep                    0      0      0          0      0         E, S
+Peak sg13_lv VDS, code 127 (V)                                       1.567  <= 1.6    E, S
+Peak sg13_hv VDS, code 127 (V)                                       2.188  <= 3.0    E, S
+Peak sg13_lv VDS, code 32 (V)                                        1.565  <= 1.6    E, S
+Peak sg13_hv VDS, code 32 (V)                                        1.960  <= 3.0    E, S
+Drain efficiency at code 63 (%), stretch    24.5   26.4   32.2       18.7   >= 15     E, S
+==========================================  =====  =====  =========  =====  ========  ======
 
 The corners are tt (1.2 V, 27 C, VBIAS 3.3 V), slow (ss, 1.08 V, 85 C,
 VBIAS 3.0 V), slow_cold (ss, 1.08 V, -40 C, VBIAS 3.0 V) and fast (ff,
 1.32 V, -40 C, VBIAS 3.6 V). Stress figures are the worst over the fast
 process at -40 and 85 C and VBIAS 3.0 and 3.6 V, taken over the whole run
-from reset. The INL away from tt and under mismatch does not meet its
-limit yet.
+from reset. The INL does not meet its limit yet. At ff, -40 C and 1.32 V
+with the worst-case passives, a crossing outside the locked corners, the
+output is 11.76 dBm.
 
 6 Device stress
 ---------------

@@ -784,3 +784,57 @@ source, and the array and its drivers are the next suspects. The kit draws lengt
 its finger count (2 nm of length on 130 nm for sg13_lv), so a whole switch
 or driver moves as one device, but the share of that against the threshold
 mismatch was not separated. The larger mirror was not kept.
+
+43 Cascode lift and the rail's operating point
+----------------------------------------------
+
+With the rail's load measured on the circuit (entry 39), the full bench at
+fast, 85 C and VBIAS 3.6 V started vrail 14.6 mV below the reference rail,
+and the settled check stopped the run. The preset lifts vcas by its mean
+switching droop for the operating point (14 mV at VBIAS 3.6 V), and the
+replica's hv gate at vcas moved the rail by about as much, because at that
+point the replica's resistance follows vcas almost one to one. The tables
+of corners had hidden this. The replica's cascode gate now takes vcas
+through an rppd and cap_cmim filter of 30 ns, so it regulates against the
+mean of vcas and not its ripple, and the preset solves the filter's node at
+the unloaded divider voltage for the operating point only. The same run
+then gave -2.0 mV, and slow_cold was unchanged (12.18 dBm, rail 1.002 V).
+
+44 Drain strap and the frozen segment scales
+--------------------------------------------
+
+The segment scales were frozen at tt before the drain strap's inductance was
+modelled. With the strap the sweep's peak INL at tt is 7.85 LSB, and the
+same sweep with the strap at 1 pH gave 2.79 LSB, so the strap moves the
+compression that the scales balance. The scales must be frozen again with
+``make linearize``, which draws and extracts the core on every pass and
+takes about 50 minutes. That was not run for this revision.
+
+45 Crossed corners on revision 3.1
+----------------------------------
+
+``make crossed`` ran rail_loop, rail_start, burst, delay and full at the
+three crossings of ``signoff/crossed/crossed.toml``, outside CI and
+alongside the CI run of the same commit. Every block kept working: the rail
+loops kept 83.6 degrees or more (fast_hot_low in dropout), start-up ended
+within 0.054 %, the burst droop was 5.5 to 7.1 mV with no recovery time,
+and the delay bench showed no runt and no wrong step at either decoder
+delay. One row was missed.
+
+==============================  ============  =============  ========
+full bench                      fast_hot_low  slow_cold_bcs  fast_wcs
+==============================  ============  =============  ========
+Output power, code 127 (dBm)    14.16         13.40          11.76
+Drain efficiency (%)            41.0          44.9           38.8
+Supply power (mW)               94.0          75.3           75.0
+Rail (V)                        1.064         1.010          0.743
+Gate width spread (ps)          6.9           9.4            2.1
+Peak sg13_lv VDS (V)            1.238         1.418          1.567
+==============================  ============  =============  ========
+
+At ff, -40 C and 1.32 V with the worst-case passives the rppd reference
+sets the rail at 0.743 V and the output is 11.76 dBm, under the 12 dBm row
+(12.03 dBm on revision 3 over its shorter window and without the drain
+strap). The case stays listed in ``signoff/pending``. The rail follows the
+rppd corner while the array's rho follows the cap corner through the
+network (review findings 33 and 40), which is the subject of revision 4.

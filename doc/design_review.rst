@@ -365,7 +365,9 @@ needed a figure (findings 29 to 40). The repairs below are revision 3.1.
        alone.
      - Minor
      - Fixed. 0.15 nH and 0.05 ohm stand between two halves of its
-       capacitance in boxtone.
+       capacitance in boxtone. It costs 0.66 dB at slow_cold and moves the
+       tt sweep's INL from 2.8 to 7.9 LSB until the scales are frozen
+       again (design notes, entry 44).
      - ``full`` and ``code32`` (``vds_*``, ``pout_full``)
    * - 35
      - The inl bench held code 127 for 2 ns and measured it at another
@@ -397,7 +399,9 @@ needed a figure (findings 29 to 40). The repairs below are revision 3.1.
        rail and stopped.
      - Minor
      - Fixed. The switching load is measured on the circuit before every
-       run, with the rail held for 1 ns in a second ngspice process.
+       run, with the rail held for 1 ns in a second ngspice process, and
+       the replica's cascode gate is filtered so that the cascode preset
+       no longer moves the rail (design notes, entry 43).
      - every whole-circuit bench, ``make crossed``
    * - 39
      - The supply figure summed the bench's sources, which also fed the

@@ -8,7 +8,10 @@ binary bits, and the switches share one class-E network. The switch-gate
 stage runs from a rail regulated on the die (drv_rail), which holds the
 on-resistance of a replica switch and has a floor for the slow, cold
 corner, so the array keeps its drive against the load across corners.
-Piecewise AM-AM linearization sizes each segment at the typical corner.
+rail_keep holds the rail's load while rf_clk is stopped, so a burst starts
+on a settled rail, and clk_buf drives the code latches' clock controls, so
+the load on rf_clk does not follow the code clock. Piecewise AM-AM
+linearization sizes each segment at the typical corner.
 The switches, their final drivers and the local decoupling form drac_core,
 which is drawn by a Magic script and simulated from its extraction.
 
@@ -17,52 +20,70 @@ which is drawn by a Magic script and simulated from its extraction.
  clk_code      (SV, 250 MHz,                 (latch, NAND,    (drawn: 20 x drv_final,              +-- C_s
  rst_n          ramp limit)                   inverter)        20 x cascode_sw, wiring pads,       +-- L_s + C_0 --+-- rf_out (50 ohm)
                                               ^   ^   ^        vrail and vcas decoupling)                           +-- L_m
- rf_clk (2.0 GHz, 37.5 % high) --+------------+   |   |  NAND clock     ^          ^
-                                 +--> clk_buf ----+   |  latch clock    |          |
- clk_code (250 MHz) ----------------------------------+                 |          |
- VDD, VBIAS --> drv_rail (replica, amplifier, pmos pass, floor) --------+ vrail    |
- rf_clk, VDD --> rail_keep (holds the rail's load while rf_clk is stopped) -> vrail|
- VBIAS (3.3 V) --> cas_bias (rppd divider with hv diode) -------------------------> vcas
+ rf_clk (2.0 GHz, 37.5 % high) --+------------+   |   |              ^          ^
+   NAND clock inputs             |                |   |              |          |
+                                 +--> clk_buf ----+   |              |          |
+                                 |    (latch clock)   |              |          |
+ clk_code (250 MHz) -------------|--------------------+              |          |
+                                 +--> rail_keep (idle load) -------->+ vrail    |
+ VDD, VBIAS --> drv_rail (replica, amplifier, pmos pass, floor) ---->+          |
+ VBIAS (3.3 V) --> cas_bias (rppd divider with hv diode) ---------------------> vcas
 ```
 
 ## Results
 
-The table below gives the figures of the CI run of 2026-12-20 on commit
-b6cbb4c (`.ci/run` in a fresh clone), which ended SIGNOFF OPEN. Every
+The table below gives the figures of the CI run of 2026-12-21 on commit
+5f9b2b5 (`.ci/run` in a fresh clone), which ended SIGNOFF OPEN. Every
 figure comes from that run, with drac_core taken from its extraction
-(capacitance only) and the other blocks (drv_pre, drv_rail, cas_bias,
-classe_net) from their schematics. Stress is the peak over the whole run at
-the fast process, the worst of temperature -40 and 85 C and VBIAS 3.0 and
-3.6 V. Open rows are marked with their limit in bold.
+(capacitance only) and the other blocks (clk_buf, drv_pre, drv_rail,
+rail_keep, cas_bias, classe_net) from their schematics. Power, efficiency,
+pulse and sideband figures are taken over two whole clk_code periods at full
+code. Stress is the peak over the whole run of every sg13_lv and sg13_hv
+device of the circuit at the fast process, the worst of temperature -40 and
+85 C and VBIAS 3.0 and 3.6 V. Open rows are marked with their limit in bold.
 
-| Parameter                                  | tt    | slow  | slow_cold | fast  | Limit     |
-|--------------------------------------------|-------|-------|-----------|-------|-----------|
-| Output power, code 127 (dBm)               | 13.6 | 13.2 | 12.2 | 13.9 | >= 12 |
-| Drain efficiency, code 127 (%)             | 43.4 | 36.4 | 41.0 | 41.3 | >= 30 |
-| Supply power, code 127 (mW)                | 98.2 |  |  |  | <= 100 |
-| Peak INL, sweep, scaling frozen at tt (LSB)| 2.8 | 14.0 | 5.3 | 11.2 | **<= 5** |
-| Peak INL, inl bench, 8 mismatch samples at tt (LSB) | 2.50 to 8.19 |  |  |  | **<= 5** |
-| Wrong steps in the 16-code sweep           | 0     | 0     | 0         | 0     | 0         |
-| Runt pulses in the sweep                   | 0 | 0 | 0 | 0 | 0 |
-| Runt pulses, decoder delay 1 ps and 1.8 ns | 0 | 0 | 0 | 0 | 0 |
-| Peak sg13_lv VDS, code 127 (V)             |       |       |           | 1.536 | <= 1.6 |
-| Peak sg13_hv VDS, code 127 (V)             |       |       |           | 2.036 | <= 3.0 |
-| Peak sg13_lv VDS, code 32 (V)              |       |       |           | 1.526 | <= 1.6 |
-| Peak sg13_hv VDS, code 32 (V)              |       |       |           | 1.069 | <= 3.0 |
-| Drain efficiency at code 63 (%), stretch   | 20.8 | 23.5 | 17.7 | 16.3 | >= 15 |
-| Rail loop phase margin (degrees)           | 89.0 | dropout | 90.1 | 86.1 | >= 45 |
-| Rail error after start-up (%)              | 0.0000 | 0.0010 | 0.0000 | 0.0000 | <= 2 |
-| Rail mean against settled, full code (mV)  | -1.5 | -0.6 | 0.9 | 0.4 | within 10 |
-| Rail mean against settled, worst sweep code (mV) | 1.3 | 0.4 | 2.6 | 2.5 | <= 10 |
-| Gate pulse width spread, code 127 (ps)     | 5.0 | 5.9 | 11.9 | 2.9 | **<= 10** |
-| Gate rising-edge spread, code 127 (ps)     | 4.5 | 3.2 | 5.0 | 6.3 | <= 10 |
+| Parameter                                          | tt        | slow      | slow_cold | fast      | Limit     |
+|----------------------------------------------------|-----------|-----------|-----------|-----------|-----------|
+| Output power, code 127 (dBm)                       | 13.10     | 12.28     | 12.18     | 13.73     | >= 12     |
+| Drain efficiency, code 127 (%)                     | 44.7      | 34.9      | 43.2      | 43.1      | >= 30     |
+| Supply power, code 127 (mW)                        | 77.7      |           |           |           | <= 100    |
+| Larger sideband at +-250 MHz, code 127 (dBc)       | -76.3     | -90.1     | -69.8     | -65.0     | <= -40    |
+| Peak INL, sweep, scaling frozen at tt (LSB)        | 8.4       | 24.1      | 26.7      | 6.3       | **<= 5**  |
+| Peak INL, inl bench, 8 mismatch samples (LSB)      | 4.42 to 10.01 |           |           |           | **<= 5**  |
+| Wrong steps in the 16-code sweep                   | 0         | 0         | 0         | 0         | 0         |
+| Runt pulses in the sweep                           | 0         | 0         | 0         | 0         | 0         |
+| Runt pulses, decoder delay 1 ps and 1.8 ns         | 0         | 0         | 0         | 0         | 0         |
+| Peak sg13_lv VDS, code 127 (V)                     |           |           |           | 1.567     | <= 1.6    |
+| Peak sg13_hv VDS, code 127 (V)                     |           |           |           | 2.188     | <= 3.0    |
+| Peak sg13_lv VDS, code 32 (V)                      |           |           |           | 1.565     | <= 1.6    |
+| Peak sg13_hv VDS, code 32 (V)                      |           |           |           | 1.960     | <= 3.0    |
+| Drain efficiency at code 63 (%), stretch           | 24.5      | 26.4      | 32.2      | 18.7      | >= 15     |
+| Rail loop phase margin (degrees)                   | 89.0      | dropout   | 92.5      | 86.1      | >= 45     |
+| Rail error after start-up (%)                      | 0.090     | 0.002     | 0.000     | 0.041     | <= 2      |
+| Rail droop after rf_clk starts (mV)                | 6.4       | 4.8       | 5.9       | 6.5       | <= 10     |
+| Rail recovery to within 10 mV (ns)                 | 0         | 0         | 0         | 0         | <= 16     |
+| Rail mean against settled, full code (mV)          | -0.1      | -0.7      | -1.0      | 0.1       | within 10 |
+| Rail mean against settled, worst sweep code (mV)   | 1.9       | 0.7       | 1.1       | 2.8       | <= 10     |
+| Gate pulse width spread, code 127 (ps)             | 5.5       | 6.6       | 9.0       | 2.7       | <= 10     |
+| Gate rising-edge spread, code 127 (ps)             | 5.0       | 2.9       | 4.8       | 6.7       | <= 10     |
 
-The supply power is that of the transistor-level supplies (VDD_PA, VDD and
-VBIAS). The decoder runs as RTL in the benches, and its power will be added
-from the flow's report once the flow is built. The INL bench visits the
-nine INL codes from reset, each held one clk_code period. Its samples move
-the rail by about 15 mV, and the top segment's compression with it, which
-the scaling frozen at tt cannot follow (design notes, entries 30 and 31).
+
+The supply power is that of the circuit's own supplies (VDD_PA, VDD and
+VBIAS), because the benches' reference rail and cascode replica run from
+their own sources. The decoder runs as RTL in the benches, and its power
+will be added from the flow's report once the flow is built. While rf_clk
+is stopped, rail_keep draws 11.6 to 12.6 mA from VDD to hold the rail's
+load, and rf_clk must rest low.
+
+The INL rows are open. The segment scales were frozen at tt before the
+drain strap's inductance was modelled (the tt sweep gives 2.8 LSB without
+it), the floor at slow_cold now trades INL for output power, and the spread
+of the mismatch samples does not follow the rail (design notes, entries 41,
+42 and 44). `make crossed` ran every block's shortest bench and the full
+bench at three crossings of the specification's ranges on the same commit.
+Every block kept working, and one row was missed: 11.76 dBm at ff, -40 C,
+1.32 V with the worst-case passives, which `signoff/pending` lists (design
+notes, entry 45).
 
 The schematic of drac_core was last run whole for the first cut. For the
 present design, the columns below compare the extracted core with its
@@ -99,7 +120,7 @@ On a fresh machine with the tools below, from the project root:
 |--------------|---------------------------------------------------------------------|
 | `make sim`   | builds the netlists and runs the full-code bench at tt              |
 | `make check` | builds everything, runs the unit tests and `signoff run` on every configuration, then prints `signoff/pending` |
-| `make crossed` | runs the full bench at the three crossed corners of `signoff/crossed/crossed.toml`, outside CI |
+| `make crossed` | runs each block's shortest bench (rail_loop, rail_start, burst, delay) and the full bench at the three crossed corners of `signoff/crossed/crossed.toml`, outside CI |
 | `make layout-plot` | draws `doc/layout.png` from the drawn core, with the klayout module of `$PYTHON_EXE` |
 
 `make char` runs the stack characterization bench at each corner (on-resistance
@@ -123,32 +144,38 @@ run` is a sign-off. `SIGNOFF OPEN` means that all that failed is listed in
 Each bench prints `wall_s_per_ns`, the wall time of its ngspice run per
 simulated nanosecond on one thread. The benches keep trtol at 7 under
 XSPICE and integrate trapezoidally with KLU (design notes, entry 24). The
-benches simulate 23.5 ns (full), 12 ns (code32), 26.5 ns (backoff), 67 ns
-(sweep), 37 ns (inl) and 21 ns (delay), because each code must be held a
-whole clk_code period of 4 ns.
+benches simulate 30 ns (full), 12 ns (code32), 27 ns (backoff), 67 ns
+(sweep), 39 ns (inl), 23 ns (delay) and 40 ns (burst), because full takes
+two whole clk_code periods of 4 ns and the others hold each code a whole
+period. Before each whole-circuit run a second ngspice process measures the
+rail's switching load over 1 ns (design notes, entry 39).
 
-The CI run of 2026-12-20 on commit b6cbb4c, `.ci/run` in a fresh clone
-with an empty HOME, took 1673 s (27.9 minutes) on 8 cores and ended SIGNOFF
-OPEN for boxtone and SIGNOFF PASS for drac_core. Its 49 ngspice runs add up
-to 123.5 CPU-minutes of wall time (from each run's deck to its log), within
-the 200 CPU-minutes that the plan budgets: the eight mismatch samples of
-inl take 26.8, the sweeps 24.7, the full runs 20.0, the delay runs 17.4,
-backoff 9.5, code32 8.0, rail_loop 7.7, the planted fault's sweep 6.6, the
-core bench 1.7 and rail_start 1.2. The runs took 4.8 to 8.3 s per
-simulated nanosecond with eight sharing the cores, and each drawn-core run
-first extracts the layout. On a 2-core machine the run should take about
-70 minutes, which is an estimate from these figures and has not been run.
+The CI run of 2026-12-21 on commit 5f9b2b5, `.ci/run` in a fresh clone
+with an empty HOME, took 2847 s (47.5 minutes) on 8 cores and ended SIGNOFF
+OPEN for boxtone and SIGNOFF PASS for drac_core. `make crossed` ran
+alongside it for its first 30 minutes with three jobs, so the machine ran
+about eleven simulations on eight cores. Its 57 ngspice runs add up to
+268.1 CPU-minutes of wall time (printed at the end of `.ci/run`): the eight
+mismatch samples of inl take 65.4, the sweeps 56.3, the full runs 54.0, the
+delay runs 25.7, backoff 23.7, code32 13.4, rail_loop 9.7, burst 8.0, the
+planted faults 8.6, the core bench 2.0 and rail_start 1.2. The runs took 7.0
+to 16.4 s per simulated nanosecond, against 8.4 to 9.3 s in single runs
+with fewer sharing the cores. Scaled by that ratio, the run alone would
+take about 180 CPU-minutes, which is over the 150 CPU-minutes that CI may
+spend, and a 2-core machine would need an estimated 100 to 110 minutes
+against its 120-minute limit. These are estimates from this run, not a run
+on two cores. The budget is listed in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder     | Contents                                                          |
 |------------|-------------------------------------------------------------------|
-| `cells/`   | xschem leaf cells: cascode_sw, drv_pre, drv_final, drv_rail, cas_bias, classe_net |
+| `cells/`   | xschem leaf cells: cascode_sw, clk_buf, drv_pre, drv_final, drv_rail, rail_keep, cas_bias, classe_net |
 | `spice/`   | SPICE levels above them: sw_array, drac_core, boxtone             |
 | `layout/`  | Magic script that draws drac_core                                 |
 | `rtl/`     | seg_decoder in SystemVerilog                                      |
 | `benches/` | ngspice benches and their code schedules                          |
-| `boxtone/` | measurement, segment scaling, stimulus and plot code (Python)     |
+| `boxtone/` | measurement, stress device list, segment scaling, stimulus and plot code (Python) |
 | `signoff/` | sign-off configurations, locked limits and the pending list       |
 | `tests/`   | unit tests, test cases and planted faults                         |
 | `doc/`     | datasheet, design review and design notes                         |
