@@ -63,12 +63,7 @@ def window(t, x, t_start, t_stop):
 # ----------------------------------------------------------------------------
 
 def fundamental(t, v, f0, t_start, t_stop):
-    start, stop = whole_cycles(t_start, t_stop, 1.0 / f0)
-    times, values = window(t, v, start, stop)
-
-    # trapezoid error is (w h)^2 / 12, so steps up to 10 ps keep 0.1 % at 2 GHz
-    kernel = np.exp(-2j * np.pi * f0 * times)
-    return 2.0 * np.trapezoid(values * kernel, times) / (stop - start)
+    return tone(t, v, f0, *whole_cycles(t_start, t_stop, 1.0 / f0))
 
 
 def tone(t, v, frequency, t_start, t_stop):
@@ -78,6 +73,8 @@ def tone(t, v, frequency, t_start, t_stop):
         raise ValueError(f"window {t_start:g} to {t_stop:g} s holds {cycles:.4f} cycles "
                          f"of {frequency:g} Hz, not a whole number")
     times, values = window(t, v, t_start, t_stop)
+
+    # trapezoid error is (w h)^2 / 12, so steps up to 10 ps keep 0.1 % at 2 GHz
     kernel = np.exp(-2j * np.pi * frequency * times)
     return 2.0 * np.trapezoid(values * kernel, times) / (t_stop - t_start)
 
