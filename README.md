@@ -150,21 +150,19 @@ two whole clk_code periods of 4 ns and the others hold each code a whole
 period. Before each whole-circuit run a second ngspice process measures the
 rail's switching load over 1 ns (design notes, entry 39).
 
-The CI run of 2026-12-21 on commit 5f9b2b5, `.ci/run` in a fresh clone
-with an empty HOME, took 2847 s (47.5 minutes) on 8 cores and ended SIGNOFF
-OPEN for boxtone and SIGNOFF PASS for drac_core. `make crossed` ran
-alongside it for its first 30 minutes with three jobs, so the machine ran
-about eleven simulations on eight cores. Its 57 ngspice runs add up to
-268.1 CPU-minutes of wall time (printed at the end of `.ci/run`): the eight
-mismatch samples of inl take 65.4, the sweeps 56.3, the full runs 54.0, the
-delay runs 25.7, backoff 23.7, code32 13.4, rail_loop 9.7, burst 8.0, the
-planted faults 8.6, the core bench 2.0 and rail_start 1.2. The runs took 7.0
-to 16.4 s per simulated nanosecond, against 8.4 to 9.3 s in single runs
-with fewer sharing the cores. Scaled by that ratio, the run alone would
-take about 180 CPU-minutes, which is over the 150 CPU-minutes that CI may
-spend, and a 2-core machine would need an estimated 100 to 110 minutes
-against its 120-minute limit. These are estimates from this run, not a run
-on two cores. The budget is listed in `signoff/pending`.
+The CI run of 2026-12-21 on commit 48f1318, `.ci/run` in a fresh clone
+with an empty HOME and nothing else running, took 2538 s (42.3 minutes) on
+8 cores and ended SIGNOFF OPEN for boxtone and SIGNOFF PASS for drac_core,
+with the same figures as the run of 5f9b2b5 in the table above (commit
+48f1318 changes only the documents and one measurement function, whose
+output is identical on that run's records). Its 57 ngspice runs add up to
+223.7 CPU-minutes of wall time (printed at the end of `.ci/run`): the eight
+mismatch samples of inl take 48.7, the sweeps 43.7, the full runs 40.0, the
+delay runs 29.8, backoff 18.3, code32 12.2, rail_loop 9.9, burst 9.1, the
+core bench and rail_start about 3 and the planted faults 1.1. That is over
+the 150 CPU-minutes that CI may spend. A 2-core machine would need an
+estimated 120 minutes or more, at its limit, which is an estimate from this
+run and not a run on two cores. The budget is listed in `signoff/pending`.
 
 ## Layout of the repository
 
