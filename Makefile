@@ -11,6 +11,7 @@ XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 SCHEDULES       := $(patsubst benches/%.codes,build/benches/%.dsrc,$(wildcard benches/*.codes))
 
 .PHONY: all netlists rtl schedules extracted stress sim char linearize crossed plots layout-plot check pytest signoff clean
+.PHONY: decoder decoder-tb decoder-reset
 
 all: netlists rtl schedules layout extracted stress
 
@@ -43,6 +44,24 @@ build/rtl/seg_decoder.vvp: rtl/seg_decoder.sv
 build/benches/%.dsrc: benches/%.codes boxtone/stimulus.py
 	mkdir -p $(@D)
 	$(PYTHON) -m boxtone.stimulus $< $@
+
+# ----------------------------------------------------------------------------
+# Segment decoder checks
+# ----------------------------------------------------------------------------
+
+DECODER_BENCHES := decoder_tb decoder_reset
+
+decoder: $(DECODER_BENCHES:%=build/decoder/%.vvp)
+
+build/decoder/%.vvp: benches/%.sv rtl/seg_decoder.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s $* -o $@ $^
+
+decoder-tb: build/decoder/decoder_tb.vvp
+	vvp -n $<
+
+decoder-reset: build/decoder/decoder_reset.vvp
+	vvp -n $<
 
 # ----------------------------------------------------------------------------
 # Layout
