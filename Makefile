@@ -11,7 +11,7 @@ XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 SCHEDULES       := $(patsubst benches/%.codes,build/benches/%.dsrc,$(wildcard benches/*.codes))
 
 .PHONY: all netlists rtl schedules extracted stress sim char linearize crossed plots layout-plot check pytest signoff clean
-.PHONY: decoder decoder-tb decoder-reset
+.PHONY: decoder decoder-tb decoder-reset decoder-flow
 
 all: netlists rtl schedules layout extracted stress
 
@@ -62,6 +62,11 @@ decoder-tb: build/decoder/decoder_tb.vvp
 
 decoder-reset: build/decoder/decoder_reset.vvp
 	vvp -n $<
+
+# stock ORFS flow on two threads into build/decoder_flow, then OpenSTA at
+# the slow and fast corners
+decoder-flow:
+	flow/decoder_flow.sh
 
 # ----------------------------------------------------------------------------
 # Layout
