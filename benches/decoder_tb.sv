@@ -79,7 +79,7 @@ module decoder_tb;
         if (bits !== expected) begin
             errors++;
             if (errors <= 20)
-                $display("%0t ns  %s: bits %b, expected %b (level %0d)",
+                $display("%0t  %s: bits %b, expected %b (level %0d)",
                          $realtime, where, bits, expected, level);
         end else if (rst_n) begin
             checked[level] = 1'b1;
