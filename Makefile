@@ -138,7 +138,7 @@ char: all
 # temperature and bias are pinned so that the stress rows' combinations are
 # not replayed
 CROSSED        := fast_hot_low:85:3.0 slow_cold_bcs:-40:3.0 fast_wcs:-40:3.6
-CROSSED_BENCHES := rail_loop rail_start burst full delay
+CROSSED_BENCHES := rail_loop rail_start burst full sweep
 CROSSED_JOBS   ?= 6
 
 crossed: all

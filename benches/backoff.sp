@@ -5,7 +5,7 @@ boxtone back-off bench
 
 * Code 63 reaches the switches at 11.0 ns and is measured over 13.45 to
 * 14.95 ns. Code 127 follows under the ramp limit, reaches the switches at
-* 23.0 ns and is the reference over 25.45 to 26.95 ns, three clk_code periods
+* 19.0 ns and is the reference over 21.45 to 22.95 ns, two clk_code periods
 * later and so at the same phase.
 
 .include $ROOT/benches/harness.inc
@@ -18,7 +18,7 @@ boxtone back-off bench
 .control
 set num_threads=1
 set outfile = backoff.dat
-tran 1p 27n 0 5p
+tran 1p 23n 0 5p
 .endc
 
 .include $ROOT/benches/record.inc

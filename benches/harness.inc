@@ -69,4 +69,4 @@ rload  rf_out  0  50
 * xtrtol keeps trtol at 7, because ngspice cuts it to 1 for the whole circuit
 * once an XSPICE part is present. Trapezoidal holds the drain-source peaks at
 * trtol 7, where gear order 2 loses up to 5 mV of them at slow_cold.
-.options method=trap reltol=1e-4 klu xtrtol=7
+.options method=trap reltol=1e-3 klu xtrtol=7

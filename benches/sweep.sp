@@ -9,6 +9,11 @@ boxtone code sweep bench
 .include $ROOT/benches/harness.inc
 .model codes d_source(input_file="$ROOT/build/benches/sweep.dsrc")
 
+* The decoder's outputs change 1.8 ns after clk_code rises, the latest that
+* its timing constraints allow, so that every carry is also a setup check of
+* the drv_pre latches. The full bench takes the earliest.
+.param decoder_delay = 1.8n
+
 * the operating point lifts vcas by the droop that switching draws, so that
 * its mean over the last cycles sits at the unloaded divider voltage
 .param vcas_lift = {0.003*vbias}

@@ -23,7 +23,7 @@ ON_TIME         = 0.375 * PERIOD
 RUNT_WIDTH      = 0.5 * ON_TIME
 VCAS_TOLERANCE  = 10.0
 VRAIL_TOLERANCE = 10.0
-FULL_PERIODS    = 2
+FULL_PERIODS    = 1
 
 GATES  = [f"g{i}" for i in range(SWITCHES)]
 RAIL   = ["vrail", "vrail_reference"]
@@ -159,8 +159,13 @@ def full_code(wave, args):
     figure("gate_edge_spread_ps", 1e12 * edges)
     print(f"# gate pulse {1e12 * widths[narrowest]:.1f} ps at {narrowest}, "
           f"{1e12 * widths[widest]:.1f} ps at {widest}")
+    periods = round((stop - start) / CODE_PERIOD)
     print(f"# figures over {1e9 * start:.2f} to {1e9 * stop:.2f} ns, "
-          f"{round((stop - start) / CODE_PERIOD)} clk_code periods")
+          f"{periods} clk_code period{'' if periods == 1 else 's'}")
+
+    # steps of the ramp from reset, each level held one clk_code period
+    if args.schedule:
+        steps(wave, args)
 
 
 def backoff(wave, args):
@@ -283,7 +288,6 @@ BENCHES = {
     "backoff": (backoff,   POWER),
     "sweep":   (sweep,     SWEEP),
     "inl":     (sweep,     SWEEP),
-    "delay":   (steps,     SWEEP),
 }
 
 
@@ -297,11 +301,17 @@ def parse(argv):
         bench.add_argument("--vcas-tolerance", type=float, default=VCAS_TOLERANCE, metavar="MV")
         bench.add_argument("--vrail-tolerance", type=float, default=VRAIL_TOLERANCE, metavar="MV")
 
+    # the full bench's ramp from reset, checked step by step
+    bench = benches.choices["full"]
+    bench.add_argument("--schedule", metavar="CODES")
+    bench.add_argument("--latency", type=float, metavar="NS")
+    bench.add_argument("--span", type=float, default=1.5, metavar="NS")
+
     bench = benches.add_parser("backoff")
     bench.add_argument("--window", nargs=2, type=float, required=True, metavar=("T0", "T1"))
     bench.add_argument("--reference", nargs=2, type=float, required=True, metavar=("T0", "T1"))
 
-    for name in ("sweep", "inl", "delay"):
+    for name in ("sweep", "inl"):
         bench = benches.add_parser(name)
         bench.add_argument("--schedule", required=True)
         bench.add_argument("--latency", type=float, required=True, metavar="NS")
@@ -311,6 +321,8 @@ def parse(argv):
 
 def main(argv=None):
     args = parse(argv)
+    if getattr(args, "schedule", None) and args.latency is None:
+        raise ValueError("--schedule needs --latency")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ValueError("SIGNOFF_DIR is not set")

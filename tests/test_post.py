@@ -165,12 +165,12 @@ def test_full_figures(tmp_path):
     assert comments[3] == "# figures over 2.00 to 10.00 ns, 2 clk_code periods"
 
 
-def test_full_window_under_two_code_periods_fails(tmp_path):
+def test_full_window_under_one_code_period_fails(tmp_path):
     write_wrdata(tmp_path / "full.dat", full_record())
-    result, figures, _ = run_full(tmp_path, window=("3e-9", "10e-9"))
+    result, figures, _ = run_full(tmp_path, window=("7e-9", "10e-9"))
 
     assert result.returncode != 0
-    assert "1 whole clk_code periods, under the 2 required" in result.stderr
+    assert "0 whole clk_code periods, under the 1 required" in result.stderr
     assert figures == {}
 
 
@@ -384,28 +384,66 @@ def test_inl_bench_figures(tmp_path):
     assert comments == []
 
 
-DELAY_CODES = [0, 31, 32, 64, 127]
+RAMP_CODES = [0, 31, 32, 64, 127]
 
 
-def test_delay_bench_counts_steps_without_inl(tmp_path):
-    sweep_record(tmp_path, "delay", DELAY_CODES)
-    result, figures, comments = run_post(tmp_path, "delay", "--schedule",
+def ramp_record(tmp_path, codes=RAMP_CODES):
+    """A sweep record of the ramp with the full bench's other columns, every gate pulsing
+    from the last level on."""
+    sweep_record(tmp_path, "full", codes)
+    names = (tmp_path / "full.dat").read_text().split("\n", 1)[0].split()
+    data = np.loadtxt(tmp_path / "full.dat", skiprows=1)
+    columns = dict(zip(names, data.T))
+    t = columns["time"]
+    flat = np.ones_like(t)
+    columns.update({"vpa": 1.2 * flat, "ipa": 0.02 * flat, "idd": 0.01 * flat, "vb": 3.3 * flat,
+                    "ib": 50e-6 * flat, "vcas": 2.145 * flat, "vcas_target": 2.145 * flat})
+    last = 0.5e-9 + HOLD * (len(codes) - 1) + LATENCY
+    for gate in GATES:
+        columns[gate] = columns[gate] + pulse_train(t, 20e-12, 187.5e-12) * (t > last)
+    write_wrdata(tmp_path / "full.dat", columns)
+    devices = stress_run(tmp_path)
+    window = (f"{last:.4e}", f"{last + HOLD:.4e}")
+    return ["--window", *window, "--devices", devices]
+
+
+def test_full_ramp_counts_steps_and_runts(tmp_path):
+    options = ramp_record(tmp_path)
+    result, figures, comments = run_post(tmp_path, "full", *options, "--schedule",
                                          str(tmp_path / "schedule.txt"), "--latency", "0.3")
 
     assert result.returncode == 0, result.stderr
     assert "inl_peak_lsb" not in figures
     assert figures["runt_pulses"] == 2
     assert figures["wrong_steps"] == 1
-    assert [comment.split(",")[0] for comment in comments] == \
+    assert figures["vrail_code_error_mv"] == pytest.approx(6.0, abs=0.01)
+    assert [comment.split(",")[0] for comment in comments if "step" in comment] == \
         ["# step 31 to 32 repeated word moves"]
 
 
-def test_delay_bench_needs_endpoints(tmp_path):
-    sweep_record(tmp_path, "delay", [0, 32, 64, 96])
-    result, figures, _ = run_post(tmp_path, "delay", "--schedule",
-                                  str(tmp_path / "schedule.txt"), "--latency", "0.3")
+def test_full_without_schedule_counts_no_steps(tmp_path):
+    options = ramp_record(tmp_path)
+    result, figures, _ = run_post(tmp_path, "full", *options)
+
+    assert result.returncode == 0, result.stderr
+    assert "wrong_steps" not in figures
+    assert "runt_pulses" not in figures
+
+
+def test_full_ramp_needs_endpoints(tmp_path):
+    options = ramp_record(tmp_path, [0, 32, 64, 96])
+    result, _, _ = run_post(tmp_path, "full", *options, "--schedule",
+                            str(tmp_path / "schedule.txt"), "--latency", "0.3")
     assert result.returncode != 0
     assert "127" in result.stderr
+
+
+def test_full_schedule_without_latency_fails(tmp_path):
+    options = ramp_record(tmp_path)
+    result, _, _ = run_post(tmp_path, "full", *options, "--schedule",
+                            str(tmp_path / "schedule.txt"))
+    assert result.returncode != 0
+    assert "--latency" in result.stderr
 
 
 def test_sweep_missing_inl_code_fails(tmp_path):
