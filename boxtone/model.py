@@ -112,8 +112,9 @@ def array_share(codes, weights):
 # s      = u (1 + rise u) / (1 + rise),   u = (x + offset) / (1 + offset)
 # phi(A) = c2 (A / scale)^2 + c1 (A / scale) + c0
 # With rise and offset at 0 this is the conductance law A = x (1 + rho)/(1 + rho x).
-# rise lets each unit conduct more as more of the array is on, because the
-# drain then swings lower while the switches conduct.
+# rise lets a unit's conductance grow with the share that is on, and offset
+# moves the origin, because the block runs rise faster than x from code 8
+# to code 40 and compress towards full code.
 
 class Laws(NamedTuple):
     scale:  float
@@ -124,11 +125,7 @@ class Laws(NamedTuple):
 
 
 def effective_share(x, rise, offset):
-    """Share of the array's conductance once each unit's conductance rises with the share.
-
-    The origin moves by offset, because the smallest codes do not follow the
-    law through zero, and the share stays 1 at full code.
-    """
+    """Share of the array's conductance once each unit's conductance rises with the share, 1 at full code."""
     shifted = (np.asarray(x, dtype=float) + offset) / (1.0 + offset)
     return shifted * (1.0 + rise * shifted) / (1.0 + rise)
 
