@@ -40,7 +40,11 @@ rload  rf_out  0  50
 * unloaded replica of the bias, the target for the mean of vcas
 xreference  vbias_reference  vcas_reference  0  cas_bias
 
-.param vcas_lift = {0.003*vbias}
+* The switching droop of vcas grows with the code, from about 2 mV at code 8
+* to 14 mV at code 127 at tt, and the 120 pF node drifts between them over
+* the run. The operating point lifts vcas by about the middle of that range,
+* so that the windows stay within 10 mV of the divider.
+.param vcas_lift = {0.0025*vbias}
 
 .include @ROOT@/benches/rail_preset.inc
 

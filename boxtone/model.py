@@ -18,8 +18,9 @@ RAMP_STEP   = 32
 # Relative sigma of the conductance of one unscaled switch unit. The law
 # fitted to each of the eight tt mismatch samples of the inl bench in the CI
 # run of 48f1318 leaves 0.35 % rms at the INL codes, against 0.28 % without
-# mismatch, and 7 % per unit gives the model the 0.22 % between them. The
-# drivers' and the rail's mismatch is thus counted as the array's.
+# mismatch, and 7 % per unit gives the model the 0.21 % that mismatch adds in
+# quadrature. The drivers' and the rail's mismatch is thus counted as the
+# array's.
 UNIT_SIGMA     = 0.07
 MISMATCH_SEED  = 1
 
@@ -27,10 +28,15 @@ MISMATCH_SEED  = 1
 # Test envelope
 # ----------------------------------------------------------------------------
 
-# One periodic record at the code rate. Each subcarrier carries a 16-QAM
-# symbol, DC is empty, and the record is clipped and brick-wall filtered to
-# the occupied band in turns, then clipped once more at the level that gives
-# exactly the target PAPR.
+# One periodic record of 65536 samples at the code rate (262.144 us). The
+# subcarriers are the FFT bins 1 to 600 either side of DC (3.815 kHz apart,
+# 4.58 MHz occupied) and DC is empty. Each carries a 16-QAM symbol whose I and
+# Q levels are -3, -1, 1 or 3 over the root of 10, drawn by numpy's
+# default_rng(8), every I in FFT order and then every Q. Eight times over, the
+# magnitude is clipped at 8.0 dB above the record's rms and every bin outside
+# the occupied ones is set to zero. The magnitude is then clipped once more,
+# at the level that leaves exactly 8.0 dB. The peak maps to code 127 and the
+# codes start from 0 under the ramp limit.
 CODE_RATE       = 250e6
 RECORD_SAMPLES  = 65536
 SUBCARRIER_SIDE = 600
