@@ -164,7 +164,7 @@ def fit_laws(x, phasors, phase_degree=2):
         return amplitude_law(x, *parameters) / amplitude - 1.0
 
     solution = least_squares(relative_error, (amplitude.max() / x.max(), 1.0, 1.0, 0.0),
-                             bounds=([0, -0.9, -0.9, -0.05], [np.inf, 100, 100, 0.05]))
+                             bounds=([0, -0.9, -0.9, -0.05], [np.inf, 100, 1000, 0.05]))
     if not solution.success:
         raise ValueError(f"amplitude law did not converge: {solution.message}")
 

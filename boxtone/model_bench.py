@@ -26,10 +26,11 @@ TABLE          = "model_table.csv"
 COLUMNS        = ["out", "vrail", "vrail_reference", "vcas", "vcas_target"]
 RAIL_TOLERANCE = 10.0
 
-# Four training codes for the four parameters of the amplitude law, none of
-# them decoding to a check code's switch word, and the lowest one below the
-# lowest check code. Every code costs two clk_code periods of simulation.
-TRAINING_CODES = (8, 40, 72, 120)
+# Five training codes for the four parameters of the amplitude law, none of
+# them decoding to a check code's switch word. Code 24 is there because with
+# 8 and 40 alone the law missed code 16 by 3.1 % at slow. Every code costs two
+# clk_code periods of simulation.
+TRAINING_CODES = (8, 24, 40, 72, 120)
 
 # bit timing of the deck, in seconds
 LAUNCH         = 0.8e-9
@@ -64,6 +65,7 @@ def bit_sources(codes, vdd):
     words = np.array([switch_word(code) for code in codes])
     lines = []
     for bit in range(words.shape[1]):
+        # the first code stands from the operating point, so its hold is 3 ns longer
         points = [(0.0, words[0, bit])]
         for launch, before, after in zip(launches[1:], words[:-1, bit], words[1:, bit]):
             if before != after:
