@@ -55,7 +55,7 @@ xreference  vbias_reference  vcas_reference  0  cas_bias
 * PWL sources with 50 ps edges through 2.07 kohm, the decoder's output buffer
 .include bits.inc
 
-.options method=trap reltol=1e-4 klu
+.options method=trap reltol=1e-3 klu
 .save v(rf_out) v(xdut.vrail) v(vrail_reference) v(xdut.vcas) v(vcas_reference)
 
 .control

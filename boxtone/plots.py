@@ -10,12 +10,24 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+import numpy as np
+
 from boxtone.linearize import CORNERS
-from boxtone.measure import inl_endpoint
+from boxtone.measure import PERIOD, inl_endpoint, power_dbm, whole_cycles
+from boxtone.model import (CODE_RATE, CODES, array_share, envelope, fit_laws, linearity,
+                           mismatched_weights, read_table as read_model_table, response, transmit,
+                           unit_weights)
+from boxtone.model_bench import TABLE as MODEL_TABLE, TRAINING_CODES
+from boxtone.linearize import read_scales
+from boxtone.post import amplitude, drain_efficiency, read_schedule
 from boxtone.scaling import read_table
 from boxtone.waveform import read_wrdata
 
-NOTE = "schematic, {run}"
+NOTE = "extracted core, other blocks schematic, {run}"
+
+# the sweep's timing, as its post takes it
+SWEEP_LATENCY = 6.75e-9
+SWEEP_SPAN    = 1.5e-9
 
 
 # ----------------------------------------------------------------------------
@@ -61,6 +73,73 @@ def waveform_plot(runs, out, run_name):
     figure.savefig(out, dpi=90)
 
 
+# ----------------------------------------------------------------------------
+# Efficiency against back-off
+# ----------------------------------------------------------------------------
+
+def backoff_plot(runs, schedule, out, run_name):
+    applied, codes = read_schedule(schedule)
+    ends = np.append(applied[2:], 2 * applied[-1] - applied[-2]) + SWEEP_LATENCY
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        wave = read_wrdata(runs / "sweep" / corner / "sweep.dat", ["time", "out", "vpa", "ipa"])
+        points = []
+        for code, end in zip(codes[1:], ends):
+            start, stop = whole_cycles(end - SWEEP_SPAN, end, PERIOD)
+            points.append((power_dbm(amplitude(wave, start, stop)),
+                           drain_efficiency(wave, start, stop)))
+        pout, efficiency = np.array(points).T
+        axis.plot(pout.max() - pout, efficiency, "o-", markersize=3, label=corner)
+
+    axis.set_xlabel("back-off from code 127 (dB)")
+    axis.set_ylabel("drain efficiency (%)")
+    axis.set_xlim(0, 20)
+    axis.legend(fontsize=8)
+    axis.set_title("Sweep codes 15 to 127 (" + NOTE.format(run=run_name) + ")", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+def model_plot(runs, out, run_name):
+    """INL and DNL of the model at every code and corner, and its spectrum at tt."""
+    scales = read_scales()
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 7.5))
+    for corner in CORNERS:
+        table = read_model_table(runs / "model" / corner / "run" / MODEL_TABLE, TRAINING_CODES)
+        laws = fit_laws(array_share(TRAINING_CODES, unit_weights(scales)),
+                        [table[code] for code in TRAINING_CODES])
+        modelled = response(laws, array_share(CODES, mismatched_weights(scales)))
+        inl, dnl = linearity(np.abs(modelled))
+        upper.plot(CODES, inl, label=corner)
+        middle.plot(CODES[1:], dnl, label=corner)
+        if corner == "tt":
+            signal = envelope()
+            output, _ = transmit(signal, modelled)
+
+    upper.set_ylabel("INL (LSB)")
+    middle.set_ylabel("DNL (LSB)")
+    middle.set_xlabel("code")
+    upper.legend(fontsize=8, ncol=4)
+    upper.set_title("Model with mismatch, fitted to the model bench (" + run_name + ")", fontsize=9)
+
+    freqs = np.fft.fftshift(np.fft.fftfreq(signal.size, 1.0 / CODE_RATE))
+    for wave, label in ((signal, "clipped envelope"), (output, "rf_out envelope, model at tt")):
+        spectrum = np.fft.fftshift(np.abs(np.fft.fft(wave)) ** 2)
+        smooth = np.convolve(spectrum, np.ones(64) / 64, mode="same")
+        lower.plot(1e-6 * freqs, 10 * np.log10(smooth / smooth.max()), label=label)
+    lower.set_xlim(-15, 15)
+    lower.set_ylim(-90, 5)
+    lower.set_xlabel("offset from the carrier (MHz)")
+    lower.set_ylabel("power density (dB)")
+    lower.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m boxtone.plots")
     parser.add_argument("runs", type=Path, help="spec folder of a signoff run")
@@ -70,6 +149,8 @@ def main(argv=None):
 
     amplitude_plot(args.runs, args.out / "sweep.png", args.run_name)
     waveform_plot(args.runs, args.out / "full_code.png", args.run_name)
+    backoff_plot(args.runs, Path("benches/sweep.codes"), args.out / "backoff.png", args.run_name)
+    model_plot(args.runs, args.out / "model.png", args.run_name)
 
 
 if __name__ == "__main__":
