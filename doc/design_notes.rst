@@ -810,6 +810,16 @@ compression that the scales balance. The scales must be frozen again with
 ``make linearize``, which draws and extracts the core on every pass and
 takes about 50 minutes. That was not run for this revision.
 
+It was then run once on the design of entry 46 (reltol 1e-3, the sweep at
+1.8 ns of decoder delay). Its passes at tt read 8.40, 10.18 and 8.25 LSB,
+and the scales swung from 0.683, 0.688, 0.792 and 1.837 to 0.542, 0.569,
+0.760 and 2.129, back to 0.715, 0.657, 0.634 and 1.994 and out again to
+0.562, 0.617, 0.794 and 2.028. The update, each segment scaled by the
+ratio of its wanted slope to its measured one, overshoots now that the
+strap couples the segments' compression, so the loop was stopped after
+three passes and the scales were left as frozen. A damped update is the
+next step.
+
 45 Crossed corners on revision 3.1
 ----------------------------------
 
@@ -838,3 +848,104 @@ sets the rail at 0.743 V and the output is 11.76 dBm, under the 12 dBm row
 strap). The case stays listed in ``signoff/pending``. The rail follows the
 rppd corner while the array's rho follows the cap corner through the
 network (review findings 33 and 40), which is the subject of revision 4.
+
+46 Simulation time over the CI budget
+-------------------------------------
+
+The CI run of 48f1318 spent 223.7 CPU-minutes in ngspice against the 150
+that CI may spend. A profile of the full deck at tt over its first 6 ns
+(one thread, nothing else running, ngspice's own counters) gave 1501
+accepted time points and 5098 Newton iterations in 49.8 s, 91 % of it in
+device evaluation, and 26 s outside it, of which 11 s is the rail
+preset's second process and 3 s the operating point. The time points are set by the truncation
+error, not by the maximum step: 10 ps in place of 5 ps gave no fewer.
+A breakpoint-free rf_clk with the same edges saved 12 %, looser abstol and
+vntol and a trtol of 10 nothing, and reltol 1e-3 in place of 1e-4 saved
+18 %.
+
+Three changes were kept. The delay bench, which repeated the full bench's
+ramp at the two decoder delays, is gone: the full bench now runs with the
+decoder's outputs at 1 ps and checks every step of its ramp from reset for
+runts and wrong steps, and the sweep runs with them at 1.8 ns. The full
+bench takes its figures over one whole clk_code period (22 to 26 ns) and
+back-off measures code 127 two periods after code 63, so those benches end
+at 26 and 23 ns. The benches run at reltol 1e-3, which moved the tt
+sweep's peak INL from 8.369 to 8.396 LSB and, in the full bench at fast,
+-40 C and VBIAS 3.6 V, the lv peak from 1.5673 to 1.5663 V and the output
+power by 0.001 dB, while each run was 19 to 30 % faster. Over one period
+the full bench at slow_cold gave the same output power and efficiency as
+over two (12.18 dBm, 43.2 %), and its sidebands read -64.8 dBc against
+-69.8 dBc. The CI run of 3b6312b spent 164 CPU-minutes on everything but
+the model bench and its fault, against 223.7 before. Its output power,
+stress and INL figures stayed within 0.01 dB, 1 mV and 0.03 LSB of the run
+of 5f9b2b5, and the sidebands, now over one period, read -60.0 to -79.4
+dBc. The budget is still missed (entry 51).
+
+47 Decoder route held a spacing violation
+-----------------------------------------
+
+In the first run of the decoder flow the die was sized from 30 % core
+utilization and ended at the outer edge of the power ring. An output pin
+(bits[13], Metal3) was placed against the ring's via stacks, and the
+detailed router held one Metal3 spacing violation between it and VDD from
+its third to its 27th iteration, which took 207 s of the run's 5 minutes.
+It ended clean, so the run did not fail. The die and core are now fixed on
+the 0.48 by 0.42 um track grid with 8 um between the ring and the die
+edge, the Metal1 to Metal5 tracks follow the cells' grid, and the global
+route's layer adjustment is 0.3. Routing then ended clean after three
+iterations and the flow took 2 minutes. The three changes went into one
+run, so which of them cured it was not isolated.
+
+48 The conductance law alone does not fit the block runs
+--------------------------------------------------------
+
+Fitted to the codes of the CI sweep of 48f1318 that are not check codes,
+the law A = x (1 + rho)/(1 + rho x) missed the transistors by +9.7 % at
+code 16 and -7.2 % at code 63 at tt, because code 31 gives 2.09 times the
+amplitude of code 16 for 1.94 times the share, and the output compresses
+harder towards full code than one rho allows. A power law of x still
+missed by 6.8 %. Two parameters were added: rise, which lets a unit's
+conductance grow with the share that is on, and offset, which moves the
+origin. With four training codes (8, 40, 72, 120) the slow run missed code
+16 by 3.10 %, because the law had no point below it but code 8. Code 24
+joined the training codes, and the model bench at reltol 1e-3 then gave
+0.54 % at tt (worst code 95) and 1.31 % at slow_cold (worst code 16).
+
+49 vcas drifts with the code in the model deck
+----------------------------------------------
+
+The model deck climbs through 13 codes and holds each two clk_code periods,
+so the cascode bias sees a switching droop that grows from about 2 mV at
+code 8 to 14 mV at code 127. With the preset's lift at 0.003 VBIAS the first
+tt run put vcas 7.5 mV above the divider at code 8 and 3.9 mV below it at
+code 127. The lift is now 0.0025 VBIAS, the middle of the droop, and the
+worst window reads 6.2 mV at tt, inside the 10 mV that the bench accepts.
+
+50 Output spectrum of the test envelope
+---------------------------------------
+
+The model puts the ACPR of the 8.0 dB PAPR test envelope at -30.4 dBc at
+tt and -26.4 dBc at slow_cold, against the -40 dBc of the stretch row. The
+phase of the fundamental moves from -71.5 degrees at code 8 to -49.9
+degrees at code 127 at tt (model bench, reltol 1e-3), and with the phase
+path ideal that AM-PM alone spreads the spectrum: without it the model
+gave -36 dBc at tt and -40 dBc at fast in exploratory runs. The envelope
+itself has -70 dBc. The AM-AM bow (8.1 LSB of peak INL at tt without
+mismatch) adds to it. Predistortion of phase and amplitude is the later
+work that the specification names, so the stretch row stays unmet.
+
+51 Cost of the model bench
+--------------------------
+
+A code reaches the switches once per clk_code period, when the drv_pre
+latches open, and the output needs about 3.5 to 4 ns to settle within
+0.1 % after a step. One period of hold therefore never gives a steady
+whole-period window, and each code is held two periods and measured over
+the second. Thirteen codes take 107 ns a corner. At reltol 1e-3 and a 10
+ps maximum step the tt run took 508 CPU-seconds alone, and in the CI run of
+3b6312b the four corners took 39.5 CPU-minutes. The planted fault on the
+model row runs the bench again at every corner (35.3), so the model adds
+75 CPU-minutes to CI, which then spent 238.9 against its 150. The eight
+check codes alone need 64 ns a corner. The open levers are fewer training
+codes, which the fit of entry 48 does not allow, and a cheaper path to a
+steady window than the latch's one update a period.

@@ -48,7 +48,8 @@ The first review found the cases below.
      - Serious
      - The decoder moves at most 32 codes per clk_code period. Stress
        benches start from reset and take the peak over the whole run.
-     - ``full`` and ``code32`` from reset, decoder bench pending
+     - ``full`` and ``code32`` from reset, ``decoder_tb``
+       (``decoder_bench``) and its planted fault ``ramp_limit_33``
    * - 4
      - Decoder clock-to-Q plus buffer (0.45 ns slow) lands inside the 110
        to 350 ps NAND window and truncates pulses.
@@ -136,9 +137,9 @@ The second review added the three cases below.
      - The drv_pre latch opens only while both rf_clk and clk_code are
        low, two nanoseconds after the decoder launches, and closes before
        the NAND opens. clk_code must change while rf_clk is high.
-     - ``runt_pulses`` on ``sweep``, and ``delay_runt_pulses`` and
-       ``delay_wrong_steps`` at 1 ps and 1.8 ns of decoder delay, at
-       every corner
+     - ``runt_pulses`` and ``function_*`` on ``sweep`` at 1.8 ns of
+       decoder delay, ``ramp_runt_pulses`` and ``ramp_wrong_steps`` on
+       ``full`` at 1 ps, at every corner
    * - 2
      - Code 112 misses 5 LSB even with perfect segment endpoints when the
        array works as a conductance, and a lower R_on makes it worse.
@@ -232,10 +233,13 @@ README, on the extracted core.
      - The decoder's minimum and maximum output delay were simulated once
        at tt outside CI.
      - Minor
-     - Fixed. ``delay`` steps the code at 1 ps and 1.8 ns of decoder
-       delay, which bracket 0.14 to 0.53 ns from the standard-cell
-       Liberty.
-     - ``delay_runt_pulses`` and ``delay_wrong_steps`` at every corner
+     - Fixed. The full bench steps the code from reset at 1 ps of
+       decoder delay and the sweep at 1.8 ns, which bracket the routed
+       decoder's 0.32 to 0.87 ns, and the decoder flow holds every output
+       inside that window.
+     - ``ramp_runt_pulses`` and ``ramp_wrong_steps`` on ``full``,
+       ``runt_pulses`` and ``function_*`` on ``sweep``, at every corner,
+       and ``decoder_setup_*`` and ``decoder_hold_*``
    * - 22
      - The rail's load steps from nothing at code 0 to about 7 mA, which
        a slow amplifier cannot follow.
@@ -264,9 +268,11 @@ README, on the extracted core.
      - Serious
      - The benches keep trtol at 7 under XSPICE and integrate
        trapezoidally, 2.1 to 2.4 times faster at the same figures (design
-       notes, entry 24). The README gives the CPU time of the product's
-       CI.
-     - README
+       notes, entry 24). The delay bench is folded into full and sweep,
+       full takes one code period and the benches run at reltol 1e-3
+       (entry 46). Open: the model bench and its planted fault need two
+       code periods a code (entry 51), and CI stays over 150 CPU-minutes.
+     - README, pending ``ci_cpu_budget``
    * - 26
      - Off-core decoupling is fed through a route that a C-only
        extraction never sees.
@@ -329,12 +335,12 @@ needed a figure (findings 29 to 40). The repairs below are revision 3.1.
      - Serious
      - Fixed. clk_buf drives the latch controls, so rf_clk carries
        only loads that do not follow clk_code. full takes every figure over
-       two whole code periods and prints the sidebands, and the floor's
+       a whole code period and prints the sidebands, and the floor's
        reference current was raised to hold slow_cold's output at 12.2 dBm
        over whole periods.
-     - ``full`` at every corner over two whole code periods
-       (``pout_full``, ``clk_code_sidebands``), ``delay`` at both
-       decoder delays
+     - ``full`` at every corner over a whole code period
+       (``pout_full``, ``sideband_full``), ``full`` and ``sweep`` at
+       either decoder delay
    * - 31
      - rail_start compared vrail with a second drv_rail ramped by the same
        supplies, so a rail latched by swapped floor inputs read 0 %.
@@ -373,7 +379,7 @@ needed a figure (findings 29 to 40). The repairs below are revision 3.1.
      - The inl bench held code 127 for 2 ns and measured it at another
        phase than the other codes (3.03 against 2.84 LSB at tt).
      - Minor
-     - Fixed. Every code of inl, sweep and delay is held a whole number of code
+     - Fixed. Every code of inl and sweep, and every step of full's ramp, is held a whole number of code
        periods and measured at the same phase, code 127 included, and the
        measurement fails otherwise.
      - ``inl`` (``inl_peak_mismatch``), ``sweep``

@@ -33,65 +33,62 @@ which is drawn by a Magic script and simulated from its extraction.
 ## Results
 
 The table below gives the figures of the CI run of 2026-12-21 on commit
-5f9b2b5 (`.ci/run` in a fresh clone), which ended SIGNOFF OPEN. Every
-figure comes from that run, with drac_core taken from its extraction
-(capacitance only) and the other blocks (clk_buf, drv_pre, drv_rail,
-rail_keep, cas_bias, classe_net) from their schematics. Power, efficiency,
-pulse and sideband figures are taken over two whole clk_code periods at full
-code. Stress is the peak over the whole run of every sg13_lv and sg13_hv
-device of the circuit at the fast process, the worst of temperature -40 and
-85 C and VBIAS 3.0 and 3.6 V. Open rows are marked with their limit in bold.
+3b6312b (`.ci/run` in a fresh clone with an empty HOME), which ended SIGNOFF
+OPEN for boxtone and SIGNOFF PASS for drac_core. drac_core is taken from its
+extraction (capacitance only) and the other blocks (clk_buf, drv_pre,
+drv_rail, rail_keep, cas_bias, classe_net) from their schematics; signoff's
+table calls every such figure "on the schematic", because only drac_core has
+a layout. Power, efficiency, pulse and sideband figures are taken over one
+whole clk_code period at full code. Figures marked (model) come from the
+model fitted to the model bench's runs at the same corner. Open rows are
+marked with their limit in bold. The datasheet (`doc/datasheet.rst`) gives
+the figures by function, with the decoder's timing and the rail's behaviour.
 
 | Parameter                                          | tt        | slow      | slow_cold | fast      | Limit     |
 |----------------------------------------------------|-----------|-----------|-----------|-----------|-----------|
 | Output power, code 127 (dBm)                       | 13.10     | 12.28     | 12.18     | 13.73     | >= 12     |
 | Drain efficiency, code 127 (%)                     | 44.7      | 34.9      | 43.2      | 43.1      | >= 30     |
-| Supply power, code 127 (mW)                        | 77.7      |           |           |           | <= 100    |
-| Larger sideband at +-250 MHz, code 127 (dBc)       | -76.3     | -90.1     | -69.8     | -65.0     | <= -40    |
+| Supply power, code 127, with the decoder (mW)      | 79.2      |           |           |           | <= 100    |
+| Larger sideband at +-250 MHz, code 127 (dBc)       | -71.8     | -79.4     | -64.6     | -60.0     | <= -40    |
 | Peak INL, sweep, scaling frozen at tt (LSB)        | 8.4       | 24.1      | 26.7      | 6.3       | **<= 5**  |
-| Peak INL, inl bench, 8 mismatch samples (LSB)      | 4.42 to 10.01 |           |           |           | **<= 5**  |
-| Wrong steps in the 16-code sweep                   | 0         | 0         | 0         | 0         | 0         |
-| Runt pulses in the sweep                           | 0         | 0         | 0         | 0         | 0         |
-| Runt pulses, decoder delay 1 ps and 1.8 ns         | 0         | 0         | 0         | 0         | 0         |
-| Peak sg13_lv VDS, code 127 (V)                     |           |           |           | 1.567     | <= 1.6    |
+| Peak INL, inl bench, 8 mismatch samples (LSB)      | 4.43 to 10.03 |       |           |           | **<= 5**  |
+| Wrong steps and runts, sweep, decoder delay 1.8 ns | 0         | 0         | 0         | 0         | 0         |
+| Wrong steps and runts, ramp, decoder delay 1 ps    | 0         | 0         | 0         | 0         | 0         |
+| Peak sg13_lv VDS, code 127 (V)                     |           |           |           | 1.566     | <= 1.6    |
 | Peak sg13_hv VDS, code 127 (V)                     |           |           |           | 2.188     | <= 3.0    |
-| Peak sg13_lv VDS, code 32 (V)                      |           |           |           | 1.565     | <= 1.6    |
+| Peak sg13_lv VDS, code 32 (V)                      |           |           |           | 1.564     | <= 1.6    |
 | Peak sg13_hv VDS, code 32 (V)                      |           |           |           | 1.960     | <= 3.0    |
-| Drain efficiency at code 63 (%), stretch           | 24.5      | 26.4      | 32.2      | 18.7      | >= 15     |
+| Drain efficiency at code 63 (%), stretch           | 24.5      | 26.4      | 32.2      | 18.8      | >= 15     |
+| Model against transistors, worst check code (%)    | 0.54      | 1.05      | 1.31      | 0.96      | <= 3      |
+| ACPR, 8.0 dB PAPR envelope (dBc), stretch (model)  | -30.4     | -26.0     | -26.4     | -27.9     | **<= -40** |
+| EVM, 8.0 dB PAPR envelope (%) (model)              | 5.7       | 10.3      | 9.9       | 8.1       |           |
 | Rail loop phase margin (degrees)                   | 89.0      | dropout   | 92.5      | 86.1      | >= 45     |
 | Rail error after start-up (%)                      | 0.090     | 0.002     | 0.000     | 0.041     | <= 2      |
 | Rail droop after rf_clk starts (mV)                | 6.4       | 4.8       | 5.9       | 6.5       | <= 10     |
 | Rail recovery to within 10 mV (ns)                 | 0         | 0         | 0         | 0         | <= 16     |
-| Rail mean against settled, full code (mV)          | -0.1      | -0.7      | -1.0      | 0.1       | within 10 |
-| Rail mean against settled, worst sweep code (mV)   | 1.9       | 0.7       | 1.1       | 2.8       | <= 10     |
 | Gate pulse width spread, code 127 (ps)             | 5.5       | 6.6       | 9.0       | 2.7       | <= 10     |
-| Gate rising-edge spread, code 127 (ps)             | 5.0       | 2.9       | 4.8       | 6.7       | <= 10     |
+| Gate rising-edge spread, code 127 (ps)             | 5.0       | 2.8       | 4.8       | 6.7       | <= 10     |
+| Decoder testbench errors, codes checked            | 0, 128    |           |           |           | 0, 128    |
+| Decoder unknown outputs after reset                | 0         |           |           |           | 0         |
+| Decoder setup and hold slack, slow Liberty (ns)    | 0.876, 0.104 |        |           |           | >= 0      |
+| Decoder setup and hold slack, fast Liberty (ns)    | 1.385, 0.090 |        |           |           | >= 0      |
+| Decoder detailed-route violations                  | 0         |           |           |           | 0         |
 
-
-The supply power is that of the circuit's own supplies (VDD_PA, VDD and
-VBIAS), because the benches' reference rail and cascode replica run from
-their own sources. The decoder runs as RTL in the benches, and its power
-will be added from the flow's report once the flow is built. While rf_clk
-is stopped, rail_keep draws 11.6 to 12.6 mA from VDD to hold the rail's
-load, and rf_clk must rest low.
+The supply power is that of the circuit's own supplies (77.7 mW for VDD_PA,
+VDD and VBIAS) and the decoder's 1.49 mW from the flow's report at the fast
+Liberty corner. While rf_clk is stopped, rail_keep draws 11.6 to 12.6 mA
+from VDD to hold the rail's load, and rf_clk must rest low. The four
+planted faults of boxtone (swapped bits of segment 1, the floor amplifier's
+inputs swapped, bit 14's pre-driver at the size of bit 10, and a ramp limit
+of 33 codes) and the layout fault of drac_core were each caught.
 
 The INL rows are open. The segment scales were frozen at tt before the
-drain strap's inductance was modelled (the tt sweep gives 2.8 LSB without
-it), the floor at slow_cold now trades INL for output power, and the spread
-of the mismatch samples does not follow the rail (design notes, entries 41,
-42 and 44). `make crossed` ran every block's shortest bench and the full
-bench at three crossings of the specification's ranges on the same commit.
-Every block kept working, and one row was missed: 11.76 dBm at ff, -40 C,
-1.32 V with the worst-case passives, which `signoff/pending` lists (design
-notes, entry 45).
-
-The schematic of drac_core was last run whole for the first cut. For the
-present design, the columns below compare the extracted core with its
-schematic only where both were run: the full bench at tt and slow_cold on
-revision 3 before the wiring pads (design notes, entries 22 and 29),
-whose schematic gave gate spreads of 5 to 8 ps against 23 to 32 ps on the
-extraction. The first cut, which is kept in the history (commit 953f8ce),
-gave 14.6, 11.1, 12.2 and 16.1 dBm at the four corners on its schematic.
+drain strap's inductance was modelled, the floor at slow_cold trades INL for
+output power, and the spread of the mismatch samples does not follow the
+rail (design notes, entries 41, 42 and 44). The ACPR stretch row is missed
+because of the array's AM-PM (design notes, entry 50). `make crossed` on
+revision 3.1 found one row missed outside the locked corners: 11.76 dBm at
+ff, -40 C, 1.32 V with the worst-case passives (design notes, entry 45).
 
 drac_core is drawn by `layout/drac_core.tcl` (Magic, batch) with zero DRC
 errors and an LVS match (`signoff/drac_core.toml`), and the plot below was
@@ -99,14 +96,17 @@ drawn from it by `make layout-plot` (`boxtone/layout_plot.py`).
 
 ![Drawn core](doc/layout.png)
 
-The plots below come from the sign-off run of 2026-12-19 on commit d1e8cf2,
-the first cut, and were drawn by
-`make plots RUN="signoff run of 2026-12-19, d1e8cf2"` (`boxtone/plots.py`).
-They have not been drawn again for revision 3.
+The plots below come from the CI run of 3b6312b named above, and were drawn
+by `make plots RUN="CI run 3b6312b"` (`boxtone/plots.py`) from its
+`build/signoff/boxtone/spec` folder.
 
 ![Sweep at every corner](doc/sweep.png)
 
 ![Full-code waveforms at tt](doc/full_code.png)
+
+![Efficiency against back-off](doc/backoff.png)
+
+![Model INL, DNL and spectrum](doc/model.png)
 
 Open rows and parts are listed in `signoff/pending`, which `make check` prints.
 The design notes (`doc/design_notes.rst`) record the failures met and the
@@ -120,7 +120,9 @@ On a fresh machine with the tools below, from the project root:
 |--------------|---------------------------------------------------------------------|
 | `make sim`   | builds the netlists and runs the full-code bench at tt              |
 | `make check` | builds everything, runs the unit tests and `signoff run` on every configuration, then prints `signoff/pending` |
-| `make crossed` | runs each block's shortest bench (rail_loop, rail_start, burst, delay) and the full bench at the three crossed corners of `signoff/crossed/crossed.toml`, outside CI |
+| `make crossed` | runs each block's shortest bench (rail_loop, rail_start, burst), the full bench and the sweep at the three crossed corners of `signoff/crossed/crossed.toml`, outside CI |
+| `make decoder-tb`, `make decoder-reset` | run the decoder's self-checking testbench and its reset test in Icarus |
+| `make decoder-flow` | runs the stock OpenROAD flow on seg_decoder (`flow/`) and prints its routed slack, route violations and power |
 | `make layout-plot` | draws `doc/layout.png` from the drawn core, with the klayout module of `$PYTHON_EXE` |
 
 `make char` runs the stack characterization bench at each corner (on-resistance
@@ -132,7 +134,8 @@ every corner. It takes about 50 minutes.
 ## Tools
 
 The project needs ngspice 45 with XSPICE and the Icarus co-simulation library
-(`ivlng.so`), Icarus Verilog 13, xschem, Magic, KLayout, Netgen, the IHP
+(`ivlng.so`), Icarus Verilog 13, xschem, Magic, KLayout, Netgen, Yosys,
+OpenROAD and OpenSTA, OpenROAD-flow-scripts at `$FLOW_HOME`, the IHP
 SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of
 `requirements.txt`, and `signoff`, the sign-off command that judges every
 row of the specification. Only a last line of `SIGNOFF PASS` from `signoff
@@ -143,26 +146,29 @@ run` is a sign-off. `SIGNOFF OPEN` means that all that failed is listed in
 
 Each bench prints `wall_s_per_ns`, the wall time of its ngspice run per
 simulated nanosecond on one thread. The benches keep trtol at 7 under
-XSPICE and integrate trapezoidally with KLU (design notes, entry 24). The
-benches simulate 30 ns (full), 12 ns (code32), 27 ns (backoff), 67 ns
-(sweep), 39 ns (inl), 23 ns (delay) and 40 ns (burst), because full takes
-two whole clk_code periods of 4 ns and the others hold each code a whole
-period. Before each whole-circuit run a second ngspice process measures the
-rail's switching load over 1 ns (design notes, entry 39).
+XSPICE, integrate trapezoidally with KLU and run at reltol 1e-3 (design
+notes, entries 24 and 46). They simulate 26 ns (full), 12 ns (code32), 23
+ns (backoff), 67 ns (sweep), 39 ns (inl) and 40 ns (burst), because each
+code is held a whole clk_code period of 4 ns and the decoder takes four
+periods from code 0 to full code. The model bench simulates 107 ns a
+corner, because each of its 13 codes is held two periods (design notes,
+entry 51). Before each whole-circuit run a second ngspice process measures
+the rail's switching load over 1 ns (design notes, entry 39).
 
-The CI run of 2026-12-21 on commit 48f1318, `.ci/run` in a fresh clone
-with an empty HOME and nothing else running, took 2538 s (42.3 minutes) on
-8 cores and ended SIGNOFF OPEN for boxtone and SIGNOFF PASS for drac_core,
-with the same figures as the run of 5f9b2b5 in the table above (commit
-48f1318 changes only the documents and one measurement function, whose
-output is identical on that run's records). Its 57 ngspice runs add up to
-223.7 CPU-minutes of wall time (printed at the end of `.ci/run`): the eight
-mismatch samples of inl take 48.7, the sweeps 43.7, the full runs 40.0, the
-delay runs 29.8, backoff 18.3, code32 12.2, rail_loop 9.9, burst 9.1, the
-core bench and rail_start about 3 and the planted faults 1.1. That is over
-the 150 CPU-minutes that CI may spend. A 2-core machine would need an
-estimated 120 minutes or more, at its limit, which is an estimate from this
-run and not a run on two cores. The budget is listed in `signoff/pending`.
+The CI run of 3b6312b named above took 3130 s (52 minutes) on 8 cores with
+nothing else running. Its 57 ngspice runs add up to 238.9 CPU-minutes of
+wall time (printed at the end of `.ci/run`): the eight mismatch samples of
+inl take 41.6, the model bench 39.5, the planted fault of bit 14's
+pre-driver, which runs the model bench again at every corner, 35.3, the
+sweeps 34.8, the full runs 27.4, rail_loop 12.7, backoff 11.7, burst 10.6,
+code32 10.5, the swapped-bits fault's sweep 9.5, and the core bench,
+rail_start and its fault about 5. The decoder's flow took 181 s on two
+threads. Without the model and its fault the simulation took 164
+CPU-minutes, against 223.7 in the run of 48f1318, after the changes of
+entry 46. That is still over the 150 CPU-minutes that CI may spend, and a
+2-core machine would need an estimated 125 minutes, over its limit of
+120. This is an estimate from this run and not a run on two cores. The
+budget is listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -172,8 +178,9 @@ run and not a run on two cores. The budget is listed in `signoff/pending`.
 | `spice/`   | SPICE levels above them: sw_array, drac_core, boxtone             |
 | `layout/`  | Magic script that draws drac_core                                 |
 | `rtl/`     | seg_decoder in SystemVerilog                                      |
-| `benches/` | ngspice benches and their code schedules                          |
-| `boxtone/` | measurement, stress device list, segment scaling, stimulus and plot code (Python) |
+| `flow/`    | OpenROAD-flow-scripts configuration, constraints and script of seg_decoder |
+| `benches/` | ngspice benches, their code schedules, the model's deck and the decoder's Icarus benches |
+| `boxtone/` | model, measurement, stress device list, segment scaling, stimulus, flow report and plot code (Python) |
 | `signoff/` | sign-off configurations, locked limits and the pending list       |
 | `tests/`   | unit tests, test cases and planted faults                         |
 | `doc/`     | datasheet, design review and design notes                         |
