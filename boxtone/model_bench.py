@@ -144,6 +144,12 @@ def phase_error(laws, table, weights, codes):
     return float(np.max(np.abs(np.degrees(np.angle(modelled / simulated)))))
 
 
+def fitted_laws(table, scales):
+    """Amplitude and phase laws fitted to the table at the training codes."""
+    return fit_laws(array_share(TRAINING_CODES, unit_weights(scales)),
+                    [table[code] for code in TRAINING_CODES])
+
+
 def linearity_figures(laws, scales):
     nominal, _ = linearity(np.abs(response(laws, array_share(CODES, unit_weights(scales)))))
     table = response(laws, array_share(CODES, mismatched_weights(scales)))
@@ -187,7 +193,7 @@ def main():
     scales = read_scales()
     weights = unit_weights(scales)
     table = read_table(folder / TABLE, codes)
-    laws = fit_laws(array_share(TRAINING_CODES, weights), [table[code] for code in TRAINING_CODES])
+    laws = fitted_laws(table, scales)
 
     # model against transistors
     print(f"# model fitted at {given['corner']} to the transistors' fundamental at codes "

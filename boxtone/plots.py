@@ -12,22 +12,19 @@ import matplotlib.pyplot as plt
 
 import numpy as np
 
-from boxtone.linearize import CORNERS
-from boxtone.measure import PERIOD, inl_endpoint, power_dbm, whole_cycles
-from boxtone.model import (CODE_RATE, CODES, array_share, envelope, fit_laws, linearity,
-                           mismatched_weights, read_table as read_model_table, response, transmit,
-                           unit_weights)
-from boxtone.model_bench import TABLE as MODEL_TABLE, TRAINING_CODES
-from boxtone.linearize import read_scales
-from boxtone.post import amplitude, drain_efficiency, read_schedule
+from boxtone.linearize import CORNERS, read_scales
+from boxtone.measure import inl_endpoint, power_dbm
+from boxtone.model import CODE_RATE, CODES, envelope, linearity, read_table as read_model_table, transmit
+from boxtone.model_bench import TABLE as MODEL_TABLE, TRAINING_CODES, fitted_laws, linearity_figures
+from boxtone.post import amplitude, code_windows, drain_efficiency
 from boxtone.scaling import read_table
 from boxtone.waveform import read_wrdata
 
 NOTE = "extracted core, other blocks schematic, {run}"
 
-# the sweep's timing, as its post takes it
-SWEEP_LATENCY = 6.75e-9
-SWEEP_SPAN    = 1.5e-9
+# the sweep's timing, as its post takes it (ns)
+SWEEP_LATENCY = 6.75
+SWEEP_SPAN    = 1.5
 
 
 # ----------------------------------------------------------------------------
@@ -78,14 +75,12 @@ def waveform_plot(runs, out, run_name):
 # ----------------------------------------------------------------------------
 
 def backoff_plot(runs, schedule, out, run_name):
-    applied, codes = read_schedule(schedule)
-    ends = np.append(applied[2:], 2 * applied[-1] - applied[-2]) + SWEEP_LATENCY
+    _, _, windows = code_windows(schedule, SWEEP_LATENCY, SWEEP_SPAN)
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner in CORNERS:
         wave = read_wrdata(runs / "sweep" / corner / "sweep.dat", ["time", "out", "vpa", "ipa"])
         points = []
-        for code, end in zip(codes[1:], ends):
-            start, stop = whole_cycles(end - SWEEP_SPAN, end, PERIOD)
+        for start, stop in windows[1:]:
             points.append((power_dbm(amplitude(wave, start, stop)),
                            drain_efficiency(wave, start, stop)))
         pout, efficiency = np.array(points).T
@@ -110,9 +105,7 @@ def model_plot(runs, out, run_name):
     figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 7.5))
     for corner in CORNERS:
         table = read_model_table(runs / "model" / corner / "run" / MODEL_TABLE, TRAINING_CODES)
-        laws = fit_laws(array_share(TRAINING_CODES, unit_weights(scales)),
-                        [table[code] for code in TRAINING_CODES])
-        modelled = response(laws, array_share(CODES, mismatched_weights(scales)))
+        modelled = linearity_figures(fitted_laws(table, scales), scales)[0]
         inl, dnl = linearity(np.abs(modelled))
         upper.plot(CODES, inl, label=corner)
         middle.plot(CODES[1:], dnl, label=corner)

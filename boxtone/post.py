@@ -181,22 +181,29 @@ def backoff(wave, args):
     figure("backoff_db", 20.0 * np.log10(amplitude(wave, *reference) / backed_off))
 
 
-def code_amplitudes(wave, args):
-    """Fundamental of each scheduled code at one phase of its hold, and the rail's worst mean error."""
-    applied, codes = read_schedule(args.schedule)
+def code_windows(schedule, latency, span):
+    """Each scheduled code, the time it reaches the switches and its window of whole RF
+    cycles at the end of its hold (latency and span in ns)."""
+    applied, codes = read_schedule(schedule)
     hold = common_hold(applied)
-    effective = applied + 1e-9 * args.latency
+    effective = applied + 1e-9 * latency
 
     # every code ends its hold a whole number of clk_code periods after the one before,
     # the last one included, so each is measured at the same phase
     ends = np.append(effective[1:], effective[-1] + hold)
+    windows = [whole_cycles(end - 1e-9 * span, end, PERIOD) for end in ends]
+    return codes, effective, windows
+
+
+def code_amplitudes(wave, args):
+    """Fundamental of each scheduled code at one phase of its hold, and the rail's worst mean error."""
+    codes, effective, windows = code_windows(args.schedule, args.latency, args.span)
 
     # the first code is the state from reset, held from the start of the record
     effective[0] = wave["time"][0]
 
     amplitudes, rail = [], 0.0
-    for code, begin, end in zip(codes, effective, ends):
-        start, stop = whole_cycles(end - 1e-9 * args.span, end, PERIOD)
+    for code, begin, (start, stop) in zip(codes, effective, windows):
         if start < begin - TIME_SLACK:
             raise ValueError(f"code {code} is held under the span of {args.span:g} ns")
         if stop > wave["time"][-1] + TIME_SLACK:
