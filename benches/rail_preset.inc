@@ -74,11 +74,6 @@ bpreset  xdut.vrail  0  i = v(preset_on)*f_rf*1e-12*v(c_switching)*v(xdut.vrail)
 .param r_bias_thevenin = {vdd < 1.14 ? 17.5k : (vdd < 1.26 ? 15.9k : 14.3k)}
 blift  0  xdut.vcas  i = v(preset_on)*vcas_lift/r_bias_thevenin
 
-* The rail's replica sees vcas through a 30 ns filter, so that its operating
-* point is solved at the unloaded divider voltage and not at the lifted one,
-* which at fast, 85 C and VBIAS 3.6 V would start the rail 15 mV low.
-bfilter  xdut.xrail.vcas_filtered  0  i = v(preset_on)*1m*(v(xdut.xrail.vcas_filtered) - v(vcas_reference))
-
 * ----------------------------------------------------------------------------
 * Load measurement
 * ----------------------------------------------------------------------------

@@ -96,13 +96,13 @@ T {tail 9 uA at tt, sets the amplifier gm} 390 -128 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 20 0 0 {name=Mreplica_hv w=\{8*whv\} l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 220 -30 220 -10 {lab=drain_rep}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l33 sig_type=std_logic lab=drain_rep}
-N 160 20 180 20 {lab=vcas_filtered}
-C {devices/lab_pin.sym} 160 20 0 0 {name=l34 sig_type=std_logic lab=vcas_filtered}
+N 160 20 180 20 {lab=cascode_ref}
+C {devices/lab_pin.sym} 160 20 0 0 {name=l34 sig_type=std_logic lab=cascode_ref}
 N 220 70 220 50 {lab=mid_rep}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l35 sig_type=std_logic lab=mid_rep}
 N 220 20 340 20 {lab=vss}
 C {devices/lab_pin.sym} 340 20 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {half a switch unit, hv gate at the filtered vcas, wide so that its threshold mismatch moves vrail little} 390 12 0 0 0.2 0.2 {}
+T {half a switch unit, hv gate at cascode_ref, wide so that its threshold mismatch moves vrail little} 390 12 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=Mreplica_lv w=\{8*wlv\} l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 110 220 130 {lab=mid_rep}
 C {devices/lab_pin.sym} 220 110 0 0 {name=l37 sig_type=std_logic lab=mid_rep}
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 1300 -730 0 0 {name=l67 sig_type=std_logic lab=top_ref}
 N 1300 -650 1300 -630 {lab=vss}
 C {devices/lab_pin.sym} 1300 -630 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {target on-resistance, set for slow's rho in dropout at tt and fast} 1350 -688 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -540 0 0 {name=Rbleed_top w=1u l=16.4u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 1300 -540 0 0 {name=Rbleed_top w=1u l=17.2u b=0 m=1 model=rppd spiceprefix=X body=vss}
 N 1300 -590 1300 -570 {lab=vrail}
 C {devices/lab_pin.sym} 1300 -590 0 0 {name=l69 sig_type=std_logic lab=vrail}
 N 1300 -510 1300 -490 {lab=floor_sense}
@@ -300,28 +300,63 @@ N 3500 -1150 3500 -1130 {lab=floor_sense}
 C {devices/lab_pin.sym} 3500 -1150 0 0 {name=l107 sig_type=std_logic lab=floor_sense}
 N 3500 -1070 3500 -1050 {lab=vss}
 C {devices/lab_pin.sym} 3500 -1050 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {taps vrail at 1/2.2 for the floor amplifier} 3550 -1108 0 0 0.2 0.2 {}
+T {taps vrail at 1/2.24 for the floor amplifier, a 1.03 V floor at slow_cold} 3550 -1108 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 -960 0 0 {name=Ccomp_floor w=40e-6 l=40e-6 m=1 model=cap_cmim spiceprefix=X}
 N 3500 -1010 3500 -990 {lab=floor_gate}
 C {devices/lab_pin.sym} 3500 -1010 0 0 {name=l109 sig_type=std_logic lab=floor_gate}
 N 3500 -930 3500 -910 {lab=vrail}
 C {devices/lab_pin.sym} 3500 -910 0 0 {name=l110 sig_type=std_logic lab=vrail}
 T {equal to Ccomp, crossover 0.2 MHz at slow_cold} 3550 -968 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 -820 0 0 {name=Rfilter w=1u l=192u b=0 m=1 model=rppd spiceprefix=X body=vss}
-N 3500 -870 3500 -850 {lab=vcas}
-C {devices/lab_pin.sym} 3500 -870 0 0 {name=l200 sig_type=std_logic lab=vcas}
-N 3500 -790 3500 -770 {lab=vcas_filtered}
-C {devices/lab_pin.sym} 3500 -770 0 0 {name=l201 sig_type=std_logic lab=vcas_filtered}
-T {about 50 kohm, the replica sees the mean of vcas and not its switching ripple} 3550 -828 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3500 -680 0 0 {name=Cfilter w=20e-6 l=20e-6 m=1 model=cap_cmim spiceprefix=X}
-N 3500 -730 3500 -710 {lab=vcas_filtered}
-C {devices/lab_pin.sym} 3500 -730 0 0 {name=l202 sig_type=std_logic lab=vcas_filtered}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3480 -820 0 0 {name=Mref_src w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3500 -870 3500 -850 {lab=vbias}
+C {devices/lab_pin.sym} 3500 -870 0 0 {name=l204 sig_type=std_logic lab=vbias}
+N 3440 -820 3460 -820 {lab=ptail}
+C {devices/lab_pin.sym} 3440 -820 0 0 {name=l205 sig_type=std_logic lab=ptail}
+N 3500 -770 3500 -790 {lab=cascode_ref}
+C {devices/lab_pin.sym} 3500 -770 0 0 {name=l206 sig_type=std_logic lab=cascode_ref}
+N 3500 -820 3620 -820 {lab=vbias}
+C {devices/lab_pin.sym} 3620 -820 0 1 {name=l207 sig_type=std_logic lab=vbias}
+T {equal to Mtail, so the reference current does not follow vbias} 3670 -828 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 -540 0 0 {name=Mref_top w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3500 -590 3500 -570 {lab=cascode_ref}
+C {devices/lab_pin.sym} 3500 -590 0 0 {name=l208 sig_type=std_logic lab=cascode_ref}
+N 3440 -540 3460 -540 {lab=cascode_ref}
+C {devices/lab_pin.sym} 3440 -540 0 0 {name=l209 sig_type=std_logic lab=cascode_ref}
+N 3500 -490 3500 -510 {lab=ref_mid}
+C {devices/lab_pin.sym} 3500 -490 0 0 {name=l210 sig_type=std_logic lab=ref_mid}
+N 3500 -540 3620 -540 {lab=vss}
+C {devices/lab_pin.sym} 3620 -540 0 1 {name=l211 sig_type=std_logic lab=vss}
+T {two hv diodes set cascode_ref near vcas at the bottom of the vbias range} 3670 -548 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 -400 0 0 {name=Mref_bottom w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3500 -450 3500 -430 {lab=ref_mid}
+C {devices/lab_pin.sym} 3500 -450 0 0 {name=l212 sig_type=std_logic lab=ref_mid}
+N 3440 -400 3460 -400 {lab=ref_mid}
+C {devices/lab_pin.sym} 3440 -400 0 0 {name=l213 sig_type=std_logic lab=ref_mid}
+N 3500 -350 3500 -370 {lab=vss}
+C {devices/lab_pin.sym} 3500 -350 0 0 {name=l214 sig_type=std_logic lab=vss}
+N 3500 -400 3620 -400 {lab=vss}
+C {devices/lab_pin.sym} 3620 -400 0 1 {name=l215 sig_type=std_logic lab=vss}
+T {equal to Mref_top} 3670 -408 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 -260 0 0 {name=Mref_guard w=1u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3500 -310 3500 -290 {lab=vcas}
+C {devices/lab_pin.sym} 3500 -310 0 0 {name=l216 sig_type=std_logic lab=vcas}
+N 3440 -260 3460 -260 {lab=vcas}
+C {devices/lab_pin.sym} 3440 -260 0 0 {name=l217 sig_type=std_logic lab=vcas}
+N 3500 -210 3500 -230 {lab=cascode_ref}
+C {devices/lab_pin.sym} 3500 -210 0 0 {name=l218 sig_type=std_logic lab=cascode_ref}
+N 3500 -260 3620 -260 {lab=vss}
+C {devices/lab_pin.sym} 3620 -260 0 1 {name=l219 sig_type=std_logic lab=vss}
+T {off in operation, holds cascode_ref up from vcas while vdd is down so that Mref_src stays within its rating} 3670 -268 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 -680 0 0 {name=Cref w=20e-6 l=20e-6 m=1 model=cap_cmim spiceprefix=X}
+N 3500 -730 3500 -710 {lab=cascode_ref}
+C {devices/lab_pin.sym} 3500 -730 0 0 {name=l220 sig_type=std_logic lab=cascode_ref}
 N 3500 -650 3500 -630 {lab=vss}
-C {devices/lab_pin.sym} 3500 -630 0 0 {name=l203 sig_type=std_logic lab=vss}
-T {0.6 pF, 30 ns with Rfilter} 3550 -688 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3500 -630 0 0 {name=l221 sig_type=std_logic lab=vss}
+T {0.6 pF decoupling} 3550 -688 0 0 0.2 0.2 {}
 T {The loop holds the replica's on-resistance at Rref, both fed the same mirror current} 40 1000 0 0 0.25 0.25 {}
+T {The replica's cascode gate takes cascode_ref, which does not follow vbias, because the array's pulsed conductance hardly moves with vcas while the replica's DC resistance does} 40 1240 0 0 0.25 0.25 {}
 T {Both amplifiers run from vbias, and an output cannot rise above its tail node (1.8 to 2.3 V), which turns off either pass device at any vdd} 40 1040 0 0 0.25 0.25 {}
-T {The floor loop keeps vrail at or above 2.2 times the source-gate voltage of Mfloor_diode, which rises with the switch-gate PMOS threshold at ss and cold} 40 1080 0 0 0.25 0.25 {}
+T {The floor loop keeps vrail at or above 2.24 times the source-gate voltage of Mfloor_diode, which rises with the switch-gate PMOS threshold at ss and cold} 40 1080 0 0 0.25 0.25 {}
 T {Whichever loop asks for more current conducts, and the other amplifier turns its own pass device off} 40 1120 0 0 0.25 0.25 {}
 T {The diode voltage is scaled because the mirror current rises from 5 uA at slow_cold to 15 uA at fast, leaving the bare diode only 0.11 V lower at fast} 40 1160 0 0 0.25 0.25 {}
 T {The floor current comes from the pbias mirror on vdd, and Mcascode_sink keeps Msink's drain near vcas less one hv threshold, so every drain-source voltage stays within its rating in either power-up order} 40 1200 0 0 0.25 0.25 {}

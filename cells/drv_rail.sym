@@ -6,7 +6,7 @@ v {xschem version=3.4.7 file_version=1.2
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname wlv=@wlv whv=@whv lref=@lref"
-template="name=x1 wlv=1.3125u whv=1.14375u lref=11.7u"
+template="name=x1 wlv=1.3125u whv=1.14375u lref=12.3u"
 }
 V {}
 S {}
