@@ -949,3 +949,53 @@ model row runs the bench again at every corner (35.3), so the model adds
 check codes alone need 64 ns a corner. The open levers are fewer training
 codes, which the fit of entry 48 does not allow, and a cheaper path to a
 steady window than the latch's one update a period.
+
+52 Output power at the slow process above VBIAS 3.0 V
+-----------------------------------------------------
+
+The locked slow corners hold VBIAS at 3.0 V. At 3.3 and 3.6 V the full
+bench on the circuit of a5c3c2e gave 11.75 and 10.65 dBm at slow and 12.04
+and 11.88 dBm at slow_cold, under the 12 dBm row, and the project rows
+``pout_full_slow_bias`` and ``drain_eff_full_slow_bias`` now run these
+points. The replica's cascode gate sat on vcas, which follows VBIAS, and
+at slow its hv part carried 0.11 V of the 0.14 V across the replica. As
+VBIAS rose the loop left dropout at 85 C and lowered vrail from 1.054 to
+0.977 and 0.915 V. The array itself hardly follows vcas there: with the
+rail forced into dropout by a 3 um reference, slow gave 12.35 and
+12.29 dBm at 3.3 and 3.6 V against 12.28 dBm at 3.0 V. At -40 C the floor
+held 1.00 V and the output still fell by 0.3 dB from 3.0 to 3.6 V, with
+the efficiency from 43.2 to 41.5 %, because each turn-off charges the
+middle nodes from the drain up to vcas less an hv threshold.
+
+Operating points of drv_rail and cas_bias alone, under the mean switching
+load, ruled out two simpler fixes. A reference short enough to keep slow
+in dropout at 3.6 V (9 um) also put tt in dropout at 1.17 V, and a replica
+without its hv part held every corner between 0.85 and 0.88 V, so slow
+left dropout at any VBIAS.
+
+The replica's cascode gate now takes cascode_ref, two hv diodes fed by a
+copy of the amplifier's tail current, which the bias mirror on VDD sets.
+It sits at 2.03 V at tt, near vcas at VBIAS 3.0 V, and at 1.92 V at slow,
+where the mirror current is lower, and moves by 4 mV over the VBIAS
+range. A 12.3 um reference in place of 11.7 um holds tt at 0.860 V and
+fast at 0.790 V at every VBIAS, and slow stays in dropout. An hv diode
+from vcas, off in operation, holds cascode_ref at about 1.3 V while VDD
+is down, so the current source sees at most 2.36 V with VBIAS at 3.6 V.
+The floor tap was raised from 1/2.2 to 1/2.24 of vrail, which sets
+slow_cold at 1.027 V and leaves the floor about 20 mV under the main loop
+at fast. The full bench on the circuit of 2fcb315 then gave the figures
+below (signoff sim, one run each).
+
+===========================  =========  =========  ==============  ==============  =====  =====
+full bench                   slow 3.3   slow 3.6   slow_cold 3.0   slow_cold 3.6   tt     fast
+===========================  =========  =========  ==============  ==============  =====  =====
+Output power (dBm)           12.32      12.25      12.40           12.14           13.11  13.71
+Drain efficiency (%)         34.2       32.7       42.4            40.3            44.7   43.0
+vrail (V)                    1.053      1.053      1.026           1.024           0.859  0.790
+===========================  =========  =========  ==============  ==============  =====  =====
+
+At fast, 85 C and VBIAS 3.6 V the rail is now in dropout at 1.271 V, as
+it was at 3.0 V, in place of 1.048 V, and the full bench there gave
+16.3 dBm at 144.5 mW with peaks of 1.547 V (lv) and 2.047 V (hv).
+rail_loop gave 89.1, 85.9 and 104.1 degrees at tt, fast and slow_cold,
+with slow in dropout.

@@ -406,8 +406,8 @@ needed a figure (findings 29 to 40). The repairs below are revision 3.1.
      - Minor
      - Fixed. The switching load is measured on the circuit before every
        run, with the rail held for 1 ns in a second ngspice process, and
-       the replica's cascode gate is filtered so that the cascode preset
-       no longer moves the rail (design notes, entry 43).
+       the replica's cascode gate does not take vcas, so the cascode
+       preset does not move the rail (design notes, entries 43 and 52).
      - every whole-circuit bench, ``make crossed``
    * - 39
      - The supply figure summed the bench's sources, which also fed the
@@ -426,3 +426,25 @@ needed a figure (findings 29 to 40). The repairs below are revision 3.1.
        the subject of revision 4, after the specification stands.
      - ``sweep`` at every corner with its cap corner (``inl_peak``),
        pending
+
+5 Findings after revision 3.1
+-----------------------------
+
+The case below was found after revision 3.1 landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - At slow with VBIAS above 3.0 V the output fell to 10.65 dBm,
+       because the rail replica's cascode gate followed vcas.
+     - Serious
+     - Fixed. Two hv diodes bias the replica's cascode, and the floor
+       rises to 1.03 V.
+     - ``pout_full_slow_bias``
