@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 2420 -210 0 0 {name=l101 sig_type=std_logic lab=vss}
 N 2420 -260 2540 -260 {lab=vss}
 C {devices/lab_pin.sym} 2540 -260 0 1 {name=l102 sig_type=std_logic lab=vss}
 T {equal to Mload_ref} 2590 -268 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -120 0 0 {name=Mpass_floor w=1000u l=0.13u ng=200 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -120 0 0 {name=Mpass_floor w=2000u l=0.13u ng=400 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -70 2420 -90 {lab=vrail}
 C {devices/lab_pin.sym} 2420 -70 0 0 {name=l103 sig_type=std_logic lab=vrail}
 N 2360 -120 2380 -120 {lab=floor_gate}
@@ -284,7 +284,7 @@ N 2420 -170 2420 -150 {lab=vdd}
 C {devices/lab_pin.sym} 2420 -170 0 0 {name=l105 sig_type=std_logic lab=vdd}
 N 2420 -120 2540 -120 {lab=vdd}
 C {devices/lab_pin.sym} 2540 -120 0 1 {name=l106 sig_type=std_logic lab=vdd}
-T {9.5 mA at slow_cold full code with 0.11 V dropout, gate at 0.35 V} 2590 -128 0 0 0.2 0.2 {}
+T {equal to Mpass, so that with 55 mV across it at slow_cold the floor loop keeps 25 dB of gain} 2590 -128 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 20 0 0 {name=Mcascode_sink w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2420 -30 2420 -10 {lab=ptail}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l111 sig_type=std_logic lab=ptail}
