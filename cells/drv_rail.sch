@@ -306,7 +306,7 @@ N 3500 -1010 3500 -990 {lab=floor_gate}
 C {devices/lab_pin.sym} 3500 -1010 0 0 {name=l109 sig_type=std_logic lab=floor_gate}
 N 3500 -930 3500 -910 {lab=vrail}
 C {devices/lab_pin.sym} 3500 -910 0 0 {name=l110 sig_type=std_logic lab=vrail}
-T {equal to Ccomp, crossover 0.2 MHz at slow_cold} 3550 -968 0 0 0.2 0.2 {}
+T {equal to Ccomp} 3550 -968 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3480 -820 0 0 {name=Mref_src w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3500 -870 3500 -850 {lab=vbias}
 C {devices/lab_pin.sym} 3500 -870 0 0 {name=l204 sig_type=std_logic lab=vbias}

@@ -19,9 +19,11 @@ typical corner. The scaling is frozen there, and no trim is applied.
 
 The switch-gate stage runs from a rail regulated on the die (drv_rail),
 which holds the on-resistance of a replica switch and has a floor for the
-slow, cold corner. rail_keep loads the rail while rf_clk is stopped, and
-clk_buf drives the clock controls of the code latches, so the load on
-rf_clk does not follow the code clock. The segment decoder (seg_decoder)
+slow, cold corner. The replica's cascode gate takes a reference that does
+not follow VBIAS, so the rail holds over the whole bias range. rail_keep
+loads the rail while rf_clk is stopped, and clk_buf drives the clock
+controls of the code latches, so the load on rf_clk does not follow the
+code clock. The segment decoder (seg_decoder)
 registers the code at 250 MHz and limits each move to one segment.
 
 The block diagram below shows the signal path. The switches, their final
@@ -132,7 +134,7 @@ only the NAND clock inputs and the clock buffer hang on it.
 ----------------------------
 
 The table below gives the results of the CI run of 2026-12-21 on commit
-3b6312b (``.ci/run`` in a fresh clone) at each corner. The Source column
+e25ebdb (``.ci/run`` in a fresh clone) at each corner. The Source column
 says where each figure comes from: E for drac_core from its capacitance-
 only extraction with the other blocks from their schematics, M for the
 model fitted to the model bench's runs at the same corner, L for the
@@ -144,36 +146,41 @@ is measured at the same phase of its period.
 ==================================================  =====  =====  =========  =====  ========  ======
 Parameter                                           tt     slow   slow_cold  fast   Limit     Source
 ==================================================  =====  =====  =========  =====  ========  ======
-Output power, code 127 (dBm)                        13.10  12.28  12.18      13.73  >= 12     E
-Drain efficiency, code 127 (%)                      44.7   34.9   43.2       43.1   >= 30     E
-Supply power, code 127 (mW)                         77.7   76.1   64.8       92.1   <= 100    E
+Output power, code 127 (dBm)                        13.11  12.29  12.43      13.71  >= 12     E
+Output power, code 127, VBIAS 3.3 V (dBm)                  12.32  12.33             >= 12     E
+Output power, code 127, VBIAS 3.6 V (dBm)                  12.25  12.18             >= 12     E
+Drain efficiency, code 127 (%)                      44.7   34.9   42.3       43.0   >= 30     E
+Drain efficiency, code 127, VBIAS 3.3 V (%)                34.2   41.6              >= 30     E
+Drain efficiency, code 127, VBIAS 3.6 V (%)                32.7   40.1              >= 30     E
+Supply power, code 127 (mW)                         77.8   76.3   68.6       92.1   <= 100    E
 Decoder power (mW)                                                           1.49             F
-Larger sideband at +-250 MHz, code 127 (dBc)        -71.8  -79.4  -64.6      -60.0  <= -40    E
-Peak INL, sweep, scaling frozen at tt (LSB)         8.4    24.1   26.7       6.3    <= 5      E
-Peak INL, 8 mismatch samples at tt (LSB)            10.03                           <= 5      E
+Larger sideband at +-250 MHz, code 127 (dBc)        -71.8  -79.3  -69.8      -60.0  <= -40    E
+Peak INL, sweep, scaling frozen at tt (LSB)         8.6    24.2   31.8       6.5    <= 5      E
+Peak INL, 8 mismatch samples at tt (LSB)            8.90                            <= 5      E
 Wrong steps, sweep, decoder delay 1.8 ns            0      0      0          0      0         E
 Runt pulses, sweep, decoder delay 1.8 ns            0      0      0          0      0         E
 Wrong steps and runts, ramp, decoder delay 1 ps     0      0      0          0      0         E
-Gate pulse width spread, code 127 (ps)              5.5    6.6    9.0        2.7    <= 10     E
-Gate rising-edge spread, code 127 (ps)              5.0    2.8    4.8        6.7    <= 10     E
-Drain efficiency at code 63 (%), stretch            24.5   26.4   32.2       18.8   >= 15     E
-Model against transistors, worst check (%)          0.54   1.05   1.31       0.96   <= 3      M, E
-Peak INL at all codes with mismatch (LSB)           8.7    25.6   27.1       8.0              M
-Peak DNL, distinct words (LSB)                      0.72   1.51   1.55       0.91             M
-ACPR, test envelope (dBc), stretch                  -30.4  -26.0  -26.4      -27.9  <= -40    M
-EVM, test envelope (%)                              5.7    10.3   9.9        8.1              M
+Gate pulse width spread, code 127 (ps)              5.5    6.7    7.3        2.7    <= 10     E
+Gate rising-edge spread, code 127 (ps)              5.0    2.8    4.1        6.7    <= 10     E
+Drain efficiency at code 63 (%), stretch            24.6   26.4   33.8       18.6   >= 15     E
+Model against transistors, worst check (%)          0.52   1.05   0.87       1.04   <= 3      M, E
+Peak INL at all codes with mismatch (LSB)           8.9    25.7   32.8       8.2              M
+Peak DNL, distinct words (LSB)                      0.72   1.52   1.89       0.91             M
+ACPR, test envelope (dBc), stretch                  -30.2  -26.0  -24.5      -27.8  <= -40    M
+EVM, test envelope (%)                              5.8    10.4   12.3       8.1              M
 ==================================================  =====  =====  =========  =====  ========  ======
 
 The corners are tt (1.2 V, 27 C, VBIAS 3.3 V), slow (ss, 1.08 V, 85 C,
 VBIAS 3.0 V), slow_cold (ss, 1.08 V, -40 C, VBIAS 3.0 V) and fast (ff,
 1.32 V, -40 C, VBIAS 3.6 V), with the worst-case passives at slow and
-slow_cold and the best-case at fast. Stress figures are the worst over the
+slow_cold and the best-case at fast. The VBIAS rows repeat the full bench
+at slow and slow_cold with VBIAS raised from 3.0 V. Stress figures are the worst over the
 fast process at -40 and 85 C and VBIAS 3.0 and 3.6 V, taken over the whole
 run from reset. The supply power is that of VDD_PA, VDD and VBIAS at full
-code. At tt the circuit draws 77.7 mW, and the decoder's 1.49 mW from the
-flow (fast Liberty corner, the larger of its two) brings the total to 79.2
-mW against the limit of 100 mW. The eight mismatch samples give 4.43 to
-10.03 LSB. While rf_clk is stopped, rail_keep draws 11.6 to 12.6 mA from
+code. At tt the circuit draws 77.8 mW, and the decoder's 1.49 mW from the
+flow (fast Liberty corner, the larger of its two) brings the total to 79.3
+mW against the limit of 100 mW. The eight mismatch samples give 4.42 to
+8.90 LSB. While rf_clk is stopped, rail_keep draws 11.6 to 12.6 mA from
 VDD (section 11).
 
 7 Transfer curve, INL and DNL
@@ -226,15 +233,15 @@ model's figures (same run as section 6).
 =================================  =====  =====  =========  =====
 Model figure, test envelope        tt     slow   slow_cold  fast
 =================================  =====  =====  =========  =====
-ACPR, larger side (dBc)            -30.4  -26.0  -26.4      -27.9
-EVM (%)                            5.7    10.3   9.9        8.1
-Phase of code 127 against code 8   +21.6  -8.8   -6.9       +28.8
+ACPR, larger side (dBc)            -30.2  -26.0  -24.5      -27.8
+EVM (%)                            5.8    10.4   12.3       8.1
+Phase of code 127 against code 8   +22.0  -8.4   -8.8       +28.9
 =================================  =====  =====  =========  =====
 
 The phase row is in degrees and comes from the model bench's runs.
 
 The ACPR misses the -40 dBc stretch row. The phase of the fundamental moves
-by 21.6 degrees from code 8 to code 127 at tt, and with an ideal phase path
+by 22.0 degrees from code 8 to code 127 at tt, and with an ideal phase path
 that AM-PM spreads the spectrum (design notes, entry 50). Predistortion is
 the remedy, and it is later work.
 
@@ -244,7 +251,7 @@ the remedy, and it is later work.
 The decoder, the latches and clk_code switch at 250 MHz, and any load that
 follows clk_code modulates the output at that rate. The full bench prints
 the sidebands of the fundamental at 1.75 and 2.25 GHz over a whole clk_code
-period at full code: -71.8 dBc at tt, -79.4 at slow, -64.6 at slow_cold and
+period at full code: -71.8 dBc at tt, -79.3 at slow, -69.8 at slow_cold and
 -60.0 at fast, the larger of the two sides (same run as section 6). The
 limit is -40 dBc.
 
@@ -254,9 +261,12 @@ limit is -40 dBc.
 The switch-gate rail (vrail) is regulated by drv_rail and needs no external
 decoupling. Its two loops, the replica loop and the floor loop, each have
 their own pass device, and the one that asks for more current sets the
-rail. While rf_clk is stopped, rail_keep loads the rail with about the
-current that the switch-gate stages draw while it runs, so the rail starts
-a burst at its running value. The table below gives the rail's loops and
+rail. The replica switch has its lv gate on vrail and its hv gate on
+cascode_ref, a node of two hv diodes fed from the bias mirror on VDD, and
+not on vcas, because the array's output hardly follows vcas while the
+replica's DC resistance would. While rf_clk is stopped, rail_keep loads
+the rail with about the current that the switch-gate stages draw while it
+runs, so the rail starts a burst at its running value. The table below gives the rail's loops and
 its behaviour when rf_clk starts on an idle rail (same run as section 6,
 drv_rail, rail_keep and cas_bias from their schematics, drac_core from its
 extraction).
@@ -264,18 +274,22 @@ extraction).
 ==========================================  =====  =======  =========  =====  ========
 Parameter                                   tt     slow     slow_cold  fast   Limit
 ==========================================  =====  =======  =========  =====  ========
-Rail voltage at full code (V)               0.859  1.054    1.002      0.791
+Rail voltage at full code (V)               0.860  1.054    1.030      0.790
 Loop setting the rail                       main   dropout  floor      main
-Phase margin of that loop (degrees)         89.0   none     92.5       86.1   >= 45
-Crossover of that loop (kHz)                240    none     100        1146
-Rail error after start-up (%)               0.090  0.002    0.000      0.041  <= 2
-Rail droop after rf_clk starts (mV)         6.4    4.8      5.9        6.5    <= 10
+Phase margin of that loop (degrees)         89.1   none     93.0       85.9   >= 45
+Crossover of that loop (kHz)                244    none     62         1181
+Rail error after start-up (%)               0.089  0.014    0.607      0.040  <= 2
+Rail droop after rf_clk starts (mV)         6.4    4.8      5.9        6.4    <= 10
 Recovery to within 10 mV (ns)               0      0        0          0      <= 16
-Idle current from VDD, rf_clk stopped (mA)  11.6   12.6     12.3       12.0
+Idle current from VDD, rf_clk stopped (mA)  11.6   12.6     12.7       12.0
 ==========================================  =====  =======  =========  =====  ========
 
 At slow the main loop is in dropout, its pass device fully on, and the rail
-follows VDD with no loop gain.
+follows VDD with no loop gain. The rail holds over the VBIAS range: the
+full benches of section 6 at VBIAS 3.3 and 3.6 V put it at 1.054 and
+1.053 V at slow and at 1.029 and 1.028 V at slow_cold. At slow_cold the
+floor's pass device runs with about 50 mV across it, and the floor loop
+has 25 dB of gain at low frequency.
 
 rf_clk must rest low while it is stopped, because rail_keep takes its idle
 state from a node that every rf_clk pulse discharges. The rail's excursion
@@ -298,9 +312,9 @@ below gives the worst of the four combinations (same run as section 6).
 Peak drain-source voltage, fast (V)     Value    At                              Limit
 ======================================  =======  ==============================  =======
 sg13_lv, code 127                       1.566    -40 C, VBIAS 3.0 V              1.6
-sg13_hv, code 127                       2.188    85 C, VBIAS 3.0 V               3.0
+sg13_hv, code 127                       2.154    85 C, VBIAS 3.0 V               3.0
 sg13_lv, code 32                        1.564    -40 C, VBIAS 3.0 V              1.6
-sg13_hv, code 32                        1.960    85 C, VBIAS 3.6 V               3.0
+sg13_hv, code 32                        2.048    85 C, VBIAS 3.6 V               3.0
 ======================================  =======  ==============================  =======
 
 The kit's model also lists VDB_MAX = 1.6 V for sg13_hv, which the process
@@ -363,15 +377,13 @@ The rows below are not met in the run of section 6 and are listed in
 ==================  ======================================================  ============================
 Row                 Best figure (run of section 6)                          Limit
 ==================  ======================================================  ============================
-inl_peak            6.3 LSB at fast, 26.7 LSB at slow_cold                  5 LSB at every corner
-inl_peak_mismatch   4.43 to 10.03 LSB over 8 samples at tt                  5 LSB in every sample
-acpr (stretch)      -30.4 dBc at tt, -26.0 dBc at slow (model)              -40 dBc
-crossed_fast_wcs    11.76 dBm at ff, -40 C, 1.32 V, worst-case passives     12 dBm (outside the corners)
-ci_cpu_budget       238.9 CPU-minutes of simulation in CI                   150 CPU-minutes
+inl_peak            6.5 LSB at fast, 31.8 LSB at slow_cold                  5 LSB at every corner
+inl_peak_mismatch   4.42 to 8.90 LSB over 8 samples at tt                   5 LSB in every sample
+acpr (stretch)      -30.2 dBc at tt, -24.5 dBc at slow_cold (model)         -40 dBc
+ci_cpu_budget       220.8 CPU-minutes of simulation in CI                   150 CPU-minutes
 ==================  ======================================================  ============================
 
 The INL at the slow and cold corners follows the switches' conductance
 ratio, which the rail's replica does not hold across corners, and the
-scales were frozen at tt before the drain strap was modelled. The
-crossed-corner figure comes from ``make crossed`` on revision 3.1, outside
-CI. The design notes record the attempts on each row.
+scales were frozen at tt before the drain strap was modelled. The design
+notes record the attempts on each row.

@@ -983,7 +983,7 @@ from vcas, off in operation, holds cascode_ref at about 1.3 V while VDD
 is down, so the current source sees at most 2.36 V with VBIAS at 3.6 V.
 The floor tap was raised from 1/2.2 to 1/2.24 of vrail, which sets
 slow_cold at 1.027 V and leaves the floor about 20 mV under the main loop
-at fast. The full bench on the circuit of 2fcb315 then gave the figures
+at fast (entry 53 widens its pass device). The full bench on the circuit of 2fcb315 then gave the figures
 below (signoff sim, one run each).
 
 ===========================  =========  =========  ==============  ==============  =====  =====
@@ -999,3 +999,34 @@ it was at 3.0 V, in place of 1.048 V, and the full bench there gave
 16.3 dBm at 144.5 mW with peaks of 1.547 V (lv) and 2.047 V (hv).
 rail_loop gave 89.1, 85.9 and 104.1 degrees at tt, fast and slow_cold,
 with slow in dropout.
+
+53 Floor loop gain at the higher floor
+--------------------------------------
+
+With the floor of entry 52 the floor's pass device (1000 um) had about
+55 mV across it at slow_cold, in triode, and the floor loop kept 12.1 dB
+of gain at low frequency with a 46 kHz crossover (rail_loop, CI run of
+5570c28), against 25.6 dB and 100 kHz with the 1.00 V floor (rail_loop on
+the netlists of a5c3c2e). At ss,
+-40 C and 1.08 V with the best-case passives it kept 3.9 dB, and there
+rail_keep's idle load (14.9 mA against 12.6 mA of switching load) left
+the idle rail 5 mV under the running one, so the burst bench read a
+droop of 10.35 mV against its 10 mV row (``make crossed`` on 2fcb315). The
+floor's pass device is now 2000 um, equal to the main one. On a copy
+with that netlist rail_loop gave 24.7 dB and 93.0 degrees at slow_cold
+and 21.0 dB and 94.8 degrees at that crossing, and the burst bench 5.90
+and 5.94 mV. The CI run of e25ebdb gave the same at slow_cold, with the
+rail at 1.030 V and 12.43 dBm, and rail_start there ended 0.61 % from the
+operating point at the final supplies, against 0.000 % before, inside its
+2 % row. The floor amplifier's inputs then differ by 2.8 mV, and the cause
+of the 6 mV between the end of the ramp and the operating point was not
+isolated.
+
+The other crossed benches of the same ``make crossed`` run, on 2fcb315,
+met every row but the INL, which is open at every corner: 14.16 dBm at
+40.9 % at ff, 85 C and 1.08 V (rail in dropout at 1.064 V), 13.68 dBm at
+44.9 % at ss, -40 C with the best-case passives (rail 1.032 V), and
+12.39 dBm at 41.9 % at ff, -40 C and 1.32 V with the worst-case passives,
+where the rail now sits at 0.758 V in place of 0.743 V, so the miss of
+entry 45 is gone. Those runs were not repeated with the wider pass
+device, which conducts only where the floor sets the rail.

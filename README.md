@@ -8,6 +8,8 @@ binary bits, and the switches share one class-E network. The switch-gate
 stage runs from a rail regulated on the die (drv_rail), which holds the
 on-resistance of a replica switch and has a floor for the slow, cold
 corner, so the array keeps its drive against the load across corners.
+The replica's cascode gate takes a reference that does not follow VBIAS,
+so the rail holds over the whole bias range.
 rail_keep holds the rail's load while rf_clk is stopped, so a burst starts
 on a settled rail, and clk_buf drives the code latches' clock controls, so
 the load on rf_clk does not follow the code clock. Piecewise AM-AM
@@ -33,48 +35,52 @@ which is drawn by a Magic script and simulated from its extraction.
 ## Results
 
 The table below gives the figures of the CI run of 2026-12-21 on commit
-3b6312b (`.ci/run` in a fresh clone with an empty HOME), which ended SIGNOFF
+e25ebdb (`.ci/run` in a fresh clone with an empty HOME), which ended SIGNOFF
 OPEN for boxtone and SIGNOFF PASS for drac_core. drac_core is taken from its
 extraction (capacitance only) and the other blocks (clk_buf, drv_pre,
 drv_rail, rail_keep, cas_bias, classe_net) from their schematics; signoff's
 table calls every such figure "on the schematic", because only drac_core has
 a layout. Power, efficiency, pulse and sideband figures are taken over one
 whole clk_code period at full code. Figures marked (model) come from the
-model fitted to the model bench's runs at the same corner. Open rows are
-marked with their limit in bold. The datasheet (`doc/datasheet.rst`) gives
+model fitted to the model bench's runs at the same corner. The rows at
+VBIAS 3.3 and 3.6 V run the full bench at slow and slow_cold with VBIAS
+raised from the corner's 3.0 V. Open rows are marked with their limit in
+bold. The datasheet (`doc/datasheet.rst`) gives
 the figures by function, with the decoder's timing and the rail's behaviour.
 
 | Parameter                                          | tt        | slow      | slow_cold | fast      | Limit     |
 |----------------------------------------------------|-----------|-----------|-----------|-----------|-----------|
-| Output power, code 127 (dBm)                       | 13.10     | 12.28     | 12.18     | 13.73     | >= 12     |
-| Drain efficiency, code 127 (%)                     | 44.7      | 34.9      | 43.2      | 43.1      | >= 30     |
-| Supply power, code 127, with the decoder (mW)      | 79.2      |           |           |           | <= 100    |
-| Larger sideband at +-250 MHz, code 127 (dBc)       | -71.8     | -79.4     | -64.6     | -60.0     | <= -40    |
-| Peak INL, sweep, scaling frozen at tt (LSB)        | 8.4       | 24.1      | 26.7      | 6.3       | **<= 5**  |
-| Peak INL, inl bench, 8 mismatch samples (LSB)      | 4.43 to 10.03 |       |           |           | **<= 5**  |
+| Output power, code 127 (dBm)                       | 13.11     | 12.29     | 12.43     | 13.71     | >= 12     |
+| Drain efficiency, code 127 (%)                     | 44.7      | 34.9      | 42.3      | 43.0      | >= 30     |
+| Output power, code 127, VBIAS 3.3 and 3.6 V (dBm)  |           | 12.32, 12.25 | 12.33, 12.18 |        | >= 12     |
+| Drain efficiency, code 127, VBIAS 3.3 and 3.6 V (%) |          | 34.2, 32.7 | 41.6, 40.1 |          | >= 30     |
+| Supply power, code 127, with the decoder (mW)      | 79.3      |           |           |           | <= 100    |
+| Larger sideband at +-250 MHz, code 127 (dBc)       | -71.8     | -79.3     | -69.8     | -60.0     | <= -40    |
+| Peak INL, sweep, scaling frozen at tt (LSB)        | 8.6       | 24.2      | 31.8      | 6.5       | **<= 5**  |
+| Peak INL, inl bench, 8 mismatch samples (LSB)      | 4.42 to 8.90 |        |           |           | **<= 5**  |
 | Wrong steps and runts, sweep, decoder delay 1.8 ns | 0         | 0         | 0         | 0         | 0         |
 | Wrong steps and runts, ramp, decoder delay 1 ps    | 0         | 0         | 0         | 0         | 0         |
 | Peak sg13_lv VDS, code 127 (V)                     |           |           |           | 1.566     | <= 1.6    |
-| Peak sg13_hv VDS, code 127 (V)                     |           |           |           | 2.188     | <= 3.0    |
+| Peak sg13_hv VDS, code 127 (V)                     |           |           |           | 2.154     | <= 3.0    |
 | Peak sg13_lv VDS, code 32 (V)                      |           |           |           | 1.564     | <= 1.6    |
-| Peak sg13_hv VDS, code 32 (V)                      |           |           |           | 1.960     | <= 3.0    |
-| Drain efficiency at code 63 (%), stretch           | 24.5      | 26.4      | 32.2      | 18.8      | >= 15     |
-| Model against transistors, worst check code (%)    | 0.54      | 1.05      | 1.31      | 0.96      | <= 3      |
-| ACPR, 8.0 dB PAPR envelope (dBc), stretch (model)  | -30.4     | -26.0     | -26.4     | -27.9     | **<= -40** |
-| EVM, 8.0 dB PAPR envelope (%) (model)              | 5.7       | 10.3      | 9.9       | 8.1       |           |
-| Rail loop phase margin (degrees)                   | 89.0      | dropout   | 92.5      | 86.1      | >= 45     |
-| Rail error after start-up (%)                      | 0.090     | 0.002     | 0.000     | 0.041     | <= 2      |
-| Rail droop after rf_clk starts (mV)                | 6.4       | 4.8       | 5.9       | 6.5       | <= 10     |
+| Peak sg13_hv VDS, code 32 (V)                      |           |           |           | 2.048     | <= 3.0    |
+| Drain efficiency at code 63 (%), stretch           | 24.6      | 26.4      | 33.8      | 18.6      | >= 15     |
+| Model against transistors, worst check code (%)    | 0.52      | 1.05      | 0.87      | 1.04      | <= 3      |
+| ACPR, 8.0 dB PAPR envelope (dBc), stretch (model)  | -30.2     | -26.0     | -24.5     | -27.8     | **<= -40** |
+| EVM, 8.0 dB PAPR envelope (%) (model)              | 5.8       | 10.4      | 12.3      | 8.1       |           |
+| Rail loop phase margin (degrees)                   | 89.1      | dropout   | 93.0      | 85.9      | >= 45     |
+| Rail error after start-up (%)                      | 0.089     | 0.014     | 0.607     | 0.040     | <= 2      |
+| Rail droop after rf_clk starts (mV)                | 6.4       | 4.8       | 5.9       | 6.4       | <= 10     |
 | Rail recovery to within 10 mV (ns)                 | 0         | 0         | 0         | 0         | <= 16     |
-| Gate pulse width spread, code 127 (ps)             | 5.5       | 6.6       | 9.0       | 2.7       | <= 10     |
-| Gate rising-edge spread, code 127 (ps)             | 5.0       | 2.8       | 4.8       | 6.7       | <= 10     |
+| Gate pulse width spread, code 127 (ps)             | 5.5       | 6.7       | 7.3       | 2.7       | <= 10     |
+| Gate rising-edge spread, code 127 (ps)             | 5.0       | 2.8       | 4.1       | 6.7       | <= 10     |
 | Decoder testbench errors, codes checked            | 0, 128    |           |           |           | 0, 128    |
 | Decoder unknown outputs after reset                | 0         |           |           |           | 0         |
 | Decoder setup and hold slack, slow Liberty (ns)    | 0.876, 0.104 |        |           |           | >= 0      |
 | Decoder setup and hold slack, fast Liberty (ns)    | 1.385, 0.090 |        |           |           | >= 0      |
 | Decoder detailed-route violations                  | 0         |           |           |           | 0         |
 
-The supply power is that of the circuit's own supplies (77.7 mW for VDD_PA,
+The supply power is that of the circuit's own supplies (77.8 mW for VDD_PA,
 VDD and VBIAS) and the decoder's 1.49 mW from the flow's report at the fast
 Liberty corner. While rf_clk is stopped, rail_keep draws 11.6 to 12.6 mA
 from VDD to hold the rail's load, and rf_clk must rest low. The four
@@ -87,8 +93,10 @@ drain strap's inductance was modelled, the floor at slow_cold trades INL for
 output power, and the spread of the mismatch samples does not follow the
 rail (design notes, entries 41, 42 and 44). The ACPR stretch row is missed
 because of the array's AM-PM (design notes, entry 50). `make crossed` on
-revision 3.1 found one row missed outside the locked corners: 11.76 dBm at
-ff, -40 C, 1.32 V with the worst-case passives (design notes, entry 45).
+2fcb315 met every row but the INL at the three crossings, except the
+burst droop at ss, -40 C with the best-case passives (10.35 mV), which the
+wider floor pass device of e25ebdb brings to 5.94 mV in a run of that
+bench alone (design notes, entries 52 and 53).
 
 drac_core is drawn by `layout/drac_core.tcl` (Magic, batch) with zero DRC
 errors and an LVS match (`signoff/drac_core.toml`), and the plot below was
@@ -96,8 +104,8 @@ drawn from it by `make layout-plot` (`boxtone/layout_plot.py`).
 
 ![Drawn core](doc/layout.png)
 
-The plots below come from the CI run of 3b6312b named above, and were drawn
-by `make plots RUN="CI run 3b6312b"` (`boxtone/plots.py`) from its
+The plots below come from the CI run of e25ebdb named above, and were drawn
+by `make plots RUN="CI run e25ebdb"` (`boxtone/plots.py`) from its
 `build/signoff/boxtone/spec` folder.
 
 ![Sweep at every corner](doc/sweep.png)
@@ -155,20 +163,23 @@ corner, because each of its 13 codes is held two periods (design notes,
 entry 51). Before each whole-circuit run a second ngspice process measures
 the rail's switching load over 1 ns (design notes, entry 39).
 
-The CI run of 3b6312b named above took 3130 s (52 minutes) on 8 cores with
-nothing else running. Its 57 ngspice runs add up to 238.9 CPU-minutes of
-wall time (printed at the end of `.ci/run`): the eight mismatch samples of
-inl take 41.6, the model bench 39.5, the planted fault of bit 14's
-pre-driver, which runs the model bench again at every corner, 35.3, the
-sweeps 34.8, the full runs 27.4, rail_loop 12.7, backoff 11.7, burst 10.6,
-code32 10.5, the swapped-bits fault's sweep 9.5, and the core bench,
-rail_start and its fault about 5. The decoder's flow took 181 s on two
-threads. Without the model and its fault the simulation took 164
-CPU-minutes, against 223.7 in the run of 48f1318, after the changes of
-entry 46. That is still over the 150 CPU-minutes that CI may spend, and a
-2-core machine would need an estimated 125 minutes, over its limit of
-120. This is an estimate from this run and not a run on two cores. The
-budget is listed in `signoff/pending`.
+The CI run of e25ebdb named above took 2810 s (47 minutes) on 8 cores,
+with one simulation outside CI still running in its first minutes. Its 61
+ngspice runs add up to 220.8 CPU-minutes of wall time (printed at the end
+of `.ci/run`): the full runs take 44.5, the eight mismatch samples of inl
+36.2, the model bench 30.7, the planted faults 38.6 (30.6 of it for bit
+14's pre-driver, which runs the model bench again at every corner), the
+sweeps 29.3, backoff 13.2, code32 8.8, rail_loop 8.1, burst 7.4, and the
+core bench and rail_start about 4. The decoder's flow took 131 s on two
+threads. The twelve full runs include the four at VBIAS 3.3 and 3.6 V at
+slow and slow_cold. The figure follows the load of the machine: the same
+benches took 202.0 CPU-minutes in the CI run of 5570c28, and, less those
+four runs, 238.9 in the CI run of 3b6312b. It is over the 150 CPU-minutes
+that CI may spend, and a 2-core machine would need an estimated 115
+minutes, half the simulation plus about 5 minutes of build, flow and
+layout checks, close to its limit of 120. This is an estimate from this
+run and not a run on two cores. The budget is listed in
+`signoff/pending`.
 
 ## Layout of the repository
 
