@@ -22,9 +22,9 @@ which holds the on-resistance of a replica switch and has a floor for the
 slow, cold corner. The replica's cascode gate takes a reference that does
 not follow VBIAS, so the rail holds over the whole bias range. rail_keep
 loads the rail while rf_clk is stopped, and clk_buf drives the clock
-controls of the code latches, so the load on rf_clk does not follow the
-code clock. The segment decoder (seg_decoder)
-registers the code at 250 MHz and limits each move to one segment.
+controls of the code latches, so the load on rf_clk does not follow the code
+clock. The segment decoder (seg_decoder) registers the code at 250 MHz and
+limits each move to one segment.
 
 The block diagram below shows the signal path. The switches, their final
 drivers and part of the rail and bias decoupling form drac_core, the drawn
@@ -170,18 +170,18 @@ ACPR, test envelope (dBc), stretch                  -30.2  -26.0  -24.5      -27
 EVM, test envelope (%)                              5.8    10.4   12.3       8.1              M
 ==================================================  =====  =====  =========  =====  ========  ======
 
-The corners are tt (1.2 V, 27 C, VBIAS 3.3 V), slow (ss, 1.08 V, 85 C,
-VBIAS 3.0 V), slow_cold (ss, 1.08 V, -40 C, VBIAS 3.0 V) and fast (ff,
-1.32 V, -40 C, VBIAS 3.6 V), with the worst-case passives at slow and
-slow_cold and the best-case at fast. The VBIAS rows repeat the full bench
-at slow and slow_cold with VBIAS raised from 3.0 V. Stress figures are the worst over the
-fast process at -40 and 85 C and VBIAS 3.0 and 3.6 V, taken over the whole
-run from reset. The supply power is that of VDD_PA, VDD and VBIAS at full
-code. At tt the circuit draws 77.8 mW, and the decoder's 1.49 mW from the
-flow (fast Liberty corner, the larger of its two) brings the total to 79.3
-mW against the limit of 100 mW. The eight mismatch samples give 4.42 to
-8.90 LSB. While rf_clk is stopped, rail_keep draws 11.6 to 12.6 mA from
-VDD (section 11).
+The corners are tt (1.2 V, 27 C, VBIAS 3.3 V), slow (ss, 1.08 V, 85 C, VBIAS
+3.0 V), slow_cold (ss, 1.08 V, -40 C, VBIAS 3.0 V) and fast (ff, 1.32 V, -40
+C, VBIAS 3.6 V), with the worst-case passives at slow and slow_cold and the
+best-case at fast. The VBIAS rows repeat the full bench at slow and
+slow_cold with VBIAS raised from 3.0 V. Stress figures are the worst over
+the fast process at -40 and 85 C and VBIAS 3.0 and 3.6 V, taken over the
+whole run from reset. The supply power is that of VDD_PA, VDD and VBIAS at
+full code. At tt the circuit draws 77.8 mW, and the decoder's 1.49 mW from
+the flow (fast Liberty corner, the larger of its two) brings the total to
+79.3 mW against the limit of 100 mW. The eight mismatch samples give 4.42 to
+8.90 LSB. While rf_clk is stopped, rail_keep draws 11.6 to 12.6 mA from VDD
+(section 11).
 
 7 Transfer curve, INL and DNL
 -----------------------------
@@ -260,16 +260,16 @@ limit is -40 dBc.
 
 The switch-gate rail (vrail) is regulated by drv_rail and needs no external
 decoupling. Its two loops, the replica loop and the floor loop, each have
-their own pass device, and the one that asks for more current sets the
-rail. The replica switch has its lv gate on vrail and its hv gate on
-cascode_ref, a node of two hv diodes fed from the bias mirror on VDD, and
-not on vcas, because the array's output hardly follows vcas while the
-replica's DC resistance would. While rf_clk is stopped, rail_keep loads
-the rail with about the current that the switch-gate stages draw while it
-runs, so the rail starts a burst at its running value. The table below gives the rail's loops and
-its behaviour when rf_clk starts on an idle rail (same run as section 6,
-drv_rail, rail_keep and cas_bias from their schematics, drac_core from its
-extraction).
+their own pass device, and the one that asks for more current sets the rail.
+The replica switch has its lv gate on vrail and its hv gate on cascode_ref,
+a node of two hv diodes fed from the bias mirror on VDD, and not on vcas,
+because the array's output hardly follows vcas while the replica's DC
+resistance would. While rf_clk is stopped, rail_keep loads the rail with
+about the current that the switch-gate stages draw while it runs, so the
+rail starts a burst at its running value. The table below gives the rail's
+loops and its behaviour when rf_clk starts on an idle rail (same run as
+section 6, drv_rail, rail_keep and cas_bias from their schematics, drac_core
+from its extraction).
 
 ==========================================  =====  =======  =========  =====  ========
 Parameter                                   tt     slow     slow_cold  fast   Limit
