@@ -229,6 +229,62 @@ def runt_count(widths, min_width):
 
 
 # ----------------------------------------------------------------------------
+# Switch words
+# ----------------------------------------------------------------------------
+
+WORD_LOW  = 0.2
+WORD_HIGH = 0.8
+
+
+def rising_phase(t, gates, threshold, period):
+    """Circular mean phase of every rising crossing of the gates, in 0 to one period."""
+    rises = []
+    for v in gates:
+        times, rising = crossings(t, v, threshold)
+        rises.append(times[rising])
+    rises = np.concatenate(rises)
+    if rises.size == 0:
+        raise ValueError("no gate rises, so the RF cycles cannot be placed")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * rises / period)))
+    return period * ((angle / (2 * np.pi)) % 1.0)
+
+
+def cycle_words(t, gates, rail, first, period):
+    """Start and word of every whole cycle from first on. A gate reads 1 where its peak in
+    the cycle is over 80 % of the cycle's mean rail, 0 under 20 % and None between."""
+    t = np.asarray(t, dtype=float)
+    gates = [np.asarray(v, dtype=float) for v in gates]
+    rail = np.asarray(rail, dtype=float)
+    if t.size < 2 or any(v.shape != t.shape for v in gates + [rail]):
+        raise ValueError("time, gates and rail differ in length or hold under two samples")
+    if not all(np.all(np.isfinite(v)) for v in [t, rail] + gates):
+        raise ValueError("a sample is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not increase")
+    if not t[0] - TIME_SLACK <= first:
+        raise ValueError(f"first cycle at {first:g} s starts before the record")
+
+    cycles = int(np.floor((t[-1] - first) / period + 1e-9))
+    if cycles < 1:
+        raise ValueError(f"no whole cycle from {first:g} s")
+    starts = first + period * np.arange(cycles)
+
+    words = []
+    for start in starts:
+        level = average(t, rail, start, start + period)
+        if not level > 0:
+            raise ValueError(f"rail {level:g} V at {start:g} s is not positive")
+        inside = (t >= start) & (t <= start + period)
+        word = []
+        for v in gates:
+            peak = max(v[inside].max(initial=-np.inf),
+                       *np.interp([start, start + period], t, v)) / level
+            word.append(1 if peak > WORD_HIGH else 0 if peak < WORD_LOW else None)
+        words.append(tuple(word))
+    return starts, words
+
+
+# ----------------------------------------------------------------------------
 # Peaks
 # ----------------------------------------------------------------------------
 

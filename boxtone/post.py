@@ -9,11 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-from boxtone.decode import switch_word
+from boxtone.decode import BITS, switch_word
 from boxtone.measure import (CODE_PERIOD, F0, LOAD_OHM, PERIOD, TIME_SLACK, average,
                              code_periods, code_table, edge_spread, endpoint_lsb, fundamental,
-                             high_pulses, inl_endpoint, power_dbm, pulse_timing, runt_count,
-                             same_phase, sidebands, whole_cycles, window, worst, wrong_steps)
+                             cycle_words, high_pulses, inl_endpoint, power_dbm, pulse_timing,
+                             rising_phase, runt_count, same_phase, sidebands, whole_cycles, window,
+                             worst, wrong_steps)
 from boxtone.stress import PEAKS, device_peaks
 from boxtone.waveform import read_wrdata
 
@@ -253,6 +254,40 @@ def sweep(wave, args):
 
     inl = inl_endpoint(codes, amplitudes, INL_CODES)
     figure("inl_peak_lsb", max(abs(value) for value in inl.values()))
+
+    _, effective, _ = code_windows(args.schedule, args.latency, args.span)
+    wrong = wrong_words(wave, codes, effective)
+    figure("wrong_words", len(wrong))
+    for start, word, before, after in wrong:
+        garbled = [gate for gate, state in zip(GATES, word) if state is None]
+        print(f"# wrong word at {1e9 * start:.3f} ns between codes {before} and {after}, "
+              f"{word_units(word)} units on" + (f", {' '.join(garbled)} cut" if garbled else ""))
+
+
+def wrong_words(wave, codes, effective):
+    """RF cycles whose switch word is neither the word before the nearest step nor the
+    one after it, with the codes reaching the switches at the effective times."""
+    t = wave["time"]
+    gates = [wave[gate] for gate in GATES]
+    phase = rising_phase(t, gates, gate_threshold(wave, t[0], t[-1]), PERIOD)
+
+    # each cycle starts halfway through the gates' off time, so it holds one whole pulse
+    first = phase - 0.5 * (PERIOD - ON_TIME)
+    first = t[0] + (first - t[0]) % PERIOD
+    starts, words = cycle_words(t, gates, wave["vrail"], first, PERIOD)
+
+    steps = np.asarray(effective[1:])
+    wrong = []
+    for start, word in zip(starts, words):
+        nearest = 1 + int(np.argmin(abs(steps - start - PERIOD / 2)))
+        before, after = codes[nearest - 1], codes[nearest]
+        if word not in (switch_word(before), switch_word(after)):
+            wrong.append((start, word, before, after))
+    return wrong
+
+
+def word_units(word):
+    return sum(state << (n % BITS) for n, state in enumerate(word) if state)
 
 
 def runt_pulses(wave):

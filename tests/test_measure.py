@@ -8,9 +8,10 @@ import numpy as np
 import pytest
 
 from boxtone.decode import switch_word, units
-from boxtone.measure import (average, code_periods, edge_spread, fundamental, high_pulses,
-                             inl_endpoint, peak_abs, power_dbm, pulse_timing, runt_count,
-                             same_phase, sidebands, tone, whole_cycles, worst, wrong_steps)
+from boxtone.measure import (average, code_periods, cycle_words, edge_spread, fundamental,
+                             high_pulses, inl_endpoint, peak_abs, power_dbm, pulse_timing,
+                             rising_phase, runt_count, same_phase, sidebands, tone, whole_cycles,
+                             worst, wrong_steps)
 from boxtone.waveform import read_wrdata
 
 CASES  = Path(__file__).parent / "cases"
@@ -249,6 +250,74 @@ def test_edge_spread_in_both_orders_and_across_the_period():
 # ----------------------------------------------------------------------------
 # Switch words
 # ----------------------------------------------------------------------------
+
+def trapezoids(t, rises, peaks, width=187.5e-12, edge=20e-12):
+    corners = np.ravel([[rise, rise + edge, rise + width, rise + width + edge] for rise in rises])
+    levels = np.ravel([[0.0, peak, peak, 0.0] for peak in peaks])
+    return np.interp(t, corners, levels)
+
+
+def word_gates():
+    # g0 pulses in cycles 0, 1 and 3, g1 reaches half the rail in cycle 2, g2 never pulses
+    t = np.union1d(uneven_grid(2e-9), [2e-9])
+    rises = 150e-12 + 500e-12 * np.arange(4)
+    g0 = trapezoids(t, rises, [1.2, 1.2, 0.0, 1.2])
+    g1 = trapezoids(t, rises, [0.0, 0.0, 0.6, 0.0])
+    return t, [g0, g1, np.zeros_like(t)], np.full_like(t, 1.2)
+
+
+def test_cycle_words_known_answer():
+    t, gates, rail = word_gates()
+    starts, words = cycle_words(t, gates, rail, 0.0, 500e-12)
+    assert starts == pytest.approx([0.0, 500e-12, 1000e-12, 1500e-12])
+    assert words == [(1, 0, 0), (1, 0, 0), (0, None, 0), (1, 0, 0)]
+
+
+def test_cycle_words_take_the_cycle_rail():
+    # at a 1.6 V rail the 1.2 V pulses sit at 75 %, between the two levels
+    t, gates, rail = word_gates()
+    _, words = cycle_words(t, gates, rail * 4 / 3, 0.0, 500e-12)
+    assert words[0] == (None, 0, 0)
+    assert words[2] == (0, None, 0)
+
+
+def test_cycle_words_stop_at_the_last_whole_cycle():
+    t, gates, rail = word_gates()
+    starts, words = cycle_words(t, gates, rail, 100e-12, 500e-12)
+    assert starts == pytest.approx([100e-12, 600e-12, 1100e-12])
+    assert len(words) == 3
+
+
+def test_rising_phase_in_both_orders_and_across_the_period():
+    t, gates, _ = word_gates()
+    # g0 crosses 0.6 V 10 ps into its 20 ps edge, and g1 never does
+    assert rising_phase(t, gates, 0.6, 500e-12) == pytest.approx(160e-12, abs=0.5e-12)
+    assert rising_phase(t, gates[::-1], 0.6, 500e-12) == pytest.approx(160e-12, abs=0.5e-12)
+
+    # edges 20 ps either side of a period boundary meet at the boundary
+    late = trapezoids(t, 470e-12 + 500e-12 * np.arange(3), [1.2] * 3)
+    early = trapezoids(t, 510e-12 + 500e-12 * np.arange(3), [1.2] * 3)
+    phase = rising_phase(t, [late, early], 0.6, 500e-12)
+    assert min(phase, 500e-12 - phase) == pytest.approx(0.0, abs=0.5e-12)
+
+
+def test_garbled_words_input_fails():
+    t, gates, rail = word_gates()
+    with pytest.raises(ValueError):
+        rising_phase(t, [np.zeros_like(t)], 0.6, 500e-12)
+    with pytest.raises(ValueError):
+        cycle_words(t, gates, rail[:-1], 0.0, 500e-12)
+    with pytest.raises(ValueError):
+        cycle_words(t, gates + [np.where(t > 1e-9, np.nan, 0.0)], rail, 0.0, 500e-12)
+    with pytest.raises(ValueError):
+        cycle_words(t[::-1], gates, rail, 0.0, 500e-12)
+    with pytest.raises(ValueError):
+        cycle_words(t, gates, rail, -100e-12, 500e-12)
+    with pytest.raises(ValueError):
+        cycle_words(t, gates, rail, 1.6e-9, 500e-12)
+    with pytest.raises(ValueError):
+        cycle_words(t, gates, 0.0 * rail, 0.0, 500e-12)
+
 
 def test_switch_word_fills_lower_segments():
     assert switch_word(37) == (1, 1, 1, 1, 1,  1, 0, 1, 0, 0) + (0,) * 10

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boxtone.decode import units
+from boxtone.decode import switch_word, units
 from boxtone.stress import PEAKS, Device, read_list, write
 
 ROOT   = Path(__file__).parent.parent
@@ -353,7 +353,7 @@ def test_sweep_figures(tmp_path):
     assert figures["wrong_steps"] == 2
     assert figures["runt_pulses"] == 2
     assert figures["vrail_code_error_mv"] == pytest.approx(6.0, abs=0.01)
-    assert [comment.split(",")[0] for comment in comments] == \
+    assert [comment.split(",")[0] for comment in comments if "step" in comment] == \
         ["# step 31 to 32 repeated word moves", "# step 47 to 48 moves the wrong way"]
     table = (tmp_path / "sweep_table.csv").read_text().splitlines()
     assert table[0] == "code,amplitude"
@@ -366,6 +366,87 @@ def test_sweep_rail_error_takes_either_sign(tmp_path):
                                   str(tmp_path / "schedule.txt"), "--latency", "0.3")
     assert result.returncode == 0, result.stderr
     assert figures["vrail_code_error_mv"] == pytest.approx(11.0, abs=0.01)
+
+
+def word_record(tmp_path, codes=SWEEP_CODES, late=(), cut=None):
+    """A sweep record whose gates pulse by the switch word of the code held at each rf_clk
+    rise. In the steps listed in late, the bits that turn on start one cycle after the
+    others stop. cut is a gate and a time whose pulse reaches half the rail."""
+    sweep_record(tmp_path, "sweep", codes)
+    names = (tmp_path / "sweep.dat").read_text().split("\n", 1)[0].split()
+    columns = dict(zip(names, np.loadtxt(tmp_path / "sweep.dat", skiprows=1).T))
+    t = columns["time"]
+    columns["vrail"] = np.full_like(t, RAIL_V)
+
+    # cycle k holds the pulse rising at 20 ps + k 500 ps and starts 156 ps before it
+    effective = 0.5e-9 + HOLD * np.arange(len(codes)) + LATENCY
+    rises = 20e-12 + 500e-12 * np.arange(int(t[-1] / 500e-12) + 1)
+    held = np.maximum(np.searchsorted(effective, rises, side="right") - 1, 0)
+    words = np.array([switch_word(codes[index]) for index in held])
+    for k in range(1, len(rises)):
+        if held[k] != held[k - 1] and (codes[held[k - 1]], codes[held[k]]) in late:
+            words[k] &= words[k - 1]
+    cycle = np.clip(np.floor((t - 20e-12 + 156e-12) / 500e-12).astype(int), 0, len(rises) - 1)
+    train = pulse_train(t, 20e-12, 187.5e-12)
+    for n, gate in enumerate(GATES):
+        columns[gate] = train * words[cycle, n]
+    if cut:
+        gate, moment = cut
+        columns[gate] = np.where(abs(t - moment) < 250e-12, 0.5 * train, columns[gate])
+    write_wrdata(tmp_path / "sweep.dat", columns)
+
+
+def run_sweep(tmp_path):
+    return run_post(tmp_path, "sweep", "--schedule", str(tmp_path / "schedule.txt"),
+                    "--latency", "0.3")
+
+
+def test_sweep_word_that_follows_every_step(tmp_path):
+    word_record(tmp_path)
+    result, figures, comments = run_sweep(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["wrong_words"] == 0
+    assert not [comment for comment in comments if "wrong word" in comment]
+
+
+def test_sweep_late_bit_gives_a_wrong_word(tmp_path):
+    # 15 to 16 clears four bits and sets one, 31 to 32 and 0 to 15 only keep or set bits
+    word_record(tmp_path, late=[(15, 16), (31, 32), (0, 15)])
+    result, figures, comments = run_sweep(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["wrong_words"] == 1
+    assert [comment for comment in comments if "wrong word" in comment] == \
+        ["# wrong word at 8.864 ns between codes 15 and 16, 0 units on"]
+
+
+def test_sweep_late_bit_in_a_falling_sweep(tmp_path):
+    word_record(tmp_path, codes=SWEEP_CODES[::-1], late=[(16, 15), (48, 47), (80, 79)])
+    result, figures, comments = run_sweep(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["wrong_words"] == 3
+    assert [comment.split(",")[1] for comment in comments if "wrong word" in comment] == \
+        [" 62 units on", " 31 units on", " 0 units on"]
+
+
+def test_sweep_cut_pulse_gives_a_wrong_word(tmp_path):
+    word_record(tmp_path, cut=("g4", 30.52e-9))
+    result, figures, comments = run_sweep(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["wrong_words"] == 1
+    assert [comment for comment in comments if "wrong word" in comment][0].endswith(", g4 cut")
+
+
+def test_sweep_without_gate_pulses_fails(tmp_path):
+    sweep_record(tmp_path)
+    names = (tmp_path / "sweep.dat").read_text().split("\n", 1)[0].split()
+    columns = dict(zip(names, np.loadtxt(tmp_path / "sweep.dat", skiprows=1).T))
+    for gate in GATES:
+        columns[gate] = np.zeros_like(columns["time"])
+    write_wrdata(tmp_path / "sweep.dat", columns)
+    result, figures, _ = run_sweep(tmp_path)
+    assert result.returncode != 0
+    assert "no gate rises" in result.stderr
+    assert "wrong_words" not in figures
 
 
 INL_BENCH_CODES = [0, 16, 31, 48, 63, 80, 95, 112, 127]
@@ -381,7 +462,7 @@ def test_inl_bench_figures(tmp_path):
     assert figures["inl_peak_lsb"] == pytest.approx(peak, abs=0.02)
     assert (tmp_path / "inl_table.csv").exists()
     assert figures["wrong_steps"] == 0
-    assert comments == []
+    assert not [comment for comment in comments if "step" in comment]
 
 
 RAMP_CODES = [0, 31, 32, 64, 127]
