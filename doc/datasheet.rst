@@ -119,16 +119,23 @@ fewer than 10 codes per period, so the limit does not act in normal use. A
 code presented 0.4 ns before a clk_code edge reaches the switches 6.75 ns
 later. Reset clears every bit.
 
-Each switch has a latch that takes its bit only while both rf_clk, buffered
-on the die by clk_buf, and clk_code are low, and holds it while the NAND
-gates rf_clk. A bit therefore never changes while a switch pulse is in
-progress. clk_code must change while rf_clk is high, and every decoder
-output must settle between 1 ps and 1.8 ns after clk_code rises. The full
-bench steps the code from reset with the decoder's outputs at 1 ps and the
-sweep with them at 1.8 ns, and neither shows a runt pulse or a wrong step
-at any corner. The rf_clk input capacitance (0.69 pF with rf_clk high and
-0.73 pF low at tt, wire included) does not change with clk_code, because
-only the NAND clock inputs and the clock buffer hang on it.
+Each switch has a latch that takes its bit only while both clk_latch, rf_clk
+delayed on the die by clk_buf, and clk_code are low. clk_code must change
+while rf_clk is high, and every decoder output must settle between 1 ps and
+1.8 ns after clk_code rises. At tt and fast a new bit reaches the NAND
+before rf_clk rises. At slow and slow_cold clk_latch lags rf_clk by 115 to
+143 ps, the latch stays open after rf_clk rises and a new bit reaches the
+NAND 45 to 77 ps into the rf_clk high phase. At every step that clears some
+bits and sets others, the bits turning off then stop on time and a bit
+turning on starts one RF cycle later, so for that cycle only the bits
+common to both words conduct (4 such cycles in the sweep at each slow
+corner, an open row). The full bench steps the code from reset with the
+decoder's outputs at 1 ps and the sweep with them at 1.8 ns, and neither
+shows a runt pulse narrower than half the on-time or a step that misses its
+change at the end of a hold, at any corner. The rf_clk input capacitance
+(0.69 pF with rf_clk high and 0.73 pF low at tt, wire included) does not
+change with clk_code, because only the NAND clock inputs and the clock
+buffer hang on it.
 
 6 Electrical characteristics
 ----------------------------

@@ -1030,3 +1030,56 @@ met every row but the INL, which is open at every corner: 14.16 dBm at
 where the rail now sits at 0.758 V in place of 0.743 V, so the miss of
 entry 45 is gone. Those runs were not repeated with the wider pass
 device, which conducts only where the floor sets the rail.
+
+54 Latch window after the clock buffer, still open
+--------------------------------------------------
+
+The sweep's count of RF cycles whose switch word is neither code's
+(``wrong_words``) gives 4 at slow and at slow_cold: the cycles at 11.2,
+27.2, 43.2 and 59.2 ns, in the steps 15 to 16, 47 to 48, 79 to 80 and 111
+to 112, have 0, 31, 62 and 93 units on. A copy of the sweep deck with the
+code stepping between 111 and 112 and the latch nodes recorded shows why at
+slow_cold. clk_latch falls 137 ps after rf_clk, enable rises 59 ps later,
+latch_n crosses 302 to 309 ps after rf_clk fell and the clock gates' input
+368 to 386 ps after it, 53 to 71 ps after rf_clk rose again. The latch then
+stays open for as long again, and it also opens for about 60 ps when
+clk_code falls while clk_latch is still low. A bit turning off stops on
+time and a bit turning on misses a cycle. From rf_clk falling to the clock
+gates' input there are about 300 ps at slow_cold, and any window needs
+four gate delays of 55 to 95 ps each there.
+
+Four windows were run on that deck, the first two at slow_cold and fast
+and the last two at all four corners, and the last also through signoff
+sim on the sweep and full benches with its netlists (not committed). None
+is kept:
+
+- One NAND of clk_n, a local inverter of rf_clk, and clk_latch, with the
+  latch a clocked inverter onto the clock gates' input. At slow_cold
+  clk_latch falls 70 ps after clk_n rises, and no bit passed.
+- en from clk_latch through two or three gates and window_n, the NAND of
+  clk_n and en. en rose after clk_n at slow_cold, and the window shut 2 to
+  140 ps after rf_clk rose.
+- The pmos side on en_n and a second local inverter, the nmos side on
+  clk_n and en. It shut in time at slow_cold, but clk_n, whose pmos is six
+  times its nmos so that it rises early in the slow fall of rf_clk, falls
+  late, and the pmos side opened for up to 25 ps before rf_clk fell at tt
+  and fast.
+- window_n as above with en from a NAND of clk_latch and clk_code and an
+  inverter, and clk_buf's input nmos and output pmos widened to 15 and
+  66 um (input pmos 30 um) so that clk_latch rises sooner. The sweep gave
+  0 wrong words at all four corners, with the bit at the clock gates 13 ps
+  before rf_clk rose at slow_cold and the window shut within 4 ps of that
+  rise, and the full bench 12.23 dBm and -50.7 dBc at slow. A 0 bit left
+  the nodes under the nmos side's data gate floating, and Mpass_n1 saw
+  1.74 V at tt. With gate capacitors to vss on those nodes, which sit in
+  depletion there, clk_n falling still pulled them to -0.39 V while
+  window_n rising lifted latch_n to 1.57 V, and Mpass_n1 saw 1.84 V at
+  fast, over the 1.6 V row. The data gate moved to vss held the worst
+  device to 1.58 V (a dummy NAND) but gave 6 cut pulses at slow_cold, and
+  capacitors to vdd with a keeper five times stronger gave 1.59 V but 12
+  wrong words at slow and at slow_cold.
+
+That latch is shut while rf_clk rests low, so the benches' operating
+point had no unique state for it and solved it between the rails, where
+neither clock gate switched and the rail's preset found no switching load.
+Every latch then had to start at bit 0 from an initial condition.

@@ -134,12 +134,14 @@ The second review added the three cases below.
        every rf_clk-low phase, cut a pulse already begun or split a
        carry.
      - Serious
-     - The drv_pre latch opens only while both rf_clk and clk_code are
-       low, two nanoseconds after the decoder launches, and closes before
-       the NAND opens. clk_code must change while rf_clk is high.
-     - ``runt_pulses`` and ``function_*`` on ``sweep`` at 1.8 ns of
-       decoder delay, ``ramp_runt_pulses`` and ``ramp_wrong_steps`` on
-       ``full`` at 1 ps, at every corner
+     - The drv_pre latch opens only while both clk_latch, rf_clk delayed
+       by clk_buf, and clk_code are low, two nanoseconds after the
+       decoder launches. clk_code must change while rf_clk is high. At
+       slow and slow_cold it closes after the NAND opens (finding 42).
+     - ``runt_pulses``, ``wrong_words`` and ``function_*`` on ``sweep`` at
+       1.8 ns of decoder delay, ``ramp_runt_pulses`` and
+       ``ramp_wrong_steps`` on ``full`` at 1 ps, at every corner,
+       pending
    * - 2
      - Code 112 misses 5 LSB even with perfect segment endpoints when the
        array works as a conductance, and a lower R_on makes it worse.
@@ -430,7 +432,7 @@ needed a figure (findings 29 to 40). The repairs below are revision 3.1.
 5 Findings after revision 3.1
 -----------------------------
 
-The case below was found after revision 3.1 landed.
+The cases below were found after revision 3.1 landed.
 
 .. list-table::
    :header-rows: 1
@@ -448,3 +450,10 @@ The case below was found after revision 3.1 landed.
      - Fixed. Two hv diodes bias the replica's cascode, and the floor
        rises to 1.03 V.
      - ``pout_full_slow_bias``
+   * - 42
+     - Behind clk_buf the latch opens late in the rf_clk low phase and
+       stays open after rf_clk rises, giving one wrong RF cycle per mixed
+       step at slow.
+     - Serious
+     - Open (design notes, entry 54).
+     - ``wrong_words`` on ``sweep``, pending
