@@ -55,4 +55,4 @@ N 870 -520 990 -520 {lab=vss}
 C {devices/lab_pin.sym} 990 -520 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {190 to 280 fF of latch gates and 150 fF of wire, edges of about 90 ps at slow_cold} 1040 -528 0 0 0.2 0.2 {}
 T {Devices are drawn as fingers of 2.5 and 3 um with shared drains (even ng). The kit computes junction areas and perimeters from w and ng. The 150 fF of wire on clk_latch stands in boxtone.} 40 -360 0 0 0.25 0.25 {}
-T {The buffer delays the latch clock by about 95 ps at tt and 135 ps at slow_cold, so the latch opens that much later in the clk low phase than the clock gates close. The delay bench checks both ends of the decoder delay for it.} 40 -300 0 0 0.25 0.25 {}
+T {The buffer delays the latch clock by about 95 ps at tt and 135 ps at slow_cold, so the latch opens that much later in the clk low phase than the clock gates close, and at slow and slow_cold a new bit reaches the clock gates after rf_clk rises.} 40 -300 0 0 0.25 0.25 {}

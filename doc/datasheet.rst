@@ -141,7 +141,8 @@ buffer hang on it.
 ----------------------------
 
 The table below gives the results of the CI run of 2026-12-21 on commit
-e25ebdb (``.ci/run`` in a fresh clone) at each corner. The Source column
+3883371 (``.ci/run`` in a fresh clone) at each corner, which repeat those
+of the CI run of e25ebdb. The Source column
 says where each figure comes from: E for drac_core from its capacitance-
 only extraction with the other blocks from their schematics, M for the
 model fitted to the model bench's runs at the same corner, L for the
@@ -166,6 +167,7 @@ Peak INL, sweep, scaling frozen at tt (LSB)         8.6    24.2   31.8       6.5
 Peak INL, 8 mismatch samples at tt (LSB)            8.90                            <= 5      E
 Wrong steps, sweep, decoder delay 1.8 ns            0      0      0          0      0         E
 Runt pulses, sweep, decoder delay 1.8 ns            0      0      0          0      0         E
+RF cycles with neither code's word, sweep           0      4      4          0      0         E
 Wrong steps and runts, ramp, decoder delay 1 ps     0      0      0          0      0         E
 Gate pulse width spread, code 127 (ps)              5.5    6.7    7.3        2.7    <= 10     E
 Gate rising-edge spread, code 127 (ps)              5.0    2.8    4.1        6.7    <= 10     E
@@ -378,8 +380,8 @@ was drawn from the drawn core by ``make layout-plot``.
 15 Open rows
 ------------
 
-The rows below are not met in the run of section 6 and are listed in
-``signoff/pending`` with their reasons.
+The rows below are not met in the run of section 6, or for the CI budget
+not in every run, and are listed in ``signoff/pending`` with their reasons.
 
 ==================  ======================================================  ============================
 Row                 Best figure (run of section 6)                          Limit
@@ -387,7 +389,8 @@ Row                 Best figure (run of section 6)                          Limi
 inl_peak            6.5 LSB at fast, 31.8 LSB at slow_cold                  5 LSB at every corner
 inl_peak_mismatch   4.42 to 8.90 LSB over 8 samples at tt                   5 LSB in every sample
 acpr (stretch)      -30.2 dBc at tt, -24.5 dBc at slow_cold (model)         -40 dBc
-ci_cpu_budget       220.8 CPU-minutes of simulation in CI                   150 CPU-minutes
+wrong_words         4 RF cycles at slow and at slow_cold                    0 at every corner
+ci_cpu_budget       133.9 CPU-minutes in CI (220.8 in that of e25ebdb)      150 CPU-minutes
 ==================  ======================================================  ============================
 
 The INL at the slow and cold corners follows the switches' conductance

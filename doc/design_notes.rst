@@ -1035,7 +1035,8 @@ device, which conducts only where the floor sets the rail.
 --------------------------------------------------
 
 The sweep's count of RF cycles whose switch word is neither code's
-(``wrong_words``) gives 4 at slow and at slow_cold: the cycles at 11.2,
+(``wrong_words``) gives 4 at slow and at slow_cold, in the CI run of 3883371
+too: the cycles at 11.2,
 27.2, 43.2 and 59.2 ns, in the steps 15 to 16, 47 to 48, 79 to 80 and 111
 to 112, have 0, 31, 62 and 93 units on. A copy of the sweep deck with the
 code stepping between 111 and 112 and the latch nodes recorded shows why at

@@ -35,8 +35,10 @@ which is drawn by a Magic script and simulated from its extraction.
 ## Results
 
 The table below gives the figures of the CI run of 2026-12-21 on commit
-e25ebdb (`.ci/run` in a fresh clone with an empty HOME), which ended SIGNOFF
-OPEN for boxtone and SIGNOFF PASS for drac_core. drac_core is taken from its
+3883371 (`.ci/run` in a fresh clone with an empty HOME), which ended SIGNOFF
+OPEN for boxtone and SIGNOFF PASS for drac_core. Every figure that the CI
+run of e25ebdb also gave is the same in it, as no netlist changed between
+them. drac_core is taken from its
 extraction (capacitance only) and the other blocks (clk_buf, drv_pre,
 drv_rail, rail_keep, cas_bias, classe_net) from their schematics; signoff's
 table calls every such figure "on the schematic", because only drac_core has
@@ -59,6 +61,7 @@ the figures by function, with the decoder's timing and the rail's behaviour.
 | Peak INL, sweep, scaling frozen at tt (LSB)        | 8.6       | 24.2      | 31.8      | 6.5       | **<= 5**  |
 | Peak INL, inl bench, 8 mismatch samples (LSB)      | 4.42 to 8.90 |        |           |           | **<= 5**  |
 | Wrong steps and runts, sweep, decoder delay 1.8 ns | 0         | 0         | 0         | 0         | 0         |
+| RF cycles with neither code's word, sweep, 1.8 ns  | 0         | 4         | 4         | 0         | **0**     |
 | Wrong steps and runts, ramp, decoder delay 1 ps    | 0         | 0         | 0         | 0         | 0         |
 | Peak sg13_lv VDS, code 127 (V)                     |           |           |           | 1.566     | <= 1.6    |
 | Peak sg13_hv VDS, code 127 (V)                     |           |           |           | 2.154     | <= 3.0    |
@@ -104,9 +107,9 @@ drawn from it by `make layout-plot` (`boxtone/layout_plot.py`).
 
 ![Drawn core](doc/layout.png)
 
-The plots below come from the CI run of e25ebdb named above, and were drawn
-by `make plots RUN="CI run e25ebdb"` (`boxtone/plots.py`) from its
-`build/signoff/boxtone/spec` folder.
+The plots below come from the CI run of e25ebdb, whose figures the run named
+above repeats, and were drawn by `make plots RUN="CI run e25ebdb"`
+(`boxtone/plots.py`) from its `build/signoff/boxtone/spec` folder.
 
 ![Sweep at every corner](doc/sweep.png)
 
@@ -163,23 +166,22 @@ corner, because each of its 13 codes is held two periods (design notes,
 entry 51). Before each whole-circuit run a second ngspice process measures
 the rail's switching load over 1 ns (design notes, entry 39).
 
-The CI run of e25ebdb named above took 2810 s (47 minutes) on 8 cores,
-with one simulation outside CI still running in its first minutes. Its 61
-ngspice runs add up to 220.8 CPU-minutes of wall time (printed at the end
-of `.ci/run`): the full runs take 44.5, the eight mismatch samples of inl
-36.2, the model bench 30.7, the planted faults 38.6 (30.6 of it for bit
-14's pre-driver, which runs the model bench again at every corner), the
-sweeps 29.3, backoff 13.2, code32 8.8, rail_loop 8.1, burst 7.4, and the
-core bench and rail_start about 4. The decoder's flow took 131 s on two
-threads. The twelve full runs include the four at VBIAS 3.3 and 3.6 V at
-slow and slow_cold. The figure follows the load of the machine: the same
-benches took 202.0 CPU-minutes in the CI run of 5570c28, and, less those
-four runs, 238.9 in the CI run of 3b6312b. It is over the 150 CPU-minutes
-that CI may spend, and a 2-core machine would need an estimated 115
-minutes, half the simulation plus about 5 minutes of build, flow and
-layout checks, close to its limit of 120. This is an estimate from this
-run and not a run on two cores. The budget is listed in
-`signoff/pending`.
+The CI run of 3883371 named above took 1784 s (30 minutes) on 8 cores with
+nothing else running. Its 61 ngspice runs add up to 133.9 CPU-minutes of
+wall time (printed at the end of `.ci/run`): the full runs take 24.0, the
+eight mismatch samples of inl 23.6, the planted faults 22.5 (17.7 of it for
+bit 14's pre-driver, which runs the model bench again at every corner), the
+sweeps 19.6, the model bench 19.3, backoff 7.0, code32 5.7, burst 5.3,
+rail_loop 4.8, and the core bench and rail_start about 2. The decoder's
+flow took about 95 s. The twelve full runs include the four at VBIAS 3.3
+and 3.6 V at slow and slow_cold. The figure follows the load of the
+machine: the same benches took 220.8 CPU-minutes in the CI run of e25ebdb,
+while another simulation ran beside it, and 202.0 in that of 5570c28. It is
+under the 150 CPU-minutes that CI may spend in this run and over it in
+those, and a 2-core machine would need an estimated 72 to 115 minutes, half
+the simulation plus about 5 minutes of build, flow and layout checks,
+against its limit of 120. These are estimates from the runs and not a run
+on two cores. The budget stays listed in `signoff/pending`.
 
 ## Layout of the repository
 
