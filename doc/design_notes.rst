@@ -1035,19 +1035,18 @@ device, which conducts only where the floor sets the rail.
 --------------------------------------------------
 
 The sweep's count of RF cycles whose switch word is neither code's
-(``wrong_words``) gives 4 at slow and at slow_cold, in the CI run of 3883371
-too: the cycles at 11.2,
-27.2, 43.2 and 59.2 ns, in the steps 15 to 16, 47 to 48, 79 to 80 and 111
-to 112, have 0, 31, 62 and 93 units on. A copy of the sweep deck with the
-code stepping between 111 and 112 and the latch nodes recorded shows why at
-slow_cold. clk_latch falls 137 ps after rf_clk, enable rises 59 ps later,
-latch_n crosses 302 to 309 ps after rf_clk fell and the clock gates' input
-368 to 386 ps after it, 53 to 71 ps after rf_clk rose again. The latch then
-stays open for as long again, and it also opens for about 60 ps when
-clk_code falls while clk_latch is still low. A bit turning off stops on
-time and a bit turning on misses a cycle. From rf_clk falling to the clock
-gates' input there are about 300 ps at slow_cold, and any window needs
-four gate delays of 55 to 95 ps each there.
+(``wrong_words``) gives 4 at slow and at slow_cold, in the CI run of
+3883371 too: the cycles at 11.2, 27.2, 43.2 and 59.2 ns, in the steps 15 to
+16, 47 to 48, 79 to 80 and 111 to 112, have 0, 31, 62 and 93 units on. A
+copy of the sweep deck with the code stepping between 111 and 112 and the
+latch nodes recorded shows why at slow_cold. clk_latch falls 137 ps after
+rf_clk, enable rises 59 ps later, latch_n crosses 302 to 309 ps after
+rf_clk fell and the clock gates' input 368 to 386 ps after it, 53 to 71 ps
+after rf_clk rose again. The latch then stays open for as long again, and
+it also opens for about 60 ps when clk_code falls while clk_latch is still
+low. A bit turning off stops on time and a bit turning on misses a cycle.
+From rf_clk falling to the clock gates' input there are about 300 ps at
+slow_cold, and any window needs four gate delays of 55 to 95 ps each there.
 
 Four windows were run on that deck, the first two at slow_cold and fast
 and the last two at all four corners, and the last also through signoff
