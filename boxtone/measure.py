@@ -210,9 +210,14 @@ def pulse_timing(t, v, threshold, t_start, t_stop, period):
     after = np.searchsorted(falls, rises)
     width = float(np.mean(falls[after] - rises))
 
-    # circular mean, so edges near a period boundary do not split
-    angle = np.angle(np.mean(np.exp(2j * np.pi * (rises - t_start) / period)))
-    return width, t_start + period * angle / (2 * np.pi)
+    return width, t_start + mean_phase(rises - t_start, period)
+
+
+def mean_phase(times, period):
+    """Circular mean of the times modulo the period, within half a period of zero, so
+    edges near a period boundary do not split."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(times) / period)))
+    return period * angle / (2 * np.pi)
 
 
 def edge_spread(edges, period):
@@ -245,8 +250,7 @@ def rising_phase(t, gates, threshold, period):
     rises = np.concatenate(rises)
     if rises.size == 0:
         raise ValueError("no gate rises, so the RF cycles cannot be placed")
-    angle = np.angle(np.mean(np.exp(2j * np.pi * rises / period)))
-    return period * ((angle / (2 * np.pi)) % 1.0)
+    return mean_phase(rises, period) % period
 
 
 def cycle_words(t, gates, rail, first, period):

@@ -197,7 +197,8 @@ def code_windows(schedule, latency, span):
 
 
 def code_amplitudes(wave, args):
-    """Fundamental of each scheduled code at one phase of its hold, and the rail's worst mean error."""
+    """Fundamental of each scheduled code at one phase of its hold, the rail's worst mean
+    error, and the times the codes reach the switches."""
     codes, effective, windows = code_windows(args.schedule, args.latency, args.span)
 
     # the first code is the state from reset, held from the start of the record
@@ -213,7 +214,7 @@ def code_amplitudes(wave, args):
         amplitudes.append(amplitude(wave, start, stop))
         rail = max(rail, abs(rail_error(wave, start, stop)))
         figure(f"amp_{code}_mv", 1e3 * amplitudes[-1])
-    return codes, amplitudes, rail
+    return codes, amplitudes, rail, effective
 
 
 def common_hold(applied):
@@ -231,7 +232,7 @@ def common_hold(applied):
 
 
 def steps(wave, args):
-    codes, amplitudes, rail = code_amplitudes(wave, args)
+    codes, amplitudes, rail, effective = code_amplitudes(wave, args)
     lsb = endpoint_lsb(code_table(codes, amplitudes))
     failures = wrong_steps(codes, amplitudes, [switch_word(code) for code in codes], lsb)
 
@@ -241,11 +242,11 @@ def steps(wave, args):
     for step in failures:
         print(f"# step {step.first} to {step.second} {step.reason}, "
               f"{step.change / lsb:+.3f} LSB")
-    return codes, amplitudes
+    return codes, amplitudes, effective
 
 
 def sweep(wave, args):
-    codes, amplitudes = steps(wave, args)
+    codes, amplitudes, effective = steps(wave, args)
 
     # table for the segment scaling script
     table = args.folder / f"{args.bench}_table.csv"
@@ -255,7 +256,6 @@ def sweep(wave, args):
     inl = inl_endpoint(codes, amplitudes, INL_CODES)
     figure("inl_peak_lsb", max(abs(value) for value in inl.values()))
 
-    _, effective, _ = code_windows(args.schedule, args.latency, args.span)
     wrong = wrong_words(wave, codes, effective)
     figure("wrong_words", len(wrong))
     for start, word, before, after in wrong:
@@ -266,7 +266,8 @@ def sweep(wave, args):
 
 def wrong_words(wave, codes, effective):
     """RF cycles whose switch word is neither the word before the nearest step nor the
-    one after it, with the codes reaching the switches at the effective times."""
+    one after it, with the codes after the first reaching the switches at the effective
+    times."""
     t = wave["time"]
     gates = [wave[gate] for gate in GATES]
     phase = rising_phase(t, gates, gate_threshold(wave, t[0], t[-1]), PERIOD)
