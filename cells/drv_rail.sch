@@ -359,4 +359,4 @@ T {Both amplifiers run from vbias, and an output cannot rise above its tail node
 T {The floor loop keeps vrail at or above 2.24 times the source-gate voltage of Mfloor_diode, which rises with the switch-gate PMOS threshold at ss and cold} 40 1080 0 0 0.25 0.25 {}
 T {Whichever loop asks for more current conducts, and the other amplifier turns its own pass device off} 40 1120 0 0 0.25 0.25 {}
 T {The diode voltage is scaled because the mirror current rises from 5 uA at slow_cold to 15 uA at fast, leaving the bare diode only 0.11 V lower at fast} 40 1160 0 0 0.25 0.25 {}
-T {The floor current comes from the pbias mirror on vdd, and Mcascode_sink keeps Msink's drain near vcas less one hv threshold, so every drain-source voltage stays within its rating in either power-up order} 40 1200 0 0 0.25 0.25 {}
+T {The floor current comes from the pbias mirror on vdd, and Mcascode_sink keeps Msink's drain near vcas less one hv threshold, so every drain-source voltage stays within its rating at the operating point in either power-up order, though not during a fast VBIAS ramp} 40 1200 0 0 0.25 0.25 {}

@@ -80,6 +80,10 @@ rf_out         output     RF output into 50 ohms
 vss            supply     ground
 =============  =========  ==========================================================================================
 
+The figures of this datasheet were taken with rf_clk driven through 50 ohms
+with 25 ps edges, except the rail's phase margin and start-up (section 11),
+whose benches do not drive rf_clk.
+
 The decoder's ports are listed below.
 
 =============  =========  ==========================================================================================
@@ -95,13 +99,15 @@ bits[19:0]     output     switch word, registered, to bit0..bit19
 -----------------------
 
 VDD_PA, VDD and VBIAS may come up in any order. With VBIAS at 3.6 V and VDD
-at 0, no device of drv_rail or cas_bias sees more than 2.56 V of drain-
-source voltage (operating point at the fast process), because an hv cascode
-on vcas guards the rail's current sink. From all supplies at zero, both
-rail loops start without help and the rail settles within 2 % of its
-operating point at every corner (rail_start bench). The reset of the
-decoder must be asserted until VDD is up, and rf_clk must rest low until it
-starts.
+at 0, no device of drv_rail or cas_bias sees more than 2.56 V of
+drain-source voltage (fast process), because an hv cascode on vcas guards
+the rail's current sink. This holds at the operating point. A fast VBIAS
+ramp puts more than 3.0 V across XMcascode_sink of drv_rail for a moment,
+and no ramp time has yet been shown to avoid it, so VBIAS must not be
+switched on abruptly. From all supplies at zero, both rail loops start
+without help and the rail settles within 2 % of its operating point at every
+corner (rail_start bench). The reset of the decoder must be asserted until
+VDD is up, and rf_clk must rest low until it starts.
 
 5 Operation
 -----------
@@ -171,7 +177,8 @@ RF cycles with neither code's word, sweep           0      4      4          0  
 Wrong steps and runts, ramp, decoder delay 1 ps     0      0      0          0      0         E
 Gate pulse width spread, code 127 (ps)              5.5    6.7    7.3        2.7    <= 10     E
 Gate rising-edge spread, code 127 (ps)              5.0    2.8    4.1        6.7    <= 10     E
-Drain efficiency at code 63 (%), stretch            24.6   26.4   33.8       18.6   >= 15     E
+Drain efficiency at code 63 (%)                     24.6   26.4   33.8       18.6             E
+Back-off of code 63 from code 127 (dB)              5.0    3.3    2.6        6.7              E
 Model against transistors, worst check (%)          0.52   1.05   0.87       1.04   <= 3      M, E
 Peak INL at all codes with mismatch (LSB)           8.9    25.7   32.8       8.2              M
 Peak DNL, distinct words (LSB)                      0.72   1.52   1.89       0.91             M
@@ -219,7 +226,9 @@ spectrum of the test envelope of section 9. The three missing codes (31 to
 
 The drain efficiency of each sweep code against its output back-off from
 code 127 is plotted below (same run as section 6). Code 63, about 5 dB
-below full code at tt, is the back-off bench's point.
+below full code at tt, is the back-off bench's point. The efficiency at
+exactly 6 dB of back-off, which the stretch row asks for, is not measured by
+the back-off bench.
 
 .. image:: backoff.png
 
@@ -380,8 +389,9 @@ was drawn from the drawn core by ``make layout-plot``.
 15 Open rows
 ------------
 
-The rows below are not met in the run of section 6, or for the CI budget
-not in every run, and are listed in ``signoff/pending`` with their reasons.
+The rows below are not met or not measured in the run of section 6, or for
+the CI budget not met in every run, and are listed in ``signoff/pending``
+with their reasons.
 
 ==================  ======================================================  ============================
 Row                 Best figure (run of section 6)                          Limit
@@ -389,6 +399,7 @@ Row                 Best figure (run of section 6)                          Limi
 inl_peak            6.5 LSB at fast, 31.8 LSB at slow_cold                  5 LSB at every corner
 inl_peak_mismatch   4.42 to 8.90 LSB over 8 samples at tt                   5 LSB in every sample
 acpr (stretch)      -30.2 dBc at tt, -24.5 dBc at slow_cold (model)         -40 dBc
+backoff (stretch)   not measured (code 63: 18.6 to 33.8 %, 2.6 to 6.7 dB)   15 % at 6 dB back-off
 wrong_words         4 RF cycles at slow and at slow_cold                    0 at every corner
 ci_cpu_budget       133.9 CPU-minutes in CI (220.8 in that of e25ebdb)      150 CPU-minutes
 ==================  ======================================================  ============================

@@ -687,9 +687,9 @@ XMfloor_ref of drv_rail at 3.27 V at fast, -40 C, VBIAS 3.6 V and at 3.40 V
 at 85 C, over the 3.0 V hv rating. It was an hv pmos from VBIAS into the floor
 node at about 0.33 V. The floor node is now fed from VDD by an lv pmos on the
 bias mirror. With VBIAS up and VDD at 0, XMsink saw 3.44 V, and an hv
-cascode with its gate on vcas now holds it at 1.85 V, so either power-up
-order is safe. The same reading found the NOR of drv_pre bootstrapped above
-VDD: at each rising edge of clk_code its series node floats at VDD and the
+cascode with its gate on vcas now holds it at 1.85 V, so the operating
+point is safe in either power-up order. The same reading found the NOR of
+drv_pre bootstrapped above VDD: at each rising edge of clk_code its series node floats at VDD and the
 gate overlap of Mnor_p1 lifts it, to 1.61 V across Mnor_p2 at fast, -40 C,
 VBIAS 3.0 V with the buffered latch clock. A 1/1 um gate capacitor on that
 node holds it to 1.567 V at the same point, where the worst lv device is now a dummy NAND's

@@ -390,8 +390,8 @@ needed a figure (findings 29 to 40). The repairs below are revision 3.1.
        3.60 V.
      - Minor
      - Fixed. An hv cascode on vcas guards XMsink, and with VBIAS up and
-       VDD at 0 no device exceeds 2.56 V (operating point), so either
-       power-up order is safe.
+       VDD at 0 no device exceeds 2.56 V, so the operating point is safe
+       in either power-up order (a fast VBIAS ramp is finding 43).
      - not covered by a row
    * - 37
      - rail_loop loads the rail from a copy of the core driven by ideal
@@ -457,3 +457,10 @@ The cases below were found after revision 3.1 landed.
      - Serious
      - Open (design notes, entry 54).
      - ``wrong_words`` on ``sweep``, pending
+   * - 43
+     - A fast VBIAS ramp at the fast process puts over 3.0 V across
+       drv_rail's XMcascode_sink: vcas lags on its decoupling while ptail
+       follows VBIAS.
+     - Serious
+     - Open. VBIAS must not be switched on abruptly.
+     - not covered by a row

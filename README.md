@@ -67,7 +67,8 @@ the figures by function, with the decoder's timing and the rail's behaviour.
 | Peak sg13_hv VDS, code 127 (V)                     |           |           |           | 2.154     | <= 3.0    |
 | Peak sg13_lv VDS, code 32 (V)                      |           |           |           | 1.564     | <= 1.6    |
 | Peak sg13_hv VDS, code 32 (V)                      |           |           |           | 2.048     | <= 3.0    |
-| Drain efficiency at code 63 (%), stretch           | 24.6      | 26.4      | 33.8      | 18.6      | >= 15     |
+| Drain efficiency at code 63 (%)                    | 24.6      | 26.4      | 33.8      | 18.6      |           |
+| Back-off of code 63 from code 127 (dB)             | 5.0       | 3.3       | 2.6       | 6.7       |           |
 | Model against transistors, worst check code (%)    | 0.52      | 1.05      | 0.87      | 1.04      | <= 3      |
 | ACPR, 8.0 dB PAPR envelope (dBc), stretch (model)  | -30.2     | -26.0     | -24.5     | -27.8     | **<= -40** |
 | EVM, 8.0 dB PAPR envelope (%) (model)              | 5.8       | 10.4      | 12.3      | 8.1       |           |
@@ -95,7 +96,9 @@ The INL rows are open. The segment scales were frozen at tt before the
 drain strap's inductance was modelled, the floor at slow_cold trades INL for
 output power, and the spread of the mismatch samples does not follow the
 rail (design notes, entries 41, 42 and 44). The ACPR stretch row is missed
-because of the array's AM-PM (design notes, entry 50). `make crossed` on
+because of the array's AM-PM (design notes, entry 50). The efficiency
+stretch row is not measured, because the back-off bench's point is code 63
+and not 6 dB of back-off. `make crossed` on
 2fcb315 met every row but the INL at the three crossings, except the
 burst droop at ss, -40 C with the best-case passives (10.35 mV), which the
 wider floor pass device of e25ebdb brings to 5.94 mV in a run of that
