@@ -226,9 +226,12 @@ spectrum of the test envelope of section 9. The three missing codes (31 to
 
 The drain efficiency of each sweep code against its output back-off from
 code 127 is plotted below (same run as section 6). Code 63, about 5 dB
-below full code at tt, is the back-off bench's point. The efficiency at
-exactly 6 dB of back-off, which the stretch row asks for, is not measured by
-the back-off bench.
+below full code at tt, is the back-off bench's point. The bench takes code
+63's power and efficiency over three RF cycles (13.45 to 14.95 ns) and code
+127's amplitude over the same phase of its clk_code period two periods
+later, not over whole clk_code periods. The efficiency at exactly 6 dB of
+back-off, which the stretch row asks for, is not measured by the back-off
+bench.
 
 .. image:: backoff.png
 

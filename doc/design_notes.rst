@@ -689,12 +689,12 @@ node at about 0.33 V. The floor node is now fed from VDD by an lv pmos on the
 bias mirror. With VBIAS up and VDD at 0, XMsink saw 3.44 V, and an hv
 cascode with its gate on vcas now holds it at 1.85 V, so the operating
 point is safe in either power-up order. The same reading found the NOR of
-drv_pre bootstrapped above VDD: at each rising edge of clk_code its series node floats at VDD and the
-gate overlap of Mnor_p1 lifts it, to 1.61 V across Mnor_p2 at fast, -40 C,
-VBIAS 3.0 V with the buffered latch clock. A 1/1 um gate capacitor on that
-node holds it to 1.567 V at the same point, where the worst lv device is now a dummy NAND's
-lower nmos. The kit's safe-operating-area warnings agree with
-the figures in a design run.
+drv_pre bootstrapped above VDD: at each rising edge of clk_code its series
+node floats at VDD and the gate overlap of Mnor_p1 lifts it, to 1.61 V
+across Mnor_p2 at fast, -40 C, VBIAS 3.0 V with the buffered latch clock. A
+1/1 um gate capacitor on that node holds it to 1.567 V at the same point,
+where the worst lv device is now a dummy NAND's lower nmos. The kit's
+safe-operating-area warnings agree with the figures in a design run.
 
 37 A start-up check that could not fail
 ---------------------------------------

@@ -4,8 +4,9 @@
 
 * The latches in drv_pre open only while both clk_latch, the buffered rf_clk,
 * and clk_code are low, half a code period after the decoder launches. At
-* slow a new bit reaches the clock gates after rf_clk rises. The NAND clock
-* inputs take rf_clk itself, so that its load does not follow clk_code. The segment scales s0 to s3 on the .subckt line were frozen at
+* slow and slow_cold a new bit reaches the clock gates after rf_clk rises.
+* The NAND clock inputs take rf_clk itself, so that its load does not follow
+* clk_code. The segment scales s0 to s3 on the .subckt line were frozen at
 * tt by make linearize, which writes the same line into drac_core. The core
 * takes its own, because its extracted netlist has no parameters.
 
