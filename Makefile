@@ -10,7 +10,7 @@ XSCHEM_CELLS    := cascode_sw clk_buf drv_pre drv_final cas_bias classe_net drv_
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 SCHEDULES       := $(patsubst benches/%.codes,build/benches/%.dsrc,$(wildcard benches/*.codes))
 
-.PHONY: all netlists rtl schedules extracted stress sim char linearize crossed plots layout-plot check pytest signoff clean
+.PHONY: all netlists rtl schedules extracted stress sim char linearize crossed crossings plots layout-plot check pytest signoff clean
 .PHONY: decoder decoder-tb decoder-reset decoder-flow
 
 all: netlists rtl schedules layout extracted stress
@@ -152,6 +152,30 @@ crossed: all
 	    > build/signoff/crossed/$$4.$$1.log 2>&1 \
 	  || echo "crossed: $$4 at $$1 missed a row or did not run, see build/signoff/crossed/$$4.$$1.log"'
 	@grep -h -e "^row" -e " temp=" build/signoff/crossed/*.log
+
+# full bench at every crossing of the drain supply, temperature and VBIAS
+# ends with typical, slow and fast transistors (each with its corner's
+# passives), run outside CI and recorded in the design notes
+CROSSING_CORNERS := tt slow fast
+CROSSING_JOBS    ?= 8
+
+crossings: all
+	@mkdir -p build/signoff/crossings
+	@for corner in $(CROSSING_CORNERS); do for vdd in 1.08 1.32; do \
+	  for temp in -40 85; do for vbias in 3.0 3.6; do \
+	    echo "$$corner:$$vdd:$$temp:$$vbias"; \
+	  done; done; done; done | xargs -P $(CROSSING_JOBS) -I CASE sh -c ' \
+	  set -- $$(echo CASE | tr : " "); \
+	  signoff sim signoff/boxtone.toml full --corner $$1 --samples 0 -j 1 \
+	    --at vdd=$$2 --at temp=$$3 --at vbias=$$4 \
+	    --out build/signoff/crossings/$$1.$$2.$$3.$$4 \
+	    > build/signoff/crossings/$$1.$$2.$$3.$$4.log 2>&1 \
+	  || grep -q "^full " build/signoff/crossings/$$1.$$2.$$3.$$4.log \
+	  || echo "crossings: CASE did not run"'
+	@grep -h "^full " build/signoff/crossings/*.log \
+	  | sed -E 's/: .*(pout_dbm=[^,]*), (drain_eff_pct=[^,]*),.*(vrail_mean_v=[^,]*),.*/: \1 \2 \3/'
+	@! grep -h -e "^row pout_full[a-z_]*, missed" -e "^row drain_eff_full[a-z_]*, missed" \
+	  build/signoff/crossings/*.log
 
 # datasheet plots from the last whole sign-off run
 plots:

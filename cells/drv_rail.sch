@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 1300 -730 0 0 {name=l67 sig_type=std_logic lab=top_ref}
 N 1300 -650 1300 -630 {lab=vss}
 C {devices/lab_pin.sym} 1300 -630 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {target on-resistance, set for slow's rho in dropout at tt and fast} 1350 -688 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -540 0 0 {name=Rbleed_top w=1u l=17.2u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 1300 -540 0 0 {name=Rbleed_top w=1u l=15.2u b=0 m=1 model=rppd spiceprefix=X body=vss}
 N 1300 -590 1300 -570 {lab=vrail}
 C {devices/lab_pin.sym} 1300 -590 0 0 {name=l69 sig_type=std_logic lab=vrail}
 N 1300 -510 1300 -490 {lab=floor_sense}
@@ -205,21 +205,17 @@ C {devices/lab_pin.sym} 1300 -310 0 0 {name=l73 sig_type=std_logic lab=vrail}
 N 1300 -230 1300 -210 {lab=vss}
 C {devices/lab_pin.sym} 1300 -210 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {212 pF, the rest sits in drac_core} 1350 -268 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1100 0 0 {name=Mfloor_ref w=2.2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2420 -1050 2420 -1070 {lab=floor}
-C {devices/lab_pin.sym} 2420 -1050 0 0 {name=l75 sig_type=std_logic lab=floor}
-N 2360 -1100 2380 -1100 {lab=pbias}
-C {devices/lab_pin.sym} 2360 -1100 0 0 {name=l76 sig_type=std_logic lab=pbias}
-N 2420 -1150 2420 -1130 {lab=vdd}
-C {devices/lab_pin.sym} 2420 -1150 0 0 {name=l77 sig_type=std_logic lab=vdd}
-N 2420 -1100 2540 -1100 {lab=vdd}
-C {devices/lab_pin.sym} 2540 -1100 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {from vdd, so no device spans vbias to the floor node, and 1.1 of Mcopy_amp for a 1.0 V floor at slow_cold} 2590 -1108 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2420 -1100 0 0 {name=Rfeed[49:0] w=1u l=10u b=0 m=1 model=rppd spiceprefix=X body=vss}
+N 2420 -1150 2420 -1130 {lab=vbias,feed[48:0]}
+C {devices/lab_pin.sym} 2420 -1150 0 0 {name=l75 sig_type=std_logic lab=vbias,feed[48:0]}
+N 2420 -1070 2420 -1050 {lab=feed[48:0],floor}
+C {devices/lab_pin.sym} 2420 -1050 0 0 {name=l76 sig_type=std_logic lab=feed[48:0],floor}
+T {50 of 51 equal units from vbias, about 18 uA at 3.0 V} 2590 -1108 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -960 0 0 {name=Mfloor_diode w=120u l=0.13u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2420 -910 2420 -930 {lab=vss}
-C {devices/lab_pin.sym} 2420 -910 0 0 {name=l79 sig_type=std_logic lab=vss}
-N 2360 -960 2380 -960 {lab=vss}
-C {devices/lab_pin.sym} 2360 -960 0 0 {name=l80 sig_type=std_logic lab=vss}
+N 2420 -910 2420 -930 {lab=floor_base}
+C {devices/lab_pin.sym} 2420 -910 0 0 {name=l79 sig_type=std_logic lab=floor_base}
+N 2360 -960 2380 -960 {lab=floor_base}
+C {devices/lab_pin.sym} 2360 -960 0 0 {name=l80 sig_type=std_logic lab=floor_base}
 N 2420 -1010 2420 -990 {lab=floor}
 C {devices/lab_pin.sym} 2420 -1010 0 0 {name=l81 sig_type=std_logic lab=floor}
 N 2420 -960 2540 -960 {lab=floor}
@@ -295,12 +291,12 @@ C {devices/lab_pin.sym} 2420 70 0 0 {name=l113 sig_type=std_logic lab=sink}
 N 2420 20 2540 20 {lab=vss}
 C {devices/lab_pin.sym} 2540 20 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {gate on vcas holds Msink under 1.5 V, also while vdd is down and vbias is up} 2590 12 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 -1100 0 0 {name=Rbleed_bottom w=1u l=13.6u b=0 m=1 model=rppd spiceprefix=X body=vss}
+C {sg13g2_pr/rppd.sym} 3500 -1100 0 0 {name=Rbleed_bottom w=1u l=15.65u b=0 m=1 model=rppd spiceprefix=X body=vss}
 N 3500 -1150 3500 -1130 {lab=floor_sense}
 C {devices/lab_pin.sym} 3500 -1150 0 0 {name=l107 sig_type=std_logic lab=floor_sense}
 N 3500 -1070 3500 -1050 {lab=vss}
 C {devices/lab_pin.sym} 3500 -1050 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {taps vrail at 1/2.24 for the floor amplifier, a 1.03 V floor at slow_cold} 3550 -1108 0 0 0.2 0.2 {}
+T {taps vrail at 1/1.97 for the floor amplifier, a 1.03 V floor at slow_cold} 3550 -1108 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 -960 0 0 {name=Ccomp_floor w=40e-6 l=40e-6 m=1 model=cap_cmim spiceprefix=X}
 N 3500 -1010 3500 -990 {lab=floor_gate}
 C {devices/lab_pin.sym} 3500 -1010 0 0 {name=l109 sig_type=std_logic lab=floor_gate}
@@ -354,9 +350,15 @@ N 3500 -650 3500 -630 {lab=vss}
 C {devices/lab_pin.sym} 3500 -630 0 0 {name=l221 sig_type=std_logic lab=vss}
 T {0.6 pF decoupling} 3550 -688 0 0 0.2 0.2 {}
 T {The loop holds the replica's on-resistance at Rref, both fed the same mirror current} 40 1000 0 0 0.25 0.25 {}
-T {The replica's cascode gate takes cascode_ref, which does not follow vbias, because the array's pulsed conductance hardly moves with vcas while the replica's DC resistance does} 40 1240 0 0 0.25 0.25 {}
+T {The replica's cascode gate takes cascode_ref, which does not follow vbias, because the array's output does not rise with vcas while the replica's DC conductance does} 40 1240 0 0 0.25 0.25 {}
 T {Both amplifiers run from vbias, and an output cannot rise above its tail node (1.8 to 2.3 V), which turns off either pass device at any vdd} 40 1040 0 0 0.25 0.25 {}
-T {The floor loop keeps vrail at or above 2.24 times the source-gate voltage of Mfloor_diode, which rises with the switch-gate PMOS threshold at ss and cold} 40 1080 0 0 0.25 0.25 {}
+T {The floor loop keeps vrail at or above 1.97 times the floor node, floor_base plus the source-gate voltage of Mfloor_diode, which rises with the switch-gate PMOS threshold at ss and cold} 40 1080 0 0 0.25 0.25 {}
 T {Whichever loop asks for more current conducts, and the other amplifier turns its own pass device off} 40 1120 0 0 0.25 0.25 {}
-T {The diode voltage is scaled because the mirror current rises from 5 uA at slow_cold to 15 uA at fast, leaving the bare diode only 0.11 V lower at fast} 40 1160 0 0 0.25 0.25 {}
-T {The floor current comes from the pbias mirror on vdd, and Mcascode_sink keeps Msink's drain near vcas less one hv threshold, so every drain-source voltage stays within its rating at the operating point in either power-up order, though not during a fast VBIAS ramp} 40 1200 0 0 0.25 0.25 {}
+T {The diode and floor_base hang from vbias on one rppd string, so the floor does not follow vdd and rises by about 36 mV from VBIAS 3.0 to 3.6 V at fast and cold, where the array loses output as vcas rises} 40 1160 0 0 0.25 0.25 {}
+T {Mcascode_sink keeps Msink's drain near vcas less one hv threshold, so every drain-source voltage stays within its rating at the operating point in either power-up order, though not during a fast VBIAS ramp} 40 1200 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2420 160 0 0 {name=Rbase w=1u l=10u b=0 m=1 model=rppd spiceprefix=X body=vss}
+N 2420 110 2420 130 {lab=floor_base}
+C {devices/lab_pin.sym} 2420 110 0 0 {name=l77 sig_type=std_logic lab=floor_base}
+N 2420 190 2420 210 {lab=vss}
+C {devices/lab_pin.sym} 2420 210 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {one unit, lifts the diode by about 50 mV at 3.0 V} 2590 152 0 0 0.2 0.2 {}
