@@ -354,7 +354,7 @@ T {The replica's cascode gate takes cascode_ref, which does not follow vbias, be
 T {Both amplifiers run from vbias, and an output cannot rise above its tail node (1.8 to 2.3 V), which turns off either pass device at any vdd} 40 1040 0 0 0.25 0.25 {}
 T {The floor loop keeps vrail at or above 1.97 times the floor node, floor_base plus the source-gate voltage of Mfloor_diode, which rises with the switch-gate PMOS threshold at ss and cold} 40 1080 0 0 0.25 0.25 {}
 T {Whichever loop asks for more current conducts, and the other amplifier turns its own pass device off} 40 1120 0 0 0.25 0.25 {}
-T {The diode and floor_base hang from vbias on one rppd string, so the floor does not follow vdd and rises by about 36 mV from VBIAS 3.0 to 3.6 V at fast and cold, where the array loses output as vcas rises} 40 1160 0 0 0.25 0.25 {}
+T {The diode and floor_base hang from vbias on one rppd string, so the floor does not follow vdd and rises by about 30 mV from VBIAS 3.0 to 3.6 V at fast and cold, where the array loses output as vcas rises} 40 1160 0 0 0.25 0.25 {}
 T {Mcascode_sink keeps Msink's drain near vcas less one hv threshold, so every drain-source voltage stays within its rating at the operating point in either power-up order, though not during a fast VBIAS ramp} 40 1200 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2420 160 0 0 {name=Rbase w=1u l=10u b=0 m=1 model=rppd spiceprefix=X body=vss}
 N 2420 110 2420 130 {lab=floor_base}

@@ -18,9 +18,10 @@ that the INL at the segment endpoints balances each segment's bow at the
 typical corner. The scaling is frozen there, and no trim is applied.
 
 The switch-gate stage runs from a rail regulated on the die (drv_rail),
-which holds the on-resistance of a replica switch and has a floor for the
-slow, cold corner. The replica's cascode gate takes a reference that does
-not follow VBIAS, so the rail holds over the whole bias range. rail_keep
+which holds the on-resistance of a replica switch and has a floor that
+follows the switch-gate PMOS threshold. The replica's cascode gate takes a
+reference that does not follow VBIAS, and the floor rises with VBIAS, so
+the output holds over the whole bias range. rail_keep
 loads the rail while rf_clk is stopped, and clk_buf drives the clock
 controls of the code latches, so the load on rf_clk does not follow the code
 clock. The segment decoder (seg_decoder) registers the code at 250 MHz and
@@ -146,9 +147,8 @@ buffer hang on it.
 6 Electrical characteristics
 ----------------------------
 
-The table below gives the results of the CI run of 2026-12-21 on commit
-3883371 (``.ci/run`` in a fresh clone) at each corner, which repeat those
-of the CI run of e25ebdb. The Source column
+The table below gives the results of the CI run of 2026-12-22 on commit
+c6f6d01 (``.ci/run`` in a fresh clone) at each corner. The Source column
 says where each figure comes from: E for drac_core from its capacitance-
 only extraction with the other blocks from their schematics, M for the
 model fitted to the model bench's runs at the same corner, L for the
@@ -157,46 +157,57 @@ flow. Output power, efficiency, supply power, pulse and sideband figures
 are taken over one whole clk_code period at full code, and every INL code
 is measured at the same phase of its period.
 
-==================================================  =====  =====  =========  =====  ========  ======
-Parameter                                           tt     slow   slow_cold  fast   Limit     Source
-==================================================  =====  =====  =========  =====  ========  ======
-Output power, code 127 (dBm)                        13.11  12.29  12.43      13.71  >= 12     E
-Output power, code 127, VBIAS 3.3 V (dBm)                  12.32  12.33             >= 12     E
-Output power, code 127, VBIAS 3.6 V (dBm)                  12.25  12.18             >= 12     E
-Drain efficiency, code 127 (%)                      44.7   34.9   42.3       43.0   >= 30     E
-Drain efficiency, code 127, VBIAS 3.3 V (%)                34.2   41.6              >= 30     E
-Drain efficiency, code 127, VBIAS 3.6 V (%)                32.7   40.1              >= 30     E
-Supply power, code 127 (mW)                         77.8   76.3   68.6       92.1   <= 100    E
-Decoder power (mW)                                                           1.49             F
-Larger sideband at +-250 MHz, code 127 (dBc)        -71.8  -79.3  -69.8      -60.0  <= -40    E
-Peak INL, sweep, scaling frozen at tt (LSB)         8.6    24.2   31.8       6.5    <= 5      E
-Peak INL, 8 mismatch samples at tt (LSB)            8.90                            <= 5      E
-Wrong steps, sweep, decoder delay 1.8 ns            0      0      0          0      0         E
-Runt pulses, sweep, decoder delay 1.8 ns            0      0      0          0      0         E
-RF cycles with neither code's word, sweep           0      4      4          0      0         E
-Wrong steps and runts, ramp, decoder delay 1 ps     0      0      0          0      0         E
-Gate pulse width spread, code 127 (ps)              5.5    6.7    7.3        2.7    <= 10     E
-Gate rising-edge spread, code 127 (ps)              5.0    2.8    4.1        6.7    <= 10     E
-Drain efficiency at code 63 (%)                     24.6   26.4   33.8       18.6             E
-Back-off of code 63 from code 127 (dB)              5.0    3.3    2.6        6.7              E
-Model against transistors, worst check (%)          0.52   1.05   0.87       1.04   <= 3      M, E
-Peak INL at all codes with mismatch (LSB)           8.9    25.7   32.8       8.2              M
-Peak DNL, distinct words (LSB)                      0.72   1.52   1.89       0.91             M
-ACPR, test envelope (dBc), stretch                  -30.2  -26.0  -24.5      -27.8  <= -40    M
-EVM, test envelope (%)                              5.8    10.4   12.3       8.1              M
-==================================================  =====  =====  =========  =====  ========  ======
+====================================================  =====  =====  =========  =====  ========  ======
+Parameter                                             tt     slow   slow_cold  fast   Limit     Source
+====================================================  =====  =====  =========  =====  ========  ======
+Output power, code 127 (dBm)                          13.11  12.29  12.43      14.30  >= 12     E
+Output power, code 127, VBIAS 3.3 V (dBm)                    12.32  12.48             >= 12     E
+Output power, code 127, VBIAS 3.6 V (dBm)                    12.25  12.44             >= 12     E
+Output power, code 127, 1.08 V, VBIAS 3.0 V (dBm)                              12.22  >= 12     E
+Output power, code 127, 1.08 V, VBIAS 3.3 V (dBm)                              12.35  >= 12     E
+Output power, code 127, 1.08 V, VBIAS 3.6 V (dBm)                              12.34  >= 12     E
+Drain efficiency, code 127 (%)                        44.7   34.9   42.3       45.9   >= 30     E
+Drain efficiency, code 127, VBIAS 3.3 V (%)                  34.2   40.8              >= 30     E
+Drain efficiency, code 127, VBIAS 3.6 V (%)                  32.7   38.4              >= 30     E
+Drain efficiency, code 127, 1.08 V, VBIAS 3.0 V (%)                            43.3   >= 30     E
+Drain efficiency, code 127, 1.08 V, VBIAS 3.3 V (%)                            42.9   >= 30     E
+Drain efficiency, code 127, 1.08 V, VBIAS 3.6 V (%)                            41.0   >= 30     E
+Supply power, code 127 (mW)                           77.9   76.3   68.7       96.9   <= 100    E
+Decoder power (mW)                                                             1.49             F
+Larger sideband at +-250 MHz, code 127 (dBc)          -71.8  -79.3  -69.9      -63.2  <= -40    E
+Peak INL, sweep, scaling frozen at tt (LSB)           8.6    24.2   31.8       5.4    <= 5      E
+Peak INL, 8 mismatch samples at tt (LSB)              9.04                            <= 5      E
+Wrong steps, sweep, decoder delay 1.8 ns              0      0      0          0      0         E
+Runt pulses, sweep, decoder delay 1.8 ns              0      0      0          0      0         E
+RF cycles with neither code's word, sweep             0      4      4          0      0         E
+Wrong steps and runts, ramp, decoder delay 1 ps       0      0      0          0      0         E
+Gate pulse width spread, code 127 (ps)                5.5    6.6    7.2        2.9    <= 10     E
+Gate rising-edge spread, code 127 (ps)                5.0    2.8    4.1        6.1    <= 10     E
+Drain efficiency at code 63 (%)                       24.6   26.4   33.8       23.2             E
+Back-off of code 63 from code 127 (dB)                5.0    3.3    2.6        5.5              E
+Model against transistors, worst check (%)            0.52   1.05   0.88       0.73   <= 3      M, E
+Peak INL at all codes with mismatch (LSB)             8.9    25.7   32.8       4.4              M
+Peak DNL, distinct words (LSB)                        0.72   1.52   1.90       0.70             M
+ACPR, test envelope (dBc), stretch                    -30.2  -26.0  -24.5      -27.9  <= -40    M
+EVM, test envelope (%)                                5.8    10.4   12.3       7.9              M
+====================================================  =====  =====  =========  =====  ========  ======
 
 The corners are tt (1.2 V, 27 C, VBIAS 3.3 V), slow (ss, 1.08 V, 85 C, VBIAS
 3.0 V), slow_cold (ss, 1.08 V, -40 C, VBIAS 3.0 V) and fast (ff, 1.32 V, -40
 C, VBIAS 3.6 V), with the worst-case passives at slow and slow_cold and the
 best-case at fast. The VBIAS rows repeat the full bench at slow and
-slow_cold with VBIAS raised from 3.0 V. Stress figures are the worst over
+slow_cold with VBIAS raised from 3.0 V, and the 1.08 V rows repeat it at
+fast with VDD_PA and VDD at 1.08 V. Outside CI, ``make crossings`` ran the
+full bench at both ends of the drain supply, the temperature and VBIAS with
+typical, slow and fast transistors on the netlists of c6f6d01, and every
+crossing gave at least 12.22 dBm and 32.7 % (design notes, entry 55).
+Stress figures are the worst over
 the fast process at -40 and 85 C and VBIAS 3.0 and 3.6 V, taken over the
 whole run from reset. The supply power is that of VDD_PA, VDD and VBIAS at
-full code. At tt the circuit draws 77.8 mW, and the decoder's 1.49 mW from
+full code. At tt the circuit draws 77.9 mW, and the decoder's 1.49 mW from
 the flow (fast Liberty corner, the larger of its two) brings the total to
-79.3 mW against the limit of 100 mW. The eight mismatch samples give 4.42 to
-8.90 LSB. While rf_clk is stopped, rail_keep draws 11.6 to 12.6 mA from VDD
+79.4 mW against the limit of 100 mW. The eight mismatch samples give 4.51 to
+9.04 LSB. While rf_clk is stopped, rail_keep draws 11.6 to 12.6 mA from VDD
 (section 11).
 
 7 Transfer curve, INL and DNL
@@ -254,9 +265,9 @@ model's figures (same run as section 6).
 =================================  =====  =====  =========  =====
 Model figure, test envelope        tt     slow   slow_cold  fast
 =================================  =====  =====  =========  =====
-ACPR, larger side (dBc)            -30.2  -26.0  -24.5      -27.8
-EVM (%)                            5.8    10.4   12.3       8.1
-Phase of code 127 against code 8   +22.0  -8.4   -8.8       +28.9
+ACPR, larger side (dBc)            -30.2  -26.0  -24.5      -27.9
+EVM (%)                            5.8    10.4   12.3       7.9
+Phase of code 127 against code 8   +22.0  -8.4   -8.9       +30.7
 =================================  =====  =====  =========  =====
 
 The phase row is in degrees and comes from the model bench's runs.
@@ -272,8 +283,8 @@ the remedy, and it is later work.
 The decoder, the latches and clk_code switch at 250 MHz, and any load that
 follows clk_code modulates the output at that rate. The full bench prints
 the sidebands of the fundamental at 1.75 and 2.25 GHz over a whole clk_code
-period at full code: -71.8 dBc at tt, -79.3 at slow, -69.8 at slow_cold and
--60.0 at fast, the larger of the two sides (same run as section 6). The
+period at full code: -71.8 dBc at tt, -79.3 at slow, -69.9 at slow_cold and
+-63.2 at fast, the larger of the two sides (same run as section 6). The
 limit is -40 dBc.
 
 11 Switch-gate rail
@@ -284,8 +295,14 @@ decoupling. Its two loops, the replica loop and the floor loop, each have
 their own pass device, and the one that asks for more current sets the rail.
 The replica switch has its lv gate on vrail and its hv gate on cascode_ref,
 a node of two hv diodes fed from the bias mirror on VDD, and not on vcas,
-because the array's output hardly follows vcas while the replica's DC
-resistance would. While rf_clk is stopped, rail_keep loads the rail with
+because the array's output does not rise with vcas while the replica's DC
+conductance would. The floor loop holds vrail at or above 1.97 times the
+voltage of a PMOS diode over a small rppd tap, both hung from VBIAS on one
+resistor string, so the floor follows the switch-gate PMOS threshold and
+VBIAS but not VDD. It sets the rail at slow_cold and fast, where the array
+loses output as vcas rises, and from VBIAS 3.0 to 3.6 V it lifts the rail
+by 27 mV at slow_cold and by 31 mV at the fast process with both supplies
+at 1.08 V. While rf_clk is stopped, rail_keep loads the rail with
 about the current that the switch-gate stages draw while it runs, so the
 rail starts a burst at its running value. The table below gives the rail's
 loops and its behaviour when rf_clk starts on an idle rail (same run as
@@ -295,22 +312,22 @@ from its extraction).
 ==========================================  =====  =======  =========  =====  ========
 Parameter                                   tt     slow     slow_cold  fast   Limit
 ==========================================  =====  =======  =========  =====  ========
-Rail voltage at full code (V)               0.860  1.054    1.030      0.790
-Loop setting the rail                       main   dropout  floor      main
-Phase margin of that loop (degrees)         89.1   none     93.0       85.9   >= 45
-Crossover of that loop (kHz)                244    none     62         1181
-Rail error after start-up (%)               0.089  0.014    0.607      0.040  <= 2
-Rail droop after rf_clk starts (mV)         6.4    4.8      5.9        6.4    <= 10
+Rail voltage at full code (V)               0.860  1.054    1.030      0.820
+Loop setting the rail                       main   dropout  floor      floor
+Phase margin of that loop (degrees)         89.1   none     92.6       88.1   >= 45
+Crossover of that loop (kHz)                244    none     70         682
+Rail error after start-up (%)               0.089  0.015    0.530      0.057  <= 2
+Rail droop after rf_clk starts (mV)         6.4    4.8      5.9        7.1    <= 10
 Recovery to within 10 mV (ns)               0      0        0          0      <= 16
-Idle current from VDD, rf_clk stopped (mA)  11.6   12.6     12.7       12.0
+Idle current from VDD, rf_clk stopped (mA)  11.6   12.6     12.7       12.5
 ==========================================  =====  =======  =========  =====  ========
 
 At slow the main loop is in dropout, its pass device fully on, and the rail
 follows VDD with no loop gain. The rail holds over the VBIAS range: the
 full benches of section 6 at VBIAS 3.3 and 3.6 V put it at 1.054 and
-1.053 V at slow and at 1.029 and 1.028 V at slow_cold. At slow_cold the
-floor's pass device runs with about 50 mV across it, and the floor loop
-has 25 dB of gain at low frequency.
+1.053 V at slow, and the floor lifts it to 1.046 and 1.057 V at slow_cold.
+At slow_cold the floor's pass device runs with about 50 mV across it, and
+the floor loop has 26 dB of gain at low frequency (54 dB at fast).
 
 rf_clk must rest low while it is stopped, because rail_keep takes its idle
 state from a node that every rf_clk pulse discharges. The rail's excursion
@@ -332,10 +349,10 @@ below gives the worst of the four combinations (same run as section 6).
 ======================================  =======  ==============================  =======
 Peak drain-source voltage, fast (V)     Value    At                              Limit
 ======================================  =======  ==============================  =======
-sg13_lv, code 127                       1.566    -40 C, VBIAS 3.0 V              1.6
+sg13_lv, code 127                       1.566    -40 C, VBIAS 3.6 V              1.6
 sg13_hv, code 127                       2.154    85 C, VBIAS 3.0 V               3.0
 sg13_lv, code 32                        1.564    -40 C, VBIAS 3.0 V              1.6
-sg13_hv, code 32                        2.048    85 C, VBIAS 3.6 V               3.0
+sg13_hv, code 32                        2.107    85 C, VBIAS 3.6 V               3.0
 ======================================  =======  ==============================  =======
 
 The kit's model also lists VDB_MAX = 1.6 V for sg13_hv, which the process
@@ -399,12 +416,12 @@ with their reasons.
 ==================  ======================================================  ============================
 Row                 Best figure (run of section 6)                          Limit
 ==================  ======================================================  ============================
-inl_peak            6.5 LSB at fast, 31.8 LSB at slow_cold                  5 LSB at every corner
-inl_peak_mismatch   4.42 to 8.90 LSB over 8 samples at tt                   5 LSB in every sample
+inl_peak            5.4 LSB at fast, 31.8 LSB at slow_cold                  5 LSB at every corner
+inl_peak_mismatch   4.51 to 9.04 LSB over 8 samples at tt                   5 LSB in every sample
 acpr (stretch)      -30.2 dBc at tt, -24.5 dBc at slow_cold (model)         -40 dBc
-backoff (stretch)   not measured (code 63: 18.6 to 33.8 %, 2.6 to 6.7 dB)   15 % at 6 dB back-off
+backoff (stretch)   not measured (code 63: 23.2 to 33.8 %, 2.6 to 5.5 dB)   15 % at 6 dB back-off
 wrong_words         4 RF cycles at slow and at slow_cold                    0 at every corner
-ci_cpu_budget       133.9 CPU-minutes in CI (220.8 in that of e25ebdb)      150 CPU-minutes
+ci_cpu_budget       154.1 CPU-minutes in CI (133.9 in that of 3883371)      150 CPU-minutes
 ==================  ======================================================  ============================
 
 The INL at the slow and cold corners follows the switches' conductance

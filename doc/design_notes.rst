@@ -1083,3 +1083,97 @@ That latch is shut while rf_clk rests low, so the benches' operating
 point had no unique state for it and solved it between the rails, where
 neither clock gate switched and the rail's preset found no switching load.
 Every latch then had to start at bit 0 from an initial condition.
+
+55 Output power at the fast process with 1.08 V supplies
+--------------------------------------------------------
+
+The locked fast corner holds both supplies at 1.32 V. With both at 1.08 V,
+at the fast process and -40 C, the full bench on 5c07e27 gave 12.06, 11.83
+and 11.52 dBm at VBIAS 3.0, 3.3 and 3.6 V, and the project rows
+``pout_full_fast_low_supply`` and ``drain_eff_full_fast_low_supply`` now
+run these points. The replica loop held the rail at 0.777 to 0.775 V, so
+the switches conducted about as at tt and the output followed the drain
+supply. At that fixed rail the array loses output as vcas rises. At VBIAS
+3.6 V each turn-on found the largest switch's middle node at 1.42 V
+against 1.13 V at 3.0 V, with the drain still at 1.2 V, and the
+efficiency fell from 42.6 to 37.8 %. The floor sat 35 mV under the rail
+there.
+
+Three changes were run with signoff sim on the full and sweep benches:
+
+- Rref at 11.0 um in place of 12.3 um, which raises the replica loop's
+  target at every corner. The rail at fast and 1.08 V rose to 0.814 V and
+  the output at VBIAS 3.6 V to 12.32 dBm, and the fast sweep gave 5.60
+  LSB, but the tt sweep gave 23.7 LSB against 8.6.
+- A floor_base node at vbias/32 from a divider of its own under the
+  floor's PMOS diode, with the tap at 1/1.84 so that slow_cold kept
+  1.030 V. The full bench gave 12.50, 12.56 and 12.51 dBm at fast and
+  1.08 V, and the tt and slow_cold sweeps kept 8.59 and 31.68 LSB. The
+  diode still took its current from the bias mirror on VDD, so the floor
+  rose by a further 33 mV at 1.32 V. The fast corner's rail went to
+  0.863 V and its sweep gave 16.0 LSB.
+- The floor fed from VBIAS alone, described below, which is kept.
+
+Rref at 10.65 um, which by interpolation puts the fast corner's rail near
+0.836 V, gave 8.46 LSB in the fast sweep. The fast corner's rail must
+therefore stay near 0.82 V, and the floor must not follow VDD.
+
+Mfloor_ref is gone. Mfloor_diode, with its gate and drain on floor_base,
+now sits in one string of 51 equal rppd units from VBIAS, 50 above the
+floor node and one below floor_base, and carries about 18 uA at 3.0 V.
+The tap is 1/1.97. The floor no longer follows VDD. From VBIAS 3.0 to
+3.6 V it lifts the rail by 31 mV at the fast process, -40 C and 1.08 V,
+where it now sets the rail. It stays at 1.030 V at slow_cold at VBIAS
+3.0 V and about 50 mV under the replica loop at tt. Operating points of drv_rail and cas_bias under the
+mean switching load, with VBIAS at 3.6 V and VDD at 0 and with VDD at
+1.32 V and VBIAS at 0, kept every drain-source, gate-source and gate-drain
+voltage of drv_rail within its rating at tt, ss and ff, -40 and 85 C. The
+feed is rppd, so no device spans VBIAS to the floor node, where entry 36
+found an hv pmos over its rating.
+
+The table below compares the runs on the circuit of c6f6d01 with those on
+5c07e27 (signoff sim, one run each). The INL and rail-loop figures of
+5c07e27 are those of the CI run of 3883371, which has the same netlists.
+
+==============================================  =========  =========
+Figure                                          5c07e27    c6f6d01
+==============================================  =========  =========
+Output power, fast, 1.08 V, VBIAS 3.0 V (dBm)   12.06      12.22
+Output power, fast, 1.08 V, VBIAS 3.3 V (dBm)   11.83      12.35
+Output power, fast, 1.08 V, VBIAS 3.6 V (dBm)   11.52      12.34
+Drain efficiency, same, VBIAS 3.6 V (%)         37.8       41.0
+Rail, same, VBIAS 3.6 V (V)                     0.775      0.815
+Output power, fast corner (dBm)                 13.71      14.30
+Rail at the fast corner (V)                     0.790      0.820
+Peak INL, sweep, tt (LSB)                       8.6        8.59
+Peak INL, sweep, slow_cold (LSB)                31.8       31.81
+Peak INL, sweep, fast (LSB)                     6.5        5.43
+Rail loop at fast, phase margin (degrees)       85.9       88.1
+==============================================  =========  =========
+
+At fast the floor loop now sets the rail, with its crossover at 682 kHz.
+rail_start, rail_loop and burst met their rows at all four corners, and
+the planted fault with the floor amplifier's inputs swapped still failed
+rail_startup. The CI run of c6f6d01 repeated these figures and gave 4.51
+to 9.04 LSB over the inl bench's eight mismatch samples at tt, against
+4.42 to 8.90 in that of 3883371.
+
+``make crossings`` runs the full bench at both ends of the drain supply,
+the temperature and VBIAS with tt, ss and ff transistors, each with its
+corner's passives. On the netlists of c6f6d01 it gave the output powers
+below, in dBm. The efficiency was 32.7 % or more at every crossing.
+
+=======  ======  ==========  ==========  =========  =========
+Process  Supply  -40 C, 3.0  -40 C, 3.6  85 C, 3.0  85 C, 3.6
+=======  ======  ==========  ==========  =========  =========
+tt       1.08 V  12.78       12.77       13.46      13.45
+tt       1.32 V  14.65       14.65       15.07      15.08
+ss       1.08 V  12.43       12.44       12.29      12.25
+ss       1.32 V  14.43       14.43       13.79      13.71
+ff       1.08 V  12.22       12.34       14.16      14.14
+ff       1.32 V  14.15       14.30       16.24      16.33
+=======  ======  ==========  ==========  =========  =========
+
+The VBIAS columns are in volts. The supply power, whose row holds at tt
+alone, read over 100 mW at six of these crossings, up to 144.6 mW at ff,
+85 C and 1.32 V.

@@ -464,3 +464,9 @@ The cases below were found after revision 3.1 landed.
      - Serious
      - Open. VBIAS must not be switched on abruptly.
      - not covered by a row
+   * - 44
+     - At ff, -40 C and 1.08 V the output fell to 11.52 dBm at VBIAS
+       3.6 V, as the array lost output with rising vcas at a fixed rail.
+     - Serious
+     - Fixed. The floor hangs from VBIAS.
+     - ``pout_full_fast_low_supply``
