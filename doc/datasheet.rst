@@ -20,12 +20,12 @@ typical corner. The scaling is frozen there, and no trim is applied.
 The switch-gate stage runs from a rail regulated on the die (drv_rail),
 which holds the on-resistance of a replica switch and has a floor that
 follows the switch-gate PMOS threshold. The replica's cascode gate takes a
-reference that does not follow VBIAS, and the floor rises with VBIAS, so
-the output holds over the whole bias range. rail_keep
-loads the rail while rf_clk is stopped, and clk_buf drives the clock
-controls of the code latches, so the load on rf_clk does not follow the code
-clock. The segment decoder (seg_decoder) registers the code at 250 MHz and
-limits each move to one segment.
+reference that does not follow VBIAS, and the floor rises with VBIAS, so the
+output holds over the whole bias range. rail_keep loads the rail while
+rf_clk is stopped, and clk_buf drives the clock controls of the code
+latches, so the load on rf_clk does not follow the code clock. The segment
+decoder (seg_decoder) registers the code at 250 MHz and limits each move to
+one segment.
 
 The block diagram below shows the signal path. The switches, their final
 drivers and part of the rail and bias decoupling form drac_core, the drawn
@@ -300,14 +300,14 @@ conductance would. The floor loop holds vrail at or above 1.97 times the
 voltage of a PMOS diode over a small rppd tap, both hung from VBIAS on one
 resistor string, so the floor follows the switch-gate PMOS threshold and
 VBIAS but not VDD. It sets the rail at slow_cold and fast, where the array
-loses output as vcas rises, and from VBIAS 3.0 to 3.6 V it lifts the rail
-by 27 mV at slow_cold and by 31 mV at the fast process with both supplies
-at 1.08 V. While rf_clk is stopped, rail_keep loads the rail with
-about the current that the switch-gate stages draw while it runs, so the
-rail starts a burst at its running value. The table below gives the rail's
-loops and its behaviour when rf_clk starts on an idle rail (same run as
-section 6, drv_rail, rail_keep and cas_bias from their schematics, drac_core
-from its extraction).
+loses output as vcas rises, and from VBIAS 3.0 to 3.6 V it lifts the rail by
+27 mV at slow_cold and by 31 mV at the fast process with both supplies at
+1.08 V. While rf_clk is stopped, rail_keep loads the rail with about the
+current that the switch-gate stages draw while it runs, so the rail starts a
+burst at its running value. The table below gives the rail's loops and its
+behaviour when rf_clk starts on an idle rail (same run as section 6,
+drv_rail, rail_keep and cas_bias from their schematics, drac_core from its
+extraction).
 
 ==========================================  =====  =======  =========  =====  ========
 Parameter                                   tt     slow     slow_cold  fast   Limit

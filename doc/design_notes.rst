@@ -1118,18 +1118,18 @@ Rref at 10.65 um, which by interpolation puts the fast corner's rail near
 0.836 V, gave 8.46 LSB in the fast sweep. The fast corner's rail must
 therefore stay near 0.82 V, and the floor must not follow VDD.
 
-Mfloor_ref is gone. Mfloor_diode, with its gate and drain on floor_base,
-now sits in one string of 51 equal rppd units from VBIAS, 50 above the
-floor node and one below floor_base, and carries about 18 uA at 3.0 V.
-The tap is 1/1.97. The floor no longer follows VDD. From VBIAS 3.0 to
-3.6 V it lifts the rail by 31 mV at the fast process, -40 C and 1.08 V,
-where it now sets the rail. It stays at 1.030 V at slow_cold at VBIAS
-3.0 V and about 50 mV under the replica loop at tt. Operating points of drv_rail and cas_bias under the
-mean switching load, with VBIAS at 3.6 V and VDD at 0 and with VDD at
-1.32 V and VBIAS at 0, kept every drain-source, gate-source and gate-drain
-voltage of drv_rail within its rating at tt, ss and ff, -40 and 85 C. The
-feed is rppd, so no device spans VBIAS to the floor node, where entry 36
-found an hv pmos over its rating.
+Mfloor_ref is gone. Mfloor_diode, with its gate and drain on floor_base, now
+sits in one string of 51 equal rppd units from VBIAS, 50 above the floor
+node and one below floor_base, and carries about 18 uA at 3.0 V. The tap is
+1/1.97. The floor no longer follows VDD. From VBIAS 3.0 to 3.6 V it lifts
+the rail by 31 mV at the fast process, -40 C and 1.08 V, where it now sets
+the rail. It stays at 1.030 V at slow_cold at VBIAS 3.0 V and about 50 mV
+under the replica loop at tt. Operating points of drv_rail and cas_bias
+under the mean switching load, with VBIAS at 3.6 V and VDD at 0 and with VDD
+at 1.32 V and VBIAS at 0, kept every drain-source, gate-source and
+gate-drain voltage of drv_rail within its rating at tt, ss and ff, -40 and
+85 C. The feed is rppd, so no device spans VBIAS to the floor node, where
+entry 36 found an hv pmos over its rating.
 
 The table below compares the runs on the circuit of c6f6d01 with those on
 5c07e27 (signoff sim, one run each). The INL and rail-loop figures of

@@ -43,12 +43,12 @@ drv_rail, rail_keep, cas_bias, classe_net) from their schematics; signoff's
 table calls every such figure "on the schematic", because only drac_core has
 a layout. Power, efficiency, pulse and sideband figures are taken over one
 whole clk_code period at full code. Figures marked (model) come from the
-model fitted to the model bench's runs at the same corner. The rows at
-VBIAS 3.3 and 3.6 V run the full bench at slow and slow_cold with VBIAS
-raised from the corner's 3.0 V, and the rows at 1.08 V run it at fast with
-VDD_PA and VDD at 1.08 V and VBIAS at 3.0, 3.3 and 3.6 V. Open rows are marked with their limit in
-bold. The datasheet (`doc/datasheet.rst`) gives
-the figures by function, with the decoder's timing and the rail's behaviour.
+model fitted to the model bench's runs at the same corner. The rows at VBIAS
+3.3 and 3.6 V run the full bench at slow and slow_cold with VBIAS raised
+from the corner's 3.0 V, and the rows at 1.08 V run it at fast with VDD_PA
+and VDD at 1.08 V and VBIAS at 3.0, 3.3 and 3.6 V. Open rows are marked with
+their limit in bold. The datasheet (`doc/datasheet.rst`) gives the figures
+by function, with the decoder's timing and the rail's behaviour.
 
 | Parameter                                          | tt        | slow      | slow_cold | fast      | Limit     |
 |----------------------------------------------------|-----------|-----------|-----------|-----------|-----------|
