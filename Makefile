@@ -171,7 +171,7 @@ crossings: all
 	    --out build/signoff/crossings/$$1.$$2.$$3.$$4 \
 	    > build/signoff/crossings/$$1.$$2.$$3.$$4.log 2>&1 \
 	  || grep -q "^full " build/signoff/crossings/$$1.$$2.$$3.$$4.log \
-	  || echo "crossings: CASE did not run"'
+	  || { echo "crossings: CASE did not run"; exit 1; }'
 	@grep -h "^full " build/signoff/crossings/*.log \
 	  | sed -E 's/: .*(pout_dbm=[^,]*), (drain_eff_pct=[^,]*),.*(vrail_mean_v=[^,]*),.*/: \1 \2 \3/'
 	@! grep -h -e "^row pout_full[a-z_]*, missed" -e "^row drain_eff_full[a-z_]*, missed" \

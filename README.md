@@ -140,7 +140,7 @@ On a fresh machine with the tools below, from the project root:
 | `make sim`   | builds the netlists and runs the full-code bench at tt              |
 | `make check` | builds everything, runs the unit tests and `signoff run` on every configuration, then prints `signoff/pending` |
 | `make crossed` | runs each block's shortest bench (rail_loop, rail_start, burst), the full bench and the sweep at the three crossed corners of `signoff/crossed/crossed.toml`, outside CI |
-| `make crossings` | runs the full bench at both ends of VDD_PA and VDD together, the temperature and VBIAS with tt, ss and ff transistors (24 runs), outside CI, and fails if an output power or efficiency row is missed |
+| `make crossings` | runs the full bench at both ends of VDD_PA and VDD together, the temperature and VBIAS with tt, ss and ff transistors (24 runs), outside CI, and fails if a run gives no figures or an output power or efficiency row is missed |
 | `make decoder-tb`, `make decoder-reset` | run the decoder's self-checking testbench and its reset test in Icarus |
 | `make decoder-flow` | runs the stock OpenROAD flow on seg_decoder (`flow/`) and prints its routed slack, route violations and power |
 | `make layout-plot` | draws `doc/layout.png` from the drawn core, with the klayout module of `$PYTHON_EXE` |
