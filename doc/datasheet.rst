@@ -75,7 +75,7 @@ rf_clk         input      RF clock, 2.0 GHz, 37.5 % high, 0 to VDD, rests low wh
 clk_code       input      code clock, 250 MHz, rf_clk divided by 8
 bit0..bit19    input      switch word from the decoder, 5 bits per segment
 vdd_pa         supply     drain supply, 1.08 to 1.32 V
-vdd            supply     driver and decoder supply, 1.08 to 1.32 V
+vdd            supply     driver and decoder supply, tied to vdd_pa
 vbias          supply     cascode bias rail, 3.0 to 3.6 V
 rf_out         output     RF output into 50 ohms
 vss            supply     ground
@@ -84,6 +84,9 @@ vss            supply     ground
 The figures of this datasheet were taken with rf_clk driven through 50 ohms
 with 25 ps edges, except the rail's phase margin and start-up (section 11),
 whose benches do not drive rf_clk.
+
+VDD must be tied to VDD_PA. With VDD above VDD_PA the rail is set lower and
+the full-code output falls under 12 dBm at the low end of the drain supply.
 
 The decoder's ports are listed below.
 

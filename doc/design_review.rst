@@ -470,3 +470,9 @@ The cases below were found after revision 3.1 landed.
      - Serious
      - Fixed. The floor hangs from VBIAS.
      - ``pout_full_fast_low_supply``
+   * - 45
+     - With VDD above VDD_PA the rail is set lower, and the full-code
+       output falls under 12 dBm at the low end of the drain supply.
+     - Minor
+     - Datasheet section 3 ties VDD to VDD_PA.
+     - not covered by a row
